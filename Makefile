@@ -1,0 +1,45 @@
+# arkrf-primitives.  Each target runs alone; `make test` is what CI runs.
+#   make layout   draw every primitive instance in Magic (one process a cell, in parallel)
+#   make check    the project's own checks on the drawn cells (lone guard rings)
+#   make pytest   the unit and Magic tests
+#   make signoff  signoff run on every configuration, then the open items
+#   make test     layout, pytest, check, signoff
+#   make timing   time our generator against the kit's on the 700 um device
+
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := signoff/primitives.toml
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all layout check pytest signoff test timing clean
+
+all: layout signoff
+
+layout:
+	$(PYTHON) -m arkrf.build --jobs $(JOBS)
+
+# signoff's LVS refuses a cell with no device, so the lone rings are traced here (metal only)
+check: layout
+	$(PYTHON) -m arkrf.checks.ring build/gds/ring_p.gds ring_p --kind p
+	$(PYTHON) -m arkrf.checks.ring build/gds/ring_n.gds ring_n --kind n
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+# Every verdict must be SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way.
+signoff: layout
+	@status=0; \
+	for c in $(CONFIGS); do \
+	  signoff run $$c -j $(JOBS) | tee build/signoff-$$(basename $$c .toml).txt; \
+	  tail -n 1 build/signoff-$$(basename $$c .toml).txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; \
+	echo "== signoff/pending: open items =="; cat signoff/pending; \
+	exit $$status
+
+test: layout pytest check signoff
+
+timing: layout
+	bash scripts/time_generators.sh
+
+clean:
+	rm -rf build

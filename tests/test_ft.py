@@ -1,0 +1,75 @@
+"""The ft bench against a second method, once: on the schematic of the 700 um device at tt,
+27 C, fT from the current gain crossing 1 (benches/ft.sp, as signoff runs it) and fT from the
+operating point, gm / (2 pi Cgg), with Cgg the BSIM4 intrinsic cgg plus the gate overlaps
+cgso and cgdo (the drain is at AC ground, so both overlaps load the gate).  Within 15 %."""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from arkrf.instances import BY_NAME
+
+ROOT = Path(__file__).resolve().parents[1]
+LIB = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def ngspice(deck: str, cwd: Path) -> str:
+    (cwd / "deck.sp").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=cwd, capture_output=True, text=True,
+                       timeout=600)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return p.stdout
+
+
+def figure(out: str, name: str) -> float:
+    m = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", out, re.M)
+    assert len(m) == 1, f"{name} printed {len(m)} times"
+    return float(m[0])
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    d = tmp_path_factory.mktemp("ft")
+    (d / "m2.spice").write_text(BY_NAME["nfet_m2_700u"].spice())
+    lib = LIB.format(pdk=os.environ["PDK_ROOT"])
+    deck = (ROOT / "benches" / "ft.sp").read_text().replace("{vdd}", "1.8")
+    head, rest = deck.split("\n", 1)
+    out = ngspice(f"{head}\n.lib {lib} tt\n.include m2.spice\n{rest}", d)
+    return d, lib, out
+
+
+def test_bench_prints_its_figures(bench):
+    _, _, out = bench
+    assert abs(figure(out, "id_ma") - 14.0) < 0.05  # 20 uA/um x 700 um
+    assert 0.5 < figure(out, "vgs_v") < 1.2
+    assert 10 < figure(out, "ft_ghz") < 100
+
+
+def test_ft_against_gm_over_cgg(bench):
+    d, lib, out = bench
+    ft_bench = figure(out, "ft_ghz")
+    vgs = figure(out, "vgs_v")
+    dev = "@m.xdut.xm1.msky130_fd_pr__nfet_01v8"
+    op = ngspice(f"""* gm / (2 pi Cgg) at the bench's bias
+.lib {lib} tt
+.include m2.spice
+xdut d g 0 0 nfet_m2_700u
+vd d 0 0.9
+vg g 0 {vgs}
+.control
+op
+let gm_s = {dev}[gm]
+let cgg_f = {dev}[cgg] + {dev}[cgso] + {dev}[cgdo]
+echo "gm_s = $&gm_s"
+echo "cgg_f = $&cgg_f"
+.endc
+.end
+""", d)
+    gm, cgg = figure(op, "gm_s"), figure(op, "cgg_f")
+    ft_op = gm / (2 * math.pi * cgg) / 1e9
+    assert abs(ft_op / ft_bench - 1) < 0.15, (ft_op, ft_bench)
+    # a factor of 2 either way, or the intrinsic cgg alone, would not pass
+    assert not abs(2 * ft_op / ft_bench - 1) < 0.15

@@ -1,0 +1,3 @@
+# arkrf-primitives
+
+(placeholder, written in the next commit)

@@ -1,0 +1,38 @@
+# Review table
+
+The findings of the design review of the first release's plan ("Design review of the first
+release's plan", shared with the architecture), each with the test or run that answers it and
+its status here. A finding stays open until the part it guards exists and its test or run has
+passed. Below them, the cases of the second review of the plan (filed as an issue, "Cases from
+a second review of the plan").
+
+## First review
+
+| id | finding | answered by | status |
+|---|---|---|---|
+| DR-1 | The supply-current budget checked the wrong corner (constant-gm current ~ 1/(mu R^2) is highest at ss_rl and ff_rl, 85 C). | The sizing code's IDD prediction against the simulated operating point at all 15 points, within 10 %; the idd row at schematic level before layout. | open: sizing code and LNA not built (`open:sizing`, `lna:spec:idd`) |
+| DR-2 | The output swing was budgeted at the least gain, while P1dB binds at the highest. | The p1db row at ff_rh/-40 C and ss_rl/85 C at schematic level; the gain_window row at every point. | open: LNA not built (`lna:spec:p1db`, `lna:spec:gain_window`) |
+| DR-3 | The NF formula counted the source at the run's temperature. | The measurement test: a resistive attenuator at -40, 27 and 85 C gives F = 1 + (L - 1) T/290. | open: measurement code not built (`open:measure`) |
+| DR-4 | Transistor, pair, mirror and resistor primitives could not pass DRC and LVS on their own. | Every device primitive carries its tap (`tap = ring` by default) and port B; tests use `drc style drc(full)`; signoff on a lone pfet, a 1-finger and a 200-finger nfet. | answered for the transistor: `tests/test_drc.py` (12 parameter sets clean in the full style; a pfet with `tap = none` fails with nwell.4 and LU.3, an nfet with LU.2), and `signoff run signoff/primitives.toml` passes drc, lvs and pex on pfet_1f, nfet_1f_w0p42 and nfet_m2_700u (README, "Measured"). Open for pair, mirror and resistor (`open:matched_pair`, `open:current_mirror`, `open:res_high_po_array`) |
+| DR-5 | "Cancelling path disabled" measured lost signal, not cancellation. | The noise bench's figures against a hand case; `cancel_k` falls with M2 halved. | open: measurement code and noise bench not built (`open:measure`, `lna:spec:nf`) |
+| DR-6 | CI could not fit 120 minutes on 2 cores. | The README's timing table, measured with `taskset -c 0,1` at every change of bench, count or parasitics mode. | started: the README gives this issue's `.ci/run` time on 8 cores and on 2; the LNA's benches are not built |
+| DR-7 | The bias start-up was never checked. | The startup row at schematic level, then extracted. | open: LNA bias not built (`lna:spec:startup`, `open:review2_startup_every_reference`) |
+| DR-8 | Steps 5 to 7 could not close inside one issue. | Issue sizes as filed. | followed: this issue is step 1 |
+| DR-9 | No noise budget. | The noise bench's per-device contributions beside the budget at tt and ss_rh/85 C. | open: noise bench not built; the second review's case 6 changes R1's line (`open:review2_r1_noise`) |
+| DR-10 | The fix to DR-4 could hide the planted guard-ring fault. | The transistor takes `tap = ring, strip or none`; a pytest case in which the patched copy fails the guard-ring check and the clean copy passes. | half answered: `tap = ring, strip, none` exists and is tested (`tests/test_drc.py`, `tests/test_mosfet.py`); the LNA-level guard-ring check and its fault come with the LNA layout (`lna:faults:guard_ring_deleted`) |
+
+## Second review
+
+Found by reading the plan; nothing was simulated by the reviewer. Each case was checked here
+by the hand calculation or run named, on the plan as written (no LNA part exists yet). All six
+held; none can be fixed at its cause before its part exists, so each rule below is the one the
+part must meet when it is built, and each case is a row of `signoff/pending`.
+
+| case | what | checked here by | rule for the part | status |
+|---|---|---|---|---|
+| 1 | The startup row watches one reference, the block has two; a dead second reference passes every row. | Reading: the locked row names one figure `startup.iref_ratio`. | The startup bench prints each reference's settled ratio for both ramps, each over that reference's live value in the sp bench; `iref_ratio` is their least. | not built yet, listed (`open:review2_startup_every_reference`) |
+| 2 | A missing VSS metal connection is hidden by the substrate. | A Magic extraction of `ring_p` (`extract all` on the built cell): its ring node is written as the substrate node, so a p+ ring cut in every layer extracts as one net. The lone-ring own check (`arkrf/checks/ring.py`) traces tap, li, met1 and contacts only, and its test `tests/test_ring_check.py` fails a p+ ring cut in all three layers. | In the LNA layout every p+ ring and every grounded device terminal reaches the VSS pin through contacts and metal alone; a cut-strap case comes with the check. | not built yet (LNA layout), listed (`open:review2_vss_metal_trace`) |
+| 3 | The adder cannot meet its noise, current and swing budgets together. | Hand calculation: F - 1 = 2 gamma/(gm A^2 Rs) = 0.10 with gamma 1.3, A 3.5, Rs 50 ohm gives gm = 42 mS; 0.35 V peak at M4's gate then asks 15 mA peak of a 2 to 3 mA device. | The second-stage study is judged on noise and IP1dB together, first, before other currents are fixed. | not built yet, listed (`open:review2_adder_noise_swing`) |
+| 4 | Gain depends on the driver's bias, so the 1 dB window cannot hold. | Hand calculation: (gm Rf - 1)/((Rf + 35)/50 + 1 + 35 gm) = 1.50 at 80 mS and 155 ohm, 1.17 at 67 mS and 132 ohm (ss_rl/85 C): -2.1 dB. | The sizing code treats the driver's gm and Rf as gain-setting; the driver's reference holds its closed-loop gain over all 15 points; its hot current counts in the 25 mA. | not built yet, listed (`open:review2_driver_gain_window`) |
+| 5 | The supply current exceeds 25 mA at ss_rl/85 C. | Hand calculation on the plan's own figures: (325/277)^2 / 0.7 = 1.97, not 1.65; 10 mA of M1 and M2 becomes 19.7 mA, plus 7 mA of adder and driver, 26.7 mA. | The current budget is written at ss_rl/85 C from the simulated rise of M1 and M2's reference and worked back to the typical currents; M2's noise line rechecked. | not built yet, listed (`open:review2_idd_budget_hot`) |
+| 6 | R1's noise budget needs twice the first-stage gain the swing budget allows. | Hand calculation: with the input matched and both paths' signals adding, R1 adds F - 1 = Rs/R1 = 1/A1; A1 <= 3.5 gives at least 0.29 against the 0.15 budgeted. | R1's line is 1/(gm1 R1); the 0.85 is re-divided; the first-stage gain is chosen from the noise and swing sums together at ss_rh/85 C. | not built yet, listed (`open:review2_r1_noise`) |
