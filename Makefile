@@ -4,6 +4,8 @@
 #   make pytest   the unit and Magic tests
 #   make signoff  signoff run on every configuration, then the open items
 #   make test     layout, pytest, check, signoff
+#   make ft       fT of every transistor instance at tt, 27 C, extracted (signoff sim)
+#   make benches  rewrite the ft decks from their template (arkrf/benches.py)
 #   make timing   time our generator against the kit's on the 700 um device
 
 PYTHON ?= python3
@@ -11,7 +13,9 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/primitives.toml
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all layout check pytest signoff test timing clean
+FT_CELLS := nfet_m2_700u nfet_1f_w0p42 nfet_7f pfet_1f pfet_20f nfet_8f_dummy2 nfet_7f_dummy1
+
+.PHONY: all layout check pytest signoff test ft benches timing clean
 
 all: layout signoff
 
@@ -37,6 +41,13 @@ signoff: layout
 	exit $$status
 
 test: layout pytest check signoff
+
+ft: layout
+	@for c in $(FT_CELLS); do signoff sim $(CONFIGS) ft_$$c --corner tt | grep "^ft_$$c"; done \
+	  | tee build/ft.txt
+
+benches:
+	$(PYTHON) -m arkrf.benches
 
 timing: layout
 	bash scripts/time_generators.sh
