@@ -37,8 +37,9 @@ GATE_TO_CONT = rule("licon.11") + CONT // 2  # 140: column centre to gate edge
 DIFF_END = CONT // 2 + rule("licon.5a")     # 125: column centre to diffusion end
 CONT_INSET = rule("licon.5c")               # 60: contact strip inset from the diffusion ends
 M1_COL = VIA1_TILE                          # 260: met1 and met2 column width (holds via1)
-STRAP_PC = rule("licon.14") + 80            # 270: diffusion edge to the strap's poly contact
-# 80 above licon.14 keeps the strap's li (li.5 overhang) li.3 clear of the contact columns' li
+STRAP_PC = rule("licon.14") + rule("li.5")  # 270: diffusion edge to the strap's poly contact
+# li.5 above licon.14: the strap's li overhangs its contact by li.5 and must stay li.3 clear of
+# the contact columns' li, which overhang the diffusion by li.5 - licon.5c
 BUS_MIN = 500                               # least width of a met2 bus or spine (nm)
 SPINE_GAP = 300                             # met2 gaps beside a spine wider than 3 um (m2.3b)
 ROW_GAP = 400                               # met2 drain bus of one row to the next row's source bus
@@ -200,8 +201,9 @@ class Mosfet:
         top, bot = self.straps in ("top", "both"), self.straps in ("bottom", "both")
         Yt = y0 + w + STRAP_PC                     # top strap's poly contact, lower edge
         Yb = y0 - STRAP_PC - CONT                  # bottom strap's poly contact, lower edge
-        top_edge = Yt + CONT + 80 if (top or nd) else y0 + w + rule("poly.8")
-        bot_edge = Yb - 80 if bot else y0 - rule("poly.8")
+        # a strap or dummy pad ends with its li (li.5 past the contact); else the gate end cap
+        top_edge = Yt + CONT + rule("li.5") if (top or nd) else y0 + w + rule("poly.8")
+        bot_edge = Yb - rule("li.5") if bot else y0 - rule("poly.8")
         i_row = self.design_current_ma() * 1000 / self.rows
         bw = self.bus_width_nm(i_row)
         # with no strap between them, a bus keeps m2.3b clear of the other net's columns
@@ -217,11 +219,11 @@ class Mosfet:
         for k in range(nt):
             gx = cx[k] + GATE_TO_CONT
             dummy = k < nd or k >= nd + nf
-            ya = (Yb - 50) if (bot and not dummy) else y0 - rule("poly.8")
+            ya = (Yb - rule("licon.8")) if (bot and not dummy) else y0 - rule("poly.8")
             if dummy:
-                yb = Yt + CONT + 80
+                yb = Yt + CONT + rule("licon.8a")  # into the dummies' gate pad
             else:
-                yb = (Yt + CONT + 50) if top else y0 + w + rule("poly.8")
+                yb = (Yt + CONT + rule("licon.8")) if top else y0 + w + rule("poly.8")
             c.add("poly", gx, ya, gx + l, yb)
 
         # contact columns
@@ -246,7 +248,7 @@ class Mosfet:
             if not on:
                 continue
             px0, px1 = xa0 - e, xa1 + e
-            c.add("poly", px0, Y - 50, px1, Y + CONT + 50)
+            c.add("poly", px0, Y - rule("licon.8"), px1, Y + CONT + rule("licon.8"))
             k0, k1 = px0 + rule("licon.8a"), px1 - rule("licon.8a")
             c.add("polycont", k0, Y, k1, Y + CONT)
             c.add("locali", k0, Y - rule("li.5"), k1, Y + CONT + rule("li.5"))
@@ -358,7 +360,7 @@ class Mosfet:
             c.subcells.append(ring.cell())
             bx, by = (ix0 + ix1) // 2 // GRID_NM * GRID_NM, iy0 - rw // 2
             # B on met1 in the top cell, over the ring's own met1
-            c.add("metal1", bx - 200, by - rw // 2, bx + 200, by + rw // 2)
+            c.add("metal1", bx - rw, by - rw // 2, bx + rw, by + rw // 2)
             c.label("B", "metal1", bx, by, 4)
             rail_x = (ix0 - rw // 2, ix1 + rw // 2)  # dummy li runs end in the ring's li
         else:

@@ -1,3 +1,154 @@
 # arkrf-primitives
 
-(placeholder, written in the next commit)
+Parameterised Magic layout primitives for wideband RF front ends on SKY130 1.8 V devices, and
+their first block: a feed-forward noise-cancelling LNA for phased-array receivers, 500 to
+1700 MHz, after "RF design of a wideband CMOS integrated receiver for phased array
+applications" (S. A. Jackson), section 5.
+
+This release so far holds the multi-finger RF transistor with gate straps, dummies and its
+own tap, and the guard ring it sits in. The LNA, the other primitives and the measurement code
+are open items (`signoff/pending`, printed by `make test`).
+
+## Specification
+
+### Primitives (`signoff/primitives.toml`, corners from the locked `signoff/primitives.limits.toml`)
+
+Every instance of the fixed list in `arkrf/instances.py` must pass Magic's full-style DRC and
+the kit's KLayout DRC, netgen LVS against a schematic written from its parameters alone, and
+extraction; and:
+
+| row | figure | limit | where |
+|---|---|---|---|
+| ft_m2 | `ft_nfet_m2_700u.ft_ghz`: fT of the extracted 700 um device at 20 uA/um, \|Vds\| = VDD/2 | >= 23 GHz | tt, ss_rh, ss_rl, ff_rl, ff_rh at -40, 27 and 85 C |
+| area_nfet_m2_700u | `nfet_m2_700u.area_um2` | <= 1500 um2 | layout |
+| area_* (8 rows) | `CELL.area_um2` of each other instance | 10 % above its area when the row was set | layout |
+
+Why 23 GHz: the paper's estimate T_min = 290 (2/sqrt 5)(f/fT) sqrt(gamma delta (1 - |c|^2))
+with gamma = 2, delta = 4, |c| = 0.395 is 674 K x f/fT, so T_min(1.7 GHz) <= 50 K needs
+fT >= 674 x 1.7 / 50 = 22.9 GHz.
+
+Why these areas: the amplifying transistor may take 1.5 % of the LNA's 0.1 mm2 area row (the
+MIM capacitors take most of the block; the paper's whole LNA is 0.08 mm2). The other
+instances are library test cells with no block budget of their own; their rows sit 10 %
+above the area each had when the row was set (the run below), so that a change which grows a
+primitive by more than a tenth fails and has to be argued here.
+
+### The LNA (locked `signoff/lna.limits.toml`; not built yet)
+
+| row | figure | limit |
+|---|---|---|
+| gain | least S21, 500 to 1700 MHz | >= 15 dB |
+| nf | NF at 1 GHz, 50 ohm source | <= 3.5 dB |
+| s11 | greatest S11, 500 to 1700 MHz | <= -8 dB |
+| p1db | input P1dB at 1 GHz | >= -10 dBm |
+| idd | quiescent supply current | <= 25 mA |
+| startup | bias reference current after a VDD ramp, over its operating-point value | >= 0.9 |
+
+Each at every corner and at -40, 27 and 85 C after extraction, and gain, nf, s11 and idd under
+30 mismatch samples; stretch rows for NF 2.5 dB, IIP3 0 dBm, area 0.1 mm2, NF over the band,
+stability and the 16.5 dB gain window. Every row is open in `signoff/pending`.
+
+## Measured
+
+From `signoff run signoff/primitives.toml` at commit 6ea25e4 (SIGNOFF OPEN: drc, pex, spec and
+lock pass; lvs is open only for the two lone rings, see below), and `make ft` (`signoff sim` of
+each ft bench at tt) at the same commit. Extracted netlists, parasitics "c".
+
+| instance | device | fingers x w, l | dummies a side | area (um2) | fT at 20 uA/um, tt 27 C (GHz) |
+|---|---|---|---|---|---|
+| nfet_m2_700u | nfet_01v8 | 200 x 3.5 um, 0.15 um, 8 rows | 0 | 1242.0 | 27.4 |
+| nfet_1f_w0p42 | nfet_01v8 | 1 x 0.42 um, 0.15 um | 0 | 22.0 | 9.9 |
+| nfet_7f | nfet_01v8 | 7 x 1 um, 0.15 um | 0 | 37.7 | 20.3 |
+| pfet_1f | pfet_01v8 | 1 x 1 um, 0.15 um | 0 | 26.0 | 7.7 |
+| pfet_20f | pfet_01v8 | 20 x 2 um, 0.15 um, 2 rows | 0 | 94.6 | 12.7 |
+| nfet_8f_dummy2 | nfet_01v8 | 8 x 1 um, 0.15 um | 2 | 48.4 | 19.7 |
+| nfet_7f_dummy1 | nfet_01v8 | 7 x 1 um, 0.15 um | 1 | 42.0 | 19.8 |
+| ring_p | p+ ring, 4 x 3 um inside | | | 19.4 | |
+| ring_n | n+ ring in nwell, 4 x 3 um inside | | | 20.4 | |
+
+fT of the 700 um device, extracted, at every point of the row (same run), GHz:
+
+| corner | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| tt | 30.1 | 27.4 | 25.3 |
+| ss_rh, ss_rl | 29.4 | 26.7 | 24.8 |
+| ff_rl, ff_rh | 31.8 | 28.4 | 25.8 |
+
+Least 24.8 GHz at ss 85 C, so T_min(1.7 GHz) = 674 x 1.7 / 24.8 = 46 K there.
+
+Beside the simulation: on the schematic at tt, 27 C the same bench gives 31.3 GHz, and the
+operating point gives gm = 158 mS and Cgg = cgg + cgso + cgdo = 0.86 pF, so
+gm / (2 pi Cgg) = 29.2 GHz, 7 % below (`tests/test_ft.py` holds the two within 15 %). The
+extracted figure is 12 % below the schematic one: 0.12 pF of gate wiring (straps, spine) over
+0.86 pF would take 31.3 GHz to 27.4 GHz.
+
+The small devices' fT is set by their wiring and ring capacitance, not by the channel.
+
+Generating and DRC-checking the 700 um device, one Magic process each on one core
+(`make timing`, `scripts/time_generators.sh`, 3 runs each, commit 6ea25e4, AMD EPYC, Magic
+8.3.629):
+
+| generator | mean wall time | full-style DRC errors | extracted devices |
+|---|---|---|---|
+| arkrf (`nfet_m2_700u`, straps both ends, 8 rows, ring, D/G/S/B wired) | 1.68 s, plus 0.24 s of Python | 0 | 200, one net each for D, G, S, B |
+| the kit's Magic generator (`sky130::sky130_fd_pr__nfet_01v8`, w 3.5, l 0.15, nf 200, guard ring, top and bottom contacts asked) | 1.62 s | 600 (met1.6, the minimum area of the 200 gate-contact pads) | 200, gates and sources/drains left unjoined |
+
+The two are not the same work: at l = 0.15 um the kit contacts each finger at one end only,
+alternating top and bottom, draws one row of about 98 x 5.6 um and leaves the fingers to be
+wired; about a third of each time is Magic's start-up (0.3 to 0.4 s).
+
+`.ci/run` on a fresh clone with an empty HOME (commit 3772113): 40.5 s on this machine's 8
+cores and 57.4 s under `taskset -c 0,1`, against the budget of 180 core-minutes.
+
+## The lone guard rings and LVS
+
+signoff's lvs refuses a cell with no device ("the schematic holds no device"), so the lvs items
+of `ring_p` and `ring_n` stay open with a `tool:` reason in `signoff/pending`. In their place
+`make check` runs the project's own ring check (`arkrf/checks/ring.py`, KLayout on the GDS):
+tap, li and met1 each one closed loop, contacts on all four sides, port B on the met1. It
+traces contacts and metal only: Magic's extraction writes a p+ ring's node as the substrate
+node, so a p+ ring cut through every layer would still extract as one net. Every transistor
+with `tap = ring` passes lvs with its ring as port B.
+
+## Reproduce
+
+The two commands:
+
+    make          # draw every primitive instance in Magic, then signoff
+    make test     # draw, pytest, the own checks, signoff on every configuration, open items
+
+Targets run one by one: `make layout`, `make pytest`, `make check`, `make signoff`, `make ft`,
+`make benches` (rewrite the ft decks from their template), `make timing`. `bash .ci/run` installs
+the Python packages (numpy, pytest, klayout) and calls `make test`.
+
+Tools the project needs, from the machine (none is downloaded):
+
+- **signoff**, the project's sign-off command (`signoff help`): DRC (Magic full rules and the
+  kit's KLayout deck), LVS (Magic extraction and netgen), extraction, the specification over
+  corners, the lock. Its last line is the verdict; only **SIGNOFF PASS** is signed off.
+  SIGNOFF OPEN means every failure is listed in `signoff/pending`.
+- Magic 8.3 (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`),
+  netgen, ngspice 45, xschem (for the LNA's schematic and benches, later), KLayout's Python
+  module, and the sky130A kit under `PDK_ROOT`.
+- Python 3.11 or later with numpy; pytest and klayout for the tests (`pip install ".[test]"`).
+
+## Using the primitives
+
+```python
+from arkrf.primitives.mosfet import Mosfet
+m = Mosfet("m2", "nfet_01v8", w=3.5, l=0.15, fingers=200, rows=8, straps="both", dummies=0,
+           tap="ring")          # ValueError naming the parameter, value and rule if out of range
+open("m2.tcl", "w").write(m.tcl())     # Magic paint and box commands
+open("m2.spice", "w").write(m.spice()) # schematic subcircuit D G S B, from the parameters alone
+```
+
+`arkrf.magic.run(m.cell(), "build/run/m2")` draws it in Magic in its own run folder and
+returns the full-style DRC count. Every rule value the generators use is in
+`arkrf/tech/sky130.py` with the kit's rule name. The transistor draws each row as one
+diffusion strip: source and drain columns of licon, li, mcon, met1 and via1 under met2 columns,
+sources down to a met2 bus below the row, drains up to one above it; gate straps of poly, a
+continuous poly contact, li, mcon and met1 at the chosen ends; a met1 gate spine and met2
+source and drain spines, sized with the buses for 20 uA/um at the kit's current limits; dummy
+gates on B.
+
+Review status of the plan's findings: `docs/review.md`.
