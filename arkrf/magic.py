@@ -56,10 +56,15 @@ def magic_binary() -> str:
 
 def script(cell: Cell) -> str:
     """The whole Magic script: draw, flatten a copy, DRC it in the full style, write GDS."""
-    top = cell.name
+    return wrap(cell.tcl(), cell.name)
+
+
+def wrap(body: str, top: str) -> str:
+    """Tcl that runs `body` (which draws and saves cell `top`), writes its GDS, then DRCs a
+    flattened copy in the full style and writes drc.txt; any Tcl error goes to stderr."""
     return f"""drc off
 if {{[catch {{
-{cell.tcl()}
+{body}
 load {top}
 select top cell
 gds write {top}.gds

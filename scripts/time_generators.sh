@@ -24,7 +24,7 @@ limit=1800
 die() { echo "FAIL: $*" >&2; exit 1; }
 
 # Write the run's draw.tcl; prints the seconds it took (arkrf's Python emits the Tcl, which is
-# part of its generator; the kit's script is a fixed file, so "-").
+# part of its generator; the kit's drawing is a fixed Tcl file that is only wrapped, so "-").
 prepare() {
     local gen=$1 dir=$2
     case $gen in
@@ -36,7 +36,12 @@ sys.stdout.write(M.script(I.BY_NAME["nfet_m2_700u"].cell()))' >"$dir/draw.tcl" \
             || die "arkrf could not write its Magic script ($dir)"
         tail -n1 "$dir/prep.time" ;;
     kit)
-        cp "$repo/scripts/kit_nfet_700u.tcl" "$dir/draw.tcl"
+        # the kit's drawing, wrapped in the same GDS writing and DRC as arkrf's cells
+        PYTHONPATH=$repo python3 -c '
+import sys, arkrf.magic as M
+sys.stdout.write(M.wrap(open(sys.argv[1]).read(), "kit_nfet_700u"))' \
+            "$repo/scripts/kit_nfet_700u.tcl" >"$dir/draw.tcl" \
+            || die "could not wrap the kit's script ($dir)"
         echo - ;;
     esac
 }
