@@ -50,7 +50,7 @@ stability and the 16.5 dB gain window. Every row is open in `signoff/pending`.
 
 ## Measured
 
-From `signoff run signoff/primitives.toml` at commit 6ea25e4 (SIGNOFF OPEN: drc, pex, spec and
+From `signoff run signoff/primitives.toml` at commit 46ce091 (SIGNOFF OPEN: drc, pex, spec and
 lock pass; lvs is open only for the two lone rings, see below), and `make ft` (`signoff sim` of
 each ft bench at tt) at the same commit. Extracted netlists, parasitics "c".
 
@@ -82,23 +82,29 @@ gm / (2 pi Cgg) = 29.2 GHz, 7 % below (`tests/test_ft.py` holds the two within 1
 extracted figure is 12 % below the schematic one: 0.12 pF of gate wiring (straps, spine) over
 0.86 pF would take 31.3 GHz to 27.4 GHz.
 
-The small devices' fT is set by their wiring and ring capacitance, not by the channel.
+On the schematic the same benches give 28.4 (nfet_1f_w0p42), 28.9 (nfet_7f), 15.1 (pfet_1f)
+and 15.7 GHz (pfet_20f) (`signoff sim signoff/primitives.toml ft_CELL --corner tt --schematic`,
+same commit): a small device's extracted fT is set by its gate wiring, not by its channel. For
+the 0.42 um finger, 1.2 fF/um of gate (the 700 um device's 0.86 pF over 700 um) is 0.5 fF, and
+28.4 GHz falling to 9.9 GHz asks for about 1 fF more on the gate: the two straps and the spine
+(signoff puts all the cell's wiring at 1.5 fF).
 
 Generating and DRC-checking the 700 um device, one Magic process each on one core
-(`make timing`, `scripts/time_generators.sh`, 3 runs each, commit 6ea25e4, AMD EPYC, Magic
+(`make timing`, `scripts/time_generators.sh`, 3 runs each, commit 46ce091, AMD EPYC, Magic
 8.3.629):
 
 | generator | mean wall time | full-style DRC errors | extracted devices |
 |---|---|---|---|
-| arkrf (`nfet_m2_700u`, straps both ends, 8 rows, ring, D/G/S/B wired) | 1.68 s, plus 0.24 s of Python | 0 | 200, one net each for D, G, S, B |
-| the kit's Magic generator (`sky130::sky130_fd_pr__nfet_01v8`, w 3.5, l 0.15, nf 200, guard ring, top and bottom contacts asked) | 1.62 s | 600 (met1.6, the minimum area of the 200 gate-contact pads) | 200, gates and sources/drains left unjoined |
+| arkrf (`nfet_m2_700u`, straps both ends, 8 rows, ring, D/G/S/B wired) | 1.30 s (1.18 to 1.53), plus 0.22 s of Python | 0 | 200, one net each for D, G, S, B |
+| the kit's Magic generator (`sky130::sky130_fd_pr__nfet_01v8`, w 3.5, l 0.15, nf 200, guard ring, top and bottom contacts asked) | 1.34 s (1.28 to 1.44) | 600 (met1.6, the minimum area of the 200 gate-contact pads) | 200, gates and sources/drains left unjoined |
 
 The two are not the same work: at l = 0.15 um the kit contacts each finger at one end only,
 alternating top and bottom, draws one row of about 98 x 5.6 um and leaves the fingers to be
 wired; about a third of each time is Magic's start-up (0.3 to 0.4 s).
 
-`.ci/run` on a fresh clone with an empty HOME (commit 3772113): 40.5 s on this machine's 8
-cores and 57.4 s under `taskset -c 0,1`, against the budget of 180 core-minutes.
+`.ci/run` on a fresh clone with an empty HOME, `../shared` beside it (commit 46ce091): 44.6 s
+on this machine's 8 cores and 52.8 s under `taskset -c 0,1` (72 s of CPU), against the budget
+of 180 core-minutes.
 
 ## The lone guard rings and LVS
 
