@@ -10,7 +10,7 @@ from arkrf.primitives.mosfet import Mosfet
 
 INSTANCES = [
     # The LNA's amplifying transistor M2: the paper's 700 um over 200 fingers (section 5),
-    # folded into 8 rows so that no diffusion lies more than 15 um from its ring (LU.2).
+    # folded into 8 rows: its middle lies 11.8 um from the ring's contacts, inside LU.2's reach.
     Mosfet("nfet_m2_700u", "nfet_01v8", w=3.5, l=0.15, fingers=200, rows=8, straps="both"),
     # The smallest nfet the models allow: one finger of 0.42 um.
     Mosfet("nfet_1f_w0p42", "nfet_01v8", w=0.42, l=0.15, fingers=1),

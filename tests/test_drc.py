@@ -51,3 +51,44 @@ def test_pfet_without_tap_fails_full_drc(tmp_path):
 def test_nfet_without_tap_fails_full_drc(tmp_path):
     r = magic.run(Mosfet("nnone", "nfet_01v8", fingers=2, tap="none").cell(), tmp_path / "r")
     assert any("LU.2" in w for w, _ in r.drc_errors)
+
+
+class Unchecked(Mosfet):
+    """A Mosfet that skips its own validation: only to draw a case past a limit for Magic."""
+
+    def __post_init__(self):
+        pass
+
+
+def test_latchup_reach_agrees_with_magic(tmp_path):
+    # the widest finger the dataclass admits over a strip is LU.2-clean in Magic's full rules,
+    # and 0.1 um wider is flagged: the library's reach is Magic's, within 0.1 um
+    from test_mosfet import widest_strip_finger_nm
+    lo = widest_strip_finger_nm()
+    ok = magic.run(Mosfet("lu_ok", w=lo / 1000, fingers=2, tap="strip").cell(), tmp_path / "ok")
+    assert ok.drc_count == 0, ok.drc_errors
+    past = Unchecked("lu_past", w=(lo + 100) / 1000, fingers=2, tap="strip")
+    bad = magic.run(past.cell(), tmp_path / "past")
+    assert any("LU.2" in w for w, _ in bad.drc_errors), bad.drc_errors
+
+
+@pytest.mark.parametrize("name", ["nfet_7f", "pfet_20f", "nfet_1f_w0p42"])
+def test_cut_counts_are_the_current_check_s(tmp_path, name):
+    # the current check counts via1 and mcon cuts a column by formula; count what Magic wrote
+    import klayout.db as db
+
+    from arkrf.instances import BY_NAME
+    m = BY_NAME[name]
+    gds = magic.run(m.cell(), tmp_path / name).gds
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+
+    def region(layer, dt):
+        return db.Region(top.begin_shapes_rec(ly.find_layer(layer, dt)))
+
+    diff = region(65, 20).merged()
+    cols = (m.fingers_per_row + 1) * m.rows
+    assert region(67, 44).inside(diff).count() == cols * m.mcon_per_column()
+    # every via1 of a transistor sits on a contact column (straps and spines take none)
+    assert region(68, 44).count() == cols * m.via1_per_column()

@@ -5,6 +5,7 @@ import pytest
 from arkrf.instances import BY_NAME
 from arkrf.primitives.guard_ring import GuardRing
 from arkrf.primitives.mosfet import Mosfet
+from arkrf.tech.sky130 import MAGIC_LU_REACH_NM
 from nets import net_of_label, nets
 
 
@@ -93,9 +94,8 @@ def test_current_through_a_contact_column():
     raises(["current_ma = -1"], current_ma=-1.0)
 
 
-def test_tap_distance_strip_just_past_15um():
-    # a strip below one row: the distance grows with the finger width; find the widest finger
-    # that holds LU.2 and check that 5 nm more fails
+def widest_strip_finger_nm() -> int:
+    """The widest finger (5 nm steps) of a 2-finger nfet over a tap strip that LU.2 admits."""
     lo, hi = 420, 30000
     while hi - lo > 5:
         mid = (lo + hi) // 2 // 5 * 5
@@ -104,10 +104,28 @@ def test_tap_distance_strip_just_past_15um():
             lo = mid
         except ValueError:
             hi = mid
+    return lo
+
+
+def test_tap_distance_strip_just_past_the_reach():
+    # a strip below one row: the distance grows with the finger width; the widest finger that
+    # holds LU.2 is within one sample step of the reach, and 5 nm more fails
+    lo = widest_strip_finger_nm()
     ok = Mosfet("t", w=lo / 1000, fingers=2, tap="strip")
-    assert 14900 < ok.tap_distance_nm() <= 15000
-    msg = raises(["LU.2", "15.0 um"], w=(lo + 5) / 1000, fingers=2, tap="strip")
+    assert MAGIC_LU_REACH_NM - Mosfet.SAMPLE_NM < ok.tap_distance_nm() <= MAGIC_LU_REACH_NM
+    msg = raises(["LU.2", "14.915 um", "15.0 um"], w=(lo + 5) / 1000, fingers=2, tap="strip")
     assert "tap = 'strip'" in msg
+
+
+def test_tap_distance_by_hand():
+    # one finger over a strip: the diffusion's top edge is farthest; the contacts' top edge
+    # lies licon.1/2 below the strip's centre line, which is ring_width/2 below the inner box
+    m = Mosfet("t", w=2.0, fingers=1, tap="strip")
+    _, geo = m._body()
+    iy0 = m._inner_nm(geo)[1]
+    contact_top = iy0 - 340 // 2 + 170 // 2
+    diff_top = max(r[3] for r in m.diffusion_rects())
+    assert m.tap_distance_nm() == diff_top - contact_top + Mosfet.SAMPLE_NM // 2
 
 
 def test_tap_distance_ring_and_pfet_rule():
@@ -117,7 +135,7 @@ def test_tap_distance_ring_and_pfet_rule():
     Mosfet("t", w=3.5, fingers=200, rows=2)
     raises(["LU.2"], w=10.0, fingers=400, rows=4)
     raises(["LU.3"], device="pfet_01v8", w=10.0, fingers=400, rows=4)
-    assert BY_NAME["nfet_m2_700u"].tap_distance_nm() <= 15000
+    assert BY_NAME["nfet_m2_700u"].tap_distance_nm() <= MAGIC_LU_REACH_NM
 
 
 def test_tap_distance_greatest_of_unequal_rows_either_order():

@@ -21,10 +21,12 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from arkrf.layout import Cell
 from arkrf.primitives.guard_ring import GuardRing, to_nm
-from arkrf.tech.sky130 import (DEVICES, GRID_NM, L_MAX_NM, VIA1_EXTRA, VIA1_TILE, W_MAX_NM,
-                               W_MIN_NM, rule, snap_up)
+from arkrf.tech.sky130 import (DEVICES, GRID_NM, L_MAX_NM, MAGIC_LU_REACH_NM, VIA1_EXTRA,
+                               VIA1_TILE, W_MAX_NM, W_MIN_NM, rule, snap_up)
 
 STRAPS = ("top", "bottom", "both")
 TAPS = ("ring", "strip", "none")
@@ -116,10 +118,11 @@ class Mosfet:
             self.ring()  # validates the ring's own parameters
             d = self.tap_distance_nm()
             lu = "LU.2" if DEVICES[self.device]["tap"] == "p" else "LU.3"
-            if d > rule(lu):
+            if d > MAGIC_LU_REACH_NM:
                 raise ValueError(
-                    f"tap = {self.tap!r}: diffusion lies {d / 1000:.2f} um from the tap, beyond "
-                    f"{rule(lu) / 1000} um (rule {lu}); use more rows or a ring")
+                    f"tap = {self.tap!r}: diffusion lies {d / 1000:.3f} um from the nearest tap "
+                    f"contact, beyond the {MAGIC_LU_REACH_NM / 1000} um that Magic's full rules "
+                    f"reach for rule {lu} ({rule(lu) / 1000} um); use more rows or a ring")
 
     def _check_current(self) -> None:
         i_col = self.column_current_ua()
@@ -333,22 +336,52 @@ class Mosfet:
         d = DEVICES[self.device]["diff"]
         return [(r.x0, r.y0, r.x1, r.y1) for r in c.rects if r.layer == d]
 
+    def tap_contacts(self) -> list[tuple[int, int]]:
+        """Centres of the tap's contacts (licon on tap), each rule("licon.1") square."""
+        if self.tap == "ring":
+            return self.ring().contact_centres()
+        if self.tap == "strip":
+            _, geo = self._body()
+            return self._strip_contacts(self._inner_nm(geo))
+        return []
+
+    def _strip_contacts(self, inner: tuple[int, int, int, int]) -> list[tuple[int, int]]:
+        ix0, iy0, ix1, _ = inner
+        rw = round(self.ring_width * 1000)
+        sx0, sx1, yc = ix0 - rw, ix1 + rw, (iy0 - rw // 2) // GRID_NM * GRID_NM
+        k = rule("licon.1") // 2
+        # licon.7: the strip overlaps its end contacts by 0.12 um along its length
+        xs = range(sx0 + k + rule("licon.7"), sx1 - k - rule("licon.7") + 1,
+                   round(self.ring_pitch * 1000))
+        return [(x, yc) for x in xs]
+
+    SAMPLE_NM = 100  # the diffusion is sampled on this grid for the latch-up distance
+
     def tap_distance_nm(self) -> int:
-        """The farthest any point of diffusion lies from the tap (LU.2, LU.3)."""
-        c, geo = self._body()
-        x0, y0, x1, y1 = self._inner_nm(geo)
-        worst = 0
+        """The farthest any diffusion lies from the nearest tap contact, measured as Magic's
+        LU.2 and LU.3 grow it (square steps: the larger of the x and y gaps).
+
+        The diffusion is sampled every SAMPLE_NM; a point between samples lies at most half a
+        step (in that measure) from one, so half a step is added: the figure is never low.
+        """
+        pts = self.tap_contacts()
+        if not pts:
+            return 0
+        k = rule("licon.1") // 2
+        cx = np.array([p[0] for p in pts], dtype=float)
+        cy = np.array([p[1] for p in pts], dtype=float)
+        worst = 0.0
+        step = self.SAMPLE_NM
         for (a0, b0, a1, b1) in self.diffusion_rects():
-            if self.tap == "ring":
-                # inside the ring the distance is min(dx(x), dy(y)) with dx = min(x - x0, x1 - x);
-                # x and y are free apart, so its greatest on a rectangle is min(max dx, max dy),
-                # each taken at the point of the rectangle nearest the ring's centre line
-                xx = min(max((x0 + x1) // 2, a0), a1)
-                yy = min(max((y0 + y1) // 2, b0), b1)
-                worst = max(worst, min(xx - x0, x1 - xx, yy - y0, y1 - yy))
-            else:  # strip below the device
-                worst = max(worst, b1 - y0)
-        return worst
+            xs = np.unique(np.append(np.arange(a0, a1, step), a1)).astype(float)
+            ys = np.unique(np.append(np.arange(b0, b1, step), b1)).astype(float)
+            # the contacts' x and y gaps apart, then the square distance per point and contact
+            gx = np.maximum(np.abs(xs[:, None] - cx[None, :]) - k, 0)  # (nx, nc)
+            gy = np.maximum(np.abs(ys[:, None] - cy[None, :]) - k, 0)  # (ny, nc)
+            for row in gy:  # one y at a time keeps the arrays small
+                d = np.maximum(gx, row[None, :]).min(axis=1)
+                worst = max(worst, float(d.max()))
+        return int(np.ceil(worst)) + step // 2
 
     def cell(self) -> Cell:
         c, geo = self._body()
@@ -373,14 +406,11 @@ class Mosfet:
                 for layer in (tap, "locali", "metal1"):
                     c.add(layer, sx0, sy0, sx1, sy1)
                 k = rule("licon.1") // 2
-                yc = (sy0 + sy1) // 2 // GRID_NM * GRID_NM
-                # licon.7: the strip overlaps its end contacts by 0.12 um along its length
-                x = sx0 + k + rule("licon.7")
-                while x <= sx1 - k - rule("licon.7"):
-                    c.add(tapc, x - k, yc - k, x + k, yc + k)
-                    c.add("viali", x - k, yc - k, x + k, yc + k)
-                    x += round(self.ring_pitch * 1000)
-                c.label("B", "metal1", (sx0 + sx1) // 2 // GRID_NM * GRID_NM, yc, 4)
+                for (x, y) in self._strip_contacts((ix0, iy0, ix1, iy1)):
+                    c.add(tapc, x - k, y - k, x + k, y + k)
+                    c.add("viali", x - k, y - k, x + k, y + k)
+                c.label("B", "metal1", (sx0 + sx1) // 2 // GRID_NM * GRID_NM,
+                        (sy0 + sy1) // 2 // GRID_NM * GRID_NM, 4)
                 if dev["well"]:
                     e = rule("difftap.10")
                     c.add("nwell", sx0 - e, sy0 - e, sx1 + e, iy1 + e)

@@ -89,6 +89,12 @@ def rule(name: str) -> int:
     return RULES[name].value
 
 
+# Magic's full rule style checks LU.2 and LU.3 by growing the tap *contacts* (licon on tap, not
+# the tap itself) in square steps, 17 x 0.84 um + 0.635 um = 14.915 um in all (sky130A.tech,
+# templayers ptap_reach and ntap_reach), and flags diffusion left outside.  signoff judges with
+# that style, so the library holds every diffusion within this reach of a tap contact.
+MAGIC_LU_REACH_NM = 17 * 840 + 635  # 14915
+
 # Magic's via1 tile: the cut plus the via.4a enclosure on each side.
 VIA1_TILE = rule("via.1a") + 2 * rule("via.4a")  # 260 nm
 # Magic keeps m2.4 inside the via1 tile too; only the extra of m2.5 and via.5a is drawn.

@@ -149,7 +149,10 @@ open("m2.spice", "w").write(m.spice()) # schematic subcircuit D G S B, from the 
 ```
 
 `arkrf.magic.run(m.cell(), "build/run/m2")` draws it in Magic in its own run folder and
-returns the full-style DRC count. Every rule value the generators use is in
+returns the full-style DRC count. Latch-up (LU.2, LU.3, 15 um) is checked in the dataclass the
+way Magic's full rules check it: every diffusion within 14.915 um of a tap *contact*, counted
+in square steps; a test draws the widest finger the check admits over a strip (clean in Magic)
+and one 0.1 um wider (flagged LU.2). Every rule value the generators use is in
 `arkrf/tech/sky130.py` with the kit's rule name. The transistor draws each row as one
 diffusion strip: source and drain columns of licon, li, mcon, met1 and via1 under met2 columns,
 sources down to a met2 bus below the row, drains up to one above it; gate straps of poly, a
