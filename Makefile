@@ -13,7 +13,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/primitives.toml
 export PYTHONPATH := $(CURDIR)
 
-FT_CELLS := nfet_m2_700u nfet_1f_w0p42 nfet_7f pfet_1f pfet_20f nfet_8f_dummy2 nfet_7f_dummy1
+FT_CELLS := $(patsubst benches/ft_%.sp,%,$(wildcard benches/ft_*.sp))
 
 .PHONY: all layout check pytest signoff test ft benches timing clean
 

@@ -24,6 +24,10 @@ INSTANCES = [
     Mosfet("nfet_8f_dummy2", "nfet_01v8", w=1.0, l=0.15, fingers=8, dummies=2),
     # An odd finger count with a dummy a side: the right dummy sits on the drain.
     Mosfet("nfet_7f_dummy1", "nfet_01v8", w=1.0, l=0.15, fingers=7, dummies=1),
+    # A tap strip in place of a ring, with a dummy a side, in a pfet's nwell.
+    Mosfet("pfet_6f_strip", "pfet_01v8", w=1.0, l=0.15, fingers=6, dummies=1, tap="strip"),
+    # Gate straps at the top only, at a longer gate.
+    Mosfet("nfet_4f_top", "nfet_01v8", w=2.0, l=0.5, fingers=4, straps="top"),
     # Guard rings alone, one of each kind.
     GuardRing("ring_p", "p", (0.0, 0.0, 4.0, 3.0)),
     GuardRing("ring_n", "n", (0.0, 0.0, 4.0, 3.0)),

@@ -21,7 +21,7 @@ extraction; and:
 |---|---|---|---|
 | ft_m2 | `ft_nfet_m2_700u.ft_ghz`: fT of the extracted 700 um device at 20 uA/um, \|Vds\| = VDD/2 | >= 23 GHz | tt, ss_rh, ss_rl, ff_rl, ff_rh at -40, 27 and 85 C |
 | area_nfet_m2_700u | `nfet_m2_700u.area_um2` | <= 1500 um2 | layout |
-| area_* (8 rows) | `CELL.area_um2` of each other instance | 10 % above its area when the row was set | layout |
+| area_* (10 rows) | `CELL.area_um2` of each other instance | 10 % above its area when the row was set | layout |
 
 Why 23 GHz: the paper's estimate T_min = 290 (2/sqrt 5)(f/fT) sqrt(gamma delta (1 - |c|^2))
 with gamma = 2, delta = 4, |c| = 0.395 is 674 K x f/fT, so T_min(1.7 GHz) <= 50 K needs
@@ -63,6 +63,8 @@ each ft bench at tt) at the same commit. Extracted netlists, parasitics "c".
 | pfet_20f | pfet_01v8 | 20 x 2 um, 0.15 um, 2 rows | 0 | 94.6 | 12.7 |
 | nfet_8f_dummy2 | nfet_01v8 | 8 x 1 um, 0.15 um | 2 | 48.4 | 19.7 |
 | nfet_7f_dummy1 | nfet_01v8 | 7 x 1 um, 0.15 um | 1 | 42.0 | 19.8 |
+| pfet_6f_strip | pfet_01v8 | 6 x 1 um, 0.15 um, tap strip | 1 | 38.5 | 10.1 |
+| nfet_4f_top | nfet_01v8 | 4 x 2 um, 0.5 um, straps top | 0 | 44.3 | 6.0 |
 | ring_p | p+ ring, 4 x 3 um inside | | | 19.4 | |
 | ring_n | n+ ring in nwell, 4 x 3 um inside | | | 20.4 | |
 
@@ -82,8 +84,8 @@ gm / (2 pi Cgg) = 29.2 GHz, 7 % below (`tests/test_ft.py` holds the two within 1
 extracted figure is 12 % below the schematic one: 0.12 pF of gate wiring (straps, spine) over
 0.86 pF would take 31.3 GHz to 27.4 GHz.
 
-On the schematic the same benches give 28.4 (nfet_1f_w0p42), 28.9 (nfet_7f), 15.1 (pfet_1f)
-and 15.7 GHz (pfet_20f) (`signoff sim signoff/primitives.toml ft_CELL --corner tt --schematic`,
+On the schematic the same benches give 28.4 (nfet_1f_w0p42), 28.9 (nfet_7f), 15.1 (pfet_1f),
+15.7 (pfet_20f), 15.1 (pfet_6f_strip) and 6.5 GHz (nfet_4f_top, l = 0.5 um) (`signoff sim signoff/primitives.toml ft_CELL --corner tt --schematic`,
 same commit): a small device's extracted fT is set by its gate wiring, not by its channel. For
 the 0.42 um finger, 1.2 fF/um of gate (the 700 um device's 0.86 pF over 700 um) is 0.5 fF, and
 28.4 GHz falling to 9.9 GHz asks for about 1 fF more on the gate: the two straps and the spine
