@@ -133,17 +133,3 @@ class Cell:
 def _um(nm: int) -> str:
     return f"{nm / 1000:.3f}um"
 
-
-def connected(rects: list[Rect]) -> bool:
-    """True when the rectangles form one piece (touching counts, as in Magic)."""
-    if not rects:
-        return False
-    seen = {0}
-    todo = [0]
-    while todo:
-        i = todo.pop()
-        for j, r in enumerate(rects):
-            if j not in seen and rects[i].overlaps(r):
-                seen.add(j)
-                todo.append(j)
-    return len(seen) == len(rects)
