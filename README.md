@@ -50,7 +50,7 @@ stability and the 16.5 dB gain window. Every row is open in `signoff/pending`.
 
 ## Measured
 
-From `signoff run signoff/primitives.toml` at commit 46ce091 (SIGNOFF OPEN: drc, pex, spec and
+From `signoff run signoff/primitives.toml` at commit 1fcbe25 (SIGNOFF OPEN: drc, pex, spec and
 lock pass; lvs is open only for the two lone rings, see below), and `make ft` (`signoff sim` of
 each ft bench at tt) at the same commit. Extracted netlists, parasitics "c".
 
@@ -92,20 +92,21 @@ the 0.42 um finger, 1.2 fF/um of gate (the 700 um device's 0.86 pF over 700 um) 
 (signoff puts all the cell's wiring at 1.5 fF).
 
 Generating and DRC-checking the 700 um device, one Magic process each on one core
-(`make timing`, `scripts/time_generators.sh`, 3 runs each, commit 46ce091, AMD EPYC, Magic
+(`make timing`, `scripts/time_generators.sh`, 3 runs each, commit 1fcbe25, AMD EPYC, Magic
 8.3.629):
 
 | generator | mean wall time | full-style DRC errors | extracted devices |
 |---|---|---|---|
-| arkrf (`nfet_m2_700u`, straps both ends, 8 rows, ring, D/G/S/B wired) | 1.30 s (1.18 to 1.53), plus 0.22 s of Python | 0 | 200, one net each for D, G, S, B |
-| the kit's Magic generator (`sky130::sky130_fd_pr__nfet_01v8`, w 3.5, l 0.15, nf 200, guard ring, top and bottom contacts asked) | 1.34 s (1.28 to 1.44) | 600 (met1.6, the minimum area of the 200 gate-contact pads) | 200, gates and sources/drains left unjoined |
+| arkrf (`nfet_m2_700u`, straps both ends, 8 rows, ring, D/G/S/B wired) | 1.35 s (1.18 to 1.66), plus 0.36 s of Python (drawing and the latch-up check) | 0 | 200, one net each for D, G, S, B |
+| the kit's Magic generator (`sky130::sky130_fd_pr__nfet_01v8`, w 3.5, l 0.15, nf 200, guard ring, top and bottom contacts asked) | 1.27 s (1.24 to 1.32) | 600 (met1.6, the minimum area of the 200 gate-contact pads) | 200, gates and sources/drains left unjoined |
 
 The two are not the same work: at l = 0.15 um the kit contacts each finger at one end only,
 alternating top and bottom, draws one row of about 98 x 5.6 um and leaves the fingers to be
-wired; about a third of each time is Magic's start-up (0.3 to 0.4 s).
+wired. Magic's start-up alone (load the kit's rc file and quit, timed three times while the
+timing script was written) took 0.32 to 0.42 s, about a third of each run.
 
-`.ci/run` on a fresh clone with an empty HOME, `../shared` beside it (commit 46ce091): 44.6 s
-on this machine's 8 cores and 52.8 s under `taskset -c 0,1` (72 s of CPU), against the budget
+`.ci/run` on a fresh clone with an empty HOME, `../shared` beside it (commit 1fcbe25): 53.5 s
+on this machine's 8 cores and 76.4 s under `taskset -c 0,1` (101 s of CPU), against the budget
 of 180 core-minutes.
 
 ## The lone guard rings and LVS
