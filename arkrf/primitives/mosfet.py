@@ -20,6 +20,7 @@ Ports, on metal in the top cell: D (met2), G (met1), S (met2), B (met1 of the ta
 from __future__ import annotations
 
 from dataclasses import dataclass
+from functools import cached_property
 
 import numpy as np
 
@@ -277,7 +278,19 @@ class Mosfet:
                 "ybot": min(s_bus[0], bot_edge), "ytop": max(d_bus[1], top_edge)}
 
     def _body(self) -> tuple[Cell, dict]:
-        """The device without its tap: rows, buses and spines."""
+        """The device without its tap, as a fresh Cell the caller may add to, and its geometry.
+
+        Validation, the ring, the latch-up distance and the drawing all start from it, so it
+        is built once and copied."""
+        c, geo = self._body_built
+        return Cell(c.name, list(c.rects), list(c.labels), list(c.subcells)), geo
+
+    @cached_property
+    def _body_built(self) -> tuple[Cell, dict]:
+        return self._build_body()
+
+    def _build_body(self) -> tuple[Cell, dict]:
+        """Rows, buses and spines, drawn once."""
         c = Cell(self.name)
         rows, y = [], 0
         for _ in range(self.rows):
