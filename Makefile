@@ -7,6 +7,7 @@
 #   make ft       fT of every transistor instance at tt, 27 C, extracted (signoff sim)
 #   make benches  rewrite the ft decks from their template (arkrf/benches.py)
 #   make timing   time our generator against the kit's on the 700 um device
+#   make measure-cases  the measurement code's hand cases, each figure beside its hand value
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -15,7 +16,7 @@ export PYTHONPATH := $(CURDIR)
 
 FT_CELLS := $(patsubst benches/ft_%.sp,%,$(wildcard benches/ft_*.sp))
 
-.PHONY: all layout check pytest signoff test ft benches timing clean
+.PHONY: all layout check pytest signoff test ft benches timing measure-cases clean
 
 all: layout signoff
 
@@ -51,6 +52,14 @@ benches:
 
 timing: layout
 	bash scripts/time_generators.sh
+
+# the hand cases print `name = value (hand ...)`; a listed miss prints its figures too
+measure-cases:
+	@mkdir -p build
+	@status=0; $(PYTHON) -m pytest -q -s tests/test_measure_sparams.py tests/test_measure_noise.py \
+	  tests/test_measure_steps.py > build/measure-cases.txt || status=$$?; \
+	sed -n 's/^[.x]*\(.* = .*\)/\1/p' build/measure-cases.txt; tail -n 1 build/measure-cases.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -6,12 +6,13 @@
 # Measured: wall seconds of one Magic process that draws the cell, writes GDS, flattens it and
 # runs DRC in drc(full); then the DRC error count (Magic's error tiles) and, untimed, the number
 # of transistors Magic extracts from the GDS.  Output goes to build/timing/<gen>/run<N>/.
-# Exits non-zero if any run fails or its DRC count cannot be read.
-# Env: RUNS (default 3), CORE (default 0), MAGIC (default magic), PDK_ROOT (required).
+# Exits non-zero if any run fails or its DRC count or extracted device count cannot be read.
+# Env: RUNS (default 3), CORE (default 0), MAGIC (default magic), PDK_ROOT (required),
+# OUT (default build/timing).
 set -euo pipefail
 
 repo=$(cd "$(dirname "$0")/.." && pwd)
-out=$repo/build/timing
+out=${OUT:-$repo/build/timing}
 runs=${RUNS:-3}
 core=${CORE:-0}
 magic=${MAGIC:-magic}
@@ -47,7 +48,8 @@ sys.stdout.write(M.wrap(open(sys.argv[1]).read(), "kit_nfet_700u"))' \
 }
 
 # Transistors Magic extracts from the run's GDS (untimed, a second Magic process in ext/):
-# a check that both drew 200 fingers.  A failure here prints "?" and does not fail the run.
+# a check that both drew 200 fingers.  A count that cannot be read fails the run (an exit
+# inside $(...) ends only the subshell; the caller's `set -e` assignment then stops the script).
 count_devices() {
     local dir=$1 top=$2
     mkdir -p "$dir/ext"
@@ -63,13 +65,11 @@ ext2spice lvs
 ext2spice -o devices.spice
 quit -noprompt
 EOF
-    if (cd "$dir/ext" && timeout "$limit" "$magic" -dnull -noconsole -rcfile "$rc" ext.tcl \
-            </dev/null >magic.out 2>magic.err) && [[ -f $dir/ext/devices.spice ]]; then
-        grep -c '^X.* sky130_fd_pr__nfet_01v8 ' "$dir/ext/devices.spice" || true
-    else
-        echo "warning: device extraction failed in $dir/ext" >&2
-        echo "?"
-    fi
+    (cd "$dir/ext" && timeout "$limit" "$magic" -dnull -noconsole -rcfile "$rc" ext.tcl \
+        </dev/null >magic.out 2>magic.err) || die "device extraction failed in $dir/ext"
+    [[ -s $dir/ext/devices.spice ]] || die "device extraction wrote no netlist in $dir/ext"
+    # grep -c prints 0 and exits 1 when no line matches: 0 is a count, not an error
+    grep -c '^X.* sky130_fd_pr__nfet_01v8 ' "$dir/ext/devices.spice" || true
 }
 
 run_one() {
@@ -97,6 +97,7 @@ import sys; from arkrf.magic import parse_drc
 print(parse_drc(open(sys.argv[1]).read())[0])' "$dir/drc.txt") \
         || die "$gen run $n: DRC count unreadable ($dir/drc.txt)"
     dev=$(count_devices "$dir" "$top")
+    [[ $dev =~ ^[0-9]+$ ]] || die "$gen run $n: extracted device count unreadable: '$dev'"
     printf '%-6s %4s %8s %8s %9s %8s\n' "$gen" "$n" "$wall" "$prep" "$drc" "$dev" | tee -a "$out/table.txt"
 }
 

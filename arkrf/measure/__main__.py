@@ -1,0 +1,133 @@
+"""Print a bench's figures as `name = value` from its ngspice output files.
+
+    python3 -m arkrf.measure sp FWD REV --port1 in --port2 out
+    python3 -m arkrf.measure noise ENABLED DISABLED --m1 onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8
+    python3 -m arkrf.measure p1db TRAN --vin vs --vout out --tones 1e9 --grid 1e8 --levels ...
+    python3 -m arkrf.measure twotone TRAN --vin vs --vout out --tones 0.98e9 1.02e9 --grid 2e7 ...
+
+FWD, REV, ENABLED, DISABLED and TRAN are `wrdata` files (set wr_vecnames, wr_singlescale);
+ports and nodes are node names (read as v(NAME)), so a bench can call this with ngspice's
+`shell` without quoting.  A figure that cannot be known prints nothing: the error goes to
+stderr and the exit status is 1, so the bench's figures are missing and signoff fails them.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+
+import numpy as np
+
+from arkrf.measure import noise as nz
+from arkrf.measure import sparams as sp
+from arkrf.measure import steps as st
+from arkrf.measure.read import MeasureError, read_wrdata
+
+BAND = (500e6, 1700e6)   # the specification's band, Hz
+MU_BAND = (10e6, 10e9)   # the stability row's band, Hz
+F_SPOT = 1e9             # the "1g" figures
+
+
+def figures_sp(a) -> dict[str, float]:
+    s = sp.two_port(read_wrdata(a.fwd), read_wrdata(a.rev), f"v({a.port1})", f"v({a.port2})")
+    return {
+        "gain_min_db": sp.least(s.f, sp.db(s.s21), *a.band)[0],
+        "gain_1g_db": float(sp.db(sp.at(s.f, s.s21, F_SPOT))),
+        "s11_max_db": sp.greatest(s.f, sp.db(s.s11), *a.band)[0],
+        "s22_max_db": sp.greatest(s.f, sp.db(s.s22), *a.band)[0],
+        "mu_min": sp.least(s.f, sp.mu(s), *a.mu_band)[0],
+    }
+
+
+def figures_noise(a) -> dict[str, float]:
+    en, dis = nz.noise_run(read_wrdata(a.enabled)), nz.noise_run(read_wrdata(a.disabled))
+    c = nz.cancellation(en, dis, a.m1, F_SPOT, a.rs)
+    return {
+        "nf_1g_db": c.nf_db,
+        "nf_max_db": sp.greatest(en.f, nz.nf_db(en.inoise, a.rs), *a.band)[0],
+        "nf_1g_nocancel_db": c.nf_nocancel_db,
+        "nf_1g_cgonly_db": c.nf_cgonly_db,
+        "cancel_k": c.cancel_k,
+        "cancel_residual": c.residual,
+    }
+
+
+def _steps(a) -> st.Steps:
+    return st.Steps(tones=tuple(a.tones), levels_dbm=tuple(a.levels), grid_hz=a.grid,
+                    settle=a.settle, window=a.window, windows=a.windows, points=a.points)
+
+
+def _means(levels) -> dict[str, float]:
+    return {f"out_mean_l{i}_w{j}_v": float(m) for i, l in enumerate(levels)
+            for j, m in enumerate(l.means)}
+
+
+def figures_p1db(a) -> dict[str, float]:
+    t = read_wrdata(a.tran)
+    r = st.p1db(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source)
+    return {"ip1db_dbm": r.ip1db_dbm, "p1db_gain_db": r.gain_db, **_means(r.levels)}
+
+
+def figures_twotone(a) -> dict[str, float]:
+    t = read_wrdata(a.tran)
+    r = st.iip3(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source, a.ip1db)
+    return {"iip3_dbm": r.iip3_dbm, "iip3_lower_dbm": r.iip3_lower_dbm,
+            "im3_slope_low": r.slopes[0], "im3_slope_high": r.slopes[1], **_means(r.levels)}
+
+
+def parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="python3 -m arkrf.measure",
+                                 description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="kind", required=True)
+    p = sub.add_parser("sp", help="S-parameters and mu from a forward and a reverse AC run")
+    p.add_argument("fwd")
+    p.add_argument("rev")
+    p.add_argument("--port1", required=True)
+    p.add_argument("--port2", required=True)
+    p.add_argument("--band", type=float, nargs=2, default=BAND)
+    p.add_argument("--mu-band", type=float, nargs=2, default=MU_BAND)
+    p.set_defaults(run=figures_sp)
+    p = sub.add_parser("noise", help="NF and the cancellation figures from two noise runs")
+    p.add_argument("enabled")
+    p.add_argument("disabled")
+    p.add_argument("--m1", action="append", required=True, help="M1's noise vector (repeat)")
+    p.add_argument("--band", type=float, nargs=2, default=BAND)
+    p.add_argument("--rs", type=float, default=50.0)
+    p.set_defaults(run=figures_noise)
+    for kind, fn, help_ in (("p1db", figures_p1db, "input P1dB from a stepped one-tone run"),
+                            ("twotone", figures_twotone, "IIP3 from a two-tone run, two levels")):
+        p = sub.add_parser(kind, help=help_)
+        p.add_argument("tran")
+        p.add_argument("--vin", required=True)
+        p.add_argument("--vout", required=True)
+        p.add_argument("--source", choices=("open", "port"), default="open")
+        p.add_argument("--tones", type=float, nargs="+", required=True)
+        p.add_argument("--grid", type=float, required=True)
+        p.add_argument("--levels", type=float, nargs="+", required=True)
+        p.add_argument("--settle", type=int, required=True)
+        p.add_argument("--window", type=int, required=True)
+        p.add_argument("--windows", type=int, required=True)
+        p.add_argument("--points", type=int, required=True)
+        if kind == "twotone":
+            p.add_argument("--ip1db", type=float, default=None)
+        p.set_defaults(run=fn)
+    return ap
+
+
+def main(argv: list[str] | None = None) -> int:
+    a = parser().parse_args(argv)
+    try:
+        figs = a.run(a)
+    except MeasureError as e:
+        print(f"arkrf.measure {a.kind}: {e}", file=sys.stderr)
+        return 1
+    for k, v in figs.items():
+        if not np.isfinite(v):
+            print(f"arkrf.measure {a.kind}: {k} is {v}", file=sys.stderr)
+            return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

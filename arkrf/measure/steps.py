@@ -1,0 +1,249 @@
+"""Stepped-level transient records: P1dB from one tone, IIP3 from two.
+
+One transient steps the input level; each level is held for `settle` periods of the grid
+frequency, then read in `windows` windows of `window` grid periods each.  Every tone is a whole
+multiple of the grid frequency, so every window holds whole periods of every tone and its FFT
+is coherent.  The counts are counts (periods and points), never seconds (architecture 2.4, 7).
+
+A large tone shifts OUT's DC level until the block's bias settles (design review DR-18), so
+each level's last two windows must agree in their mean within DRIFT_V, or the record fails: a
+window read too early shows a state a steady tone never holds.
+
+Input power is the power the source makes available to a matched 50 ohm input:
+    source = "open":  the input record is the source's open-circuit voltage Vs, P = (Vs/2)^2/2R
+    source = "port":  the input record is the voltage across R itself,         P = V^2/2R
+(both with peak amplitudes).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from arkrf.measure.fft import step, tones
+from arkrf.measure.read import MeasureError
+
+DRIFT_V = 0.010          # largest change of OUT's mean between a level's last two windows
+LEVEL_TOL_DB = 0.05      # the record's input level against the schedule's
+SLOPE_TOL = 0.5          # IM3 slope, dB/dB, off 3
+SMALL_SIGNAL_DB = 20.0   # the first level's least distance below P1dB
+TWOTONE_BELOW_P1DB = 10.0  # the upper two-tone level's least distance below P1dB
+
+
+def dbm(amplitude, r_ohm: float = 50.0):
+    """Power in dBm of a sinusoid of peak amplitude `amplitude` volts across r_ohm."""
+    return 10 * np.log10(np.abs(amplitude) ** 2 / (2 * r_ohm) / 1e-3)
+
+
+def amplitude(p_dbm: float, r_ohm: float = 50.0) -> float:
+    """Peak volts of a sinusoid of p_dbm across r_ohm (the inverse of dbm)."""
+    return math.sqrt(2 * r_ohm * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def _scale(source: str) -> float:
+    """Record volts to volts across the matched input."""
+    if source == "open":
+        return 0.5
+    if source == "port":
+        return 1.0
+    raise MeasureError(f"source = {source!r}: 'open' (the source's open-circuit voltage) or "
+                       "'port' (the voltage across the input)")
+
+
+@dataclass(frozen=True)
+class Steps:
+    """The schedule of one stepped transient.  levels_dbm: the available power of each tone at
+    each level, in order; tones: their frequencies, each a whole multiple of grid_hz."""
+    tones: tuple[float, ...]
+    levels_dbm: tuple[float, ...]
+    grid_hz: float
+    settle: int = 20        # grid periods after each step, unread
+    window: int = 1         # grid periods a window
+    windows: int = 2        # windows read at each level
+    points: int = 64        # samples a period of the highest tone
+    r_ohm: float = 50.0
+
+    def __post_init__(self):
+        if not self.tones or not self.levels_dbm:
+            raise MeasureError("a schedule needs at least one tone and one level")
+        for f in self.tones:
+            m = f / self.grid_hz
+            if m < 1 or abs(m - round(m)) > 1e-9 * m:
+                raise MeasureError(f"tone {f:g} Hz is not a whole multiple of the grid "
+                                   f"{self.grid_hz:g} Hz")
+        if self.windows < 2:
+            raise MeasureError(f"windows = {self.windows}: the drift check needs two a level")
+        if self.settle < 0 or self.window < 1 or self.points < 8:
+            raise MeasureError(f"settle = {self.settle}, window = {self.window}, points = "
+                               f"{self.points}: need settle >= 0, window >= 1, points >= 8")
+
+    @property
+    def dt(self) -> float:
+        """Sample step: `points` a period of the highest tone, a whole number a grid period."""
+        n = self.points * round(max(self.tones) / self.grid_hz)
+        return 1 / (self.grid_hz * n)
+
+    @property
+    def level_periods(self) -> int:
+        return self.settle + self.window * self.windows
+
+    @property
+    def tstop(self) -> float:
+        return len(self.levels_dbm) * self.level_periods / self.grid_hz
+
+    def amplitude_v(self, i: int, source: str = "open") -> float:
+        """Peak volts of each tone of level i in the record's own terms (see `source`)."""
+        return amplitude(self.levels_dbm[i], self.r_ohm) / _scale(source)
+
+    def ngspice(self, node: str, source: str = "open") -> str:
+        """ngspice lines for the stimulus at `node` (to ground) and the transient: a PWL
+        amplitude stepping at whole grid periods, where every tone crosses zero."""
+        tl = self.level_periods / self.grid_hz
+        pts = []
+        for i in range(len(self.levels_dbm)):
+            a = self.amplitude_v(i, source)
+            pts += [f"{i * tl:.12g} {a:.9g}", f"{(i + 1) * tl:.12g} {a:.9g}"]
+        wave = " + ".join(f"sin(2*pi*{f:.12g}*time)" for f in self.tones)
+        return (f"vstim_level stim_level 0 pwl({' '.join(pts)})\n"
+                f"bstim {node} 0 v = v(stim_level)*({wave})\n"
+                f".tran {self.dt:.12g} {self.tstop:.12g} 0 {self.dt:.12g}\n")
+
+    def window_slices(self, t0: float, dt: float, n: int) -> list[list[slice]]:
+        """Index slices of each level's windows in a record starting at t0 with step dt."""
+        per = 1 / (self.grid_hz * dt)
+        if abs(per - round(per)) > 1e-3 * per:
+            raise MeasureError(f"the record's step {dt:g} s is not a whole fraction of the grid "
+                               f"period {1 / self.grid_hz:g} s")
+        per = round(per)
+        if abs(t0) > 1e-3 * dt:
+            raise MeasureError(f"the record starts at {t0:g} s; the schedule starts at 0")
+        out = []
+        for i in range(len(self.levels_dbm)):
+            base = i * self.level_periods + self.settle
+            out.append([slice((base + j * self.window) * per, (base + (j + 1) * self.window) * per)
+                        for j in range(self.windows)])
+        if out[-1][-1].stop > n:
+            raise MeasureError(f"the record ({n} samples) is shorter than its schedule "
+                               f"({out[-1][-1].stop} samples)")
+        return out
+
+
+@dataclass(frozen=True)
+class Level:
+    pin_dbm: np.ndarray     # available power of each tone, from the record
+    out: np.ndarray         # complex output amplitude at each analysed frequency, last window
+    means: np.ndarray       # OUT's mean in each window, V
+
+
+def read_levels(t, vin, vout, steps: Steps, freqs_out, source: str = "open") -> list[Level]:
+    """Each level of the record: input power per tone, output tones, window means.  Raises on
+    a drift past DRIFT_V between a level's last two windows and on an input level that is not
+    the schedule's."""
+    t, vin, vout = (np.asarray(a, dtype=float) for a in (t, vin, vout))
+    if not (t.shape == vin.shape == vout.shape):
+        raise MeasureError("time, input and output records differ in length")
+    dt = step(t)
+    scale = _scale(source)
+    levels = []
+    for i, wins in enumerate(steps.window_slices(t[0], dt, t.size)):
+        means = np.array([vout[w].mean() for w in wins])
+        drift = abs(means[-1] - means[-2])
+        if drift > DRIFT_V:
+            raise MeasureError(f"level {i} ({steps.levels_dbm[i]:g} dBm): OUT's mean moved "
+                               f"{drift * 1e3:.2f} mV between its last two windows, more than "
+                               f"{DRIFT_V * 1e3:g} mV: not settled (lengthen settle)")
+        last = wins[-1]
+        a_in = tones(vin[last], dt, steps.tones) * scale
+        pin = dbm(a_in, steps.r_ohm)
+        off = np.abs(pin - steps.levels_dbm[i])
+        if np.any(off > LEVEL_TOL_DB):
+            raise MeasureError(f"level {i}: the record's input is {pin.round(3).tolist()} dBm, "
+                               f"the schedule's {steps.levels_dbm[i]:g} dBm (source = "
+                               f"{source!r}?)")
+        levels.append(Level(pin, tones(vout[last], dt, freqs_out), means))
+    return levels
+
+
+@dataclass(frozen=True)
+class P1dB:
+    ip1db_dbm: float
+    gain_db: float                 # small-signal voltage gain, output over matched input
+    compression_db: np.ndarray     # gain at each level less gain_db
+    levels: list[Level]
+
+
+def p1db(t, vin, vout, steps: Steps, source: str = "open") -> P1dB:
+    """Input 1 dB compression point from one stepped single-tone record: the first level whose
+    gain has fallen 1 dB below the first level's, interpolated in dB from the level before."""
+    if len(steps.tones) != 1:
+        raise MeasureError(f"P1dB takes one tone, the schedule has {len(steps.tones)}")
+    if len(steps.levels_dbm) < 3:
+        raise MeasureError("P1dB needs at least three levels")
+    if any(b <= a for a, b in zip(steps.levels_dbm, steps.levels_dbm[1:])):
+        raise MeasureError("P1dB's levels must rise")
+    lv = read_levels(t, vin, vout, steps, steps.tones, source)
+    pin = np.array([l.pin_dbm[0] for l in lv])
+    gain = np.array([20 * np.log10(abs(l.out[0]) / (amplitude(p, steps.r_ohm)))
+                     for l, p in zip(lv, pin)])
+    comp = gain - gain[0]
+    hit = np.nonzero(comp <= -1.0)[0]
+    if hit.size == 0:
+        raise MeasureError(f"no level compressed 1 dB (least {comp.min():.2f} dB at "
+                           f"{pin[np.argmin(comp)]:.1f} dBm): raise the top level")
+    i = int(hit[0])
+    p = pin[i - 1] + (-1.0 - comp[i - 1]) * (pin[i] - pin[i - 1]) / (comp[i] - comp[i - 1])
+    if p - pin[0] < SMALL_SIGNAL_DB:
+        raise MeasureError(f"the first level ({pin[0]:.1f} dBm) is {p - pin[0]:.1f} dB below "
+                           f"P1dB ({p:.1f} dBm), less than {SMALL_SIGNAL_DB:g} dB: its gain is "
+                           "not the small-signal gain")
+    return P1dB(float(p), float(gain[0]), comp, lv)
+
+
+@dataclass(frozen=True)
+class IIP3:
+    iip3_dbm: float             # from the upper level, the worse of the two IM3 products
+    iip3_lower_dbm: float       # the same from the lower level
+    slopes: tuple[float, float]  # IM3 slope at 2f1-f2 and at 2f2-f1, dB/dB
+    levels: list[Level]
+
+
+def iip3(t, vin, vout, steps: Steps, source: str = "open",
+         ip1db_dbm: float | None = None) -> IIP3:
+    """Input third-order intercept from one two-tone record at two levels.  Each IM3 product
+    (2f1-f2 beside f1, 2f2-f1 beside f2) gives Pin + (P_fund - P_im3)/2 at its own tone; the
+    least of the two is the figure.  The IM3 products must rise 3 dB/dB (within SLOPE_TOL)
+    from the lower level to the upper, and, with ip1db_dbm, the upper level must sit at least
+    TWOTONE_BELOW_P1DB under it."""
+    if len(steps.tones) != 2:
+        raise MeasureError(f"IIP3 takes two tones, the schedule has {len(steps.tones)}")
+    if len(steps.levels_dbm) != 2 or steps.levels_dbm[1] - steps.levels_dbm[0] < 1.0:
+        raise MeasureError("IIP3 takes two levels, the second at least 1 dB above the first")
+    f1, f2 = sorted(steps.tones)
+    if steps.tones[0] != f1:
+        raise MeasureError("give the two tones in rising order")
+    im_lo, im_hi = 2 * f1 - f2, 2 * f2 - f1
+    if im_lo <= 0:
+        raise MeasureError(f"2f1 - f2 = {im_lo:g} Hz: the tones are too far apart")
+    lv = read_levels(t, vin, vout, steps, (f1, f2, im_lo, im_hi), source)
+    if ip1db_dbm is not None and ip1db_dbm - steps.levels_dbm[1] < TWOTONE_BELOW_P1DB:
+        raise MeasureError(f"the upper two-tone level ({steps.levels_dbm[1]:g} dBm) is less than "
+                           f"{TWOTONE_BELOW_P1DB:g} dB below P1dB ({ip1db_dbm:g} dBm)")
+
+    def intercepts(l: Level) -> list[float]:
+        a = np.abs(l.out)
+        if np.any(a[2:] == 0):
+            raise MeasureError("an IM3 product reads zero: no intercept to extrapolate")
+        return [l.pin_dbm[0] + 20 * np.log10(a[0] / a[2]) / 2,
+                l.pin_dbm[1] + 20 * np.log10(a[1] / a[3]) / 2]
+
+    lo, hi = lv
+    slopes = []
+    for k, name in ((0, "2f1-f2"), (1, "2f2-f1")):
+        s = (20 * np.log10(abs(hi.out[2 + k]) / abs(lo.out[2 + k]))
+             / (hi.pin_dbm[k] - lo.pin_dbm[k]))
+        if abs(s - 3) > SLOPE_TOL:
+            raise MeasureError(f"IM3 at {name} rises {s:.3f} dB/dB between the levels, more than "
+                               f"{SLOPE_TOL:g} off 3: not third-order, no intercept")
+        slopes.append(float(s))
+    return IIP3(float(min(intercepts(hi))), float(min(intercepts(lo))), tuple(slopes), lv)

@@ -1,0 +1,90 @@
+"""python3 -m arkrf.measure: the figures a bench prints, as `name = value`, from the hand cases'
+files; a figure that cannot be known prints nothing and exits 1.  One run goes through
+ngspice's `shell`, the way a bench calls it."""
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from arkrf.measure import read_figures
+from spice import run_case
+from test_measure_steps import HAND_IIP3, HAND_P1DB, P1DB_STEPS, TWOTONE_STEPS
+
+ROOT = Path(__file__).resolve().parents[1]
+ENV = {**os.environ, "PYTHONPATH": str(ROOT)}
+
+
+def cli(*args, cwd):
+    return subprocess.run([sys.executable, "-m", "arkrf.measure", *map(str, args)], cwd=cwd,
+                          capture_output=True, text=True, env=ENV, timeout=120)
+
+
+def steps_args(s):
+    return ["--tones", *s.tones, "--grid", s.grid_hz, "--levels", *s.levels_dbm, "--settle",
+            s.settle, "--window", s.window, "--windows", s.windows, "--points", s.points]
+
+
+@pytest.fixture(scope="module")
+def att(tmp_path_factory):
+    return run_case("attenuator", tmp_path_factory.mktemp("att"), temp=27)
+
+
+def test_sp_figures(att):
+    p = cli("sp", "fwd.txt", "rev.txt", "--port1", "p1", "--port2", "p2", cwd=att)
+    assert p.returncode == 0, p.stderr
+    f = read_figures(p.stdout, ["gain_min_db", "gain_1g_db", "s11_max_db", "s22_max_db",
+                                "mu_min"])
+    assert len(f) == 5
+    assert f["gain_min_db"] == pytest.approx(-6.0, abs=0.01)
+    assert f["s11_max_db"] == pytest.approx(-52.0, abs=0.1)
+
+
+def test_through_ngspice_shell(att, tmp_path):
+    for n in ("fwd.txt", "rev.txt"):
+        shutil.copy(att / n, tmp_path / n)
+    (tmp_path / "deck.sp").write_text(
+        "* a bench's last step: its figures from the files it wrote\n.control\n"
+        "shell python3 -m arkrf.measure sp fwd.txt rev.txt --port1 p1 --port2 p2 "
+        "--band 5e8 1.7e9\n.endc\n.end\n")
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
+                       text=True, env=ENV, timeout=120)
+    assert read_figures(p.stdout, ["gain_min_db"])["gain_min_db"] == pytest.approx(-6.0, abs=0.01)
+
+
+def test_noise_figures(tmp_path):
+    for name, disable in (("en", ""), ("dis", "cdis g2 0 1")):
+        d = run_case("cancel", tmp_path / name, gm2=0.06, cc="1f", cgate=0, disable=disable)
+        shutil.copy(d / "noise.txt", tmp_path / f"{name}.txt")
+    p = cli("noise", "en.txt", "dis.txt", "--m1", "onoise_rm1", cwd=tmp_path)
+    assert p.returncode == 0, p.stderr
+    f = read_figures(p.stdout, ["nf_1g_db", "nf_max_db", "nf_1g_nocancel_db",
+                                "nf_1g_cgonly_db", "cancel_k", "cancel_residual"])
+    assert f["cancel_k"] == pytest.approx(0.5 * 300.15, rel=1e-3)
+    assert f["nf_max_db"] >= f["nf_1g_db"]
+
+
+def test_p1db_and_twotone_figures(tmp_path):
+    d = run_case("cubic", tmp_path / "p1", stimulus=P1DB_STEPS.ngspice("x", source="port"))
+    p = cli("p1db", "tran.txt", "--vin", "x", "--vout", "y", "--source", "port",
+            *steps_args(P1DB_STEPS), cwd=d)
+    assert p.returncode == 0, p.stderr
+    f = read_figures(p.stdout, ["ip1db_dbm", "p1db_gain_db", "out_mean_l7_w1_v"])
+    assert abs(f["ip1db_dbm"] - HAND_P1DB) < 0.2
+    assert len([k for k in f if k.startswith("out_mean_")]) == 16   # 8 levels x 2 windows
+    d = run_case("cubic", tmp_path / "tt", stimulus=TWOTONE_STEPS.ngspice("x", source="port"))
+    p = cli("twotone", "tran.txt", "--vin", "x", "--vout", "y", "--source", "port",
+            "--ip1db", f["ip1db_dbm"], *steps_args(TWOTONE_STEPS), cwd=d)
+    assert p.returncode == 0, p.stderr
+    assert abs(read_figures(p.stdout, ["iip3_dbm"])["iip3_dbm"] - HAND_IIP3) < 0.2
+
+
+def test_failure_prints_no_figure(tmp_path, att):
+    p = cli("sp", "fwd.txt", "missing.txt", "--port1", "p1", "--port2", "p2", cwd=att)
+    assert p.returncode == 1 and p.stdout == ""
+    assert "no such ngspice output file" in p.stderr
+    p = cli("sp", "fwd.txt", "rev.txt", "--port1", "p1", "--port2", "p2", "--band", 5e8, 2e10,
+            cwd=att)
+    assert p.returncode == 1 and p.stdout == "" and "does not cover" in p.stderr

@@ -1,0 +1,219 @@
+"""arkrf.measure.steps: P1dB and IIP3 of y = a1 x - a3 x^3 in ngspice against the hand values,
+and synthetic records for each failure: DC drift, IM3 slope, a first level too high, no
+compression, a record shorter than its schedule, an input at the wrong level."""
+import math
+
+import numpy as np
+import pytest
+
+from arkrf.measure import read_wrdata
+from arkrf.measure import steps as st
+from arkrf.measure.read import MeasureError
+from spice import CASES, run_case
+
+A1, A3 = 10.0, 145.0
+
+
+def test_dbm_by_hand():
+    # 1 V peak across 50 ohm is 10 mW, +10 dBm; a 1 V open-circuit source makes 0.5 V peak
+    # available to a matched input: 2.5 mW, +3.98 dBm
+    assert st.dbm(1.0) == pytest.approx(10.0)
+    assert st.dbm(1.0 * st._scale("open")) == pytest.approx(10 * math.log10(2.5))
+    assert st.amplitude(st.dbm(0.3)) == pytest.approx(0.3)
+
+
+# ---- the cubic hand case, simulated ------------------------------------------------------
+
+HAND_P1DB = st.dbm(math.sqrt(4 / 3 * (1 - 10 ** (-1 / 20)) * A1 / A3))   # -10.00 dBm
+HAND_IIP3 = st.dbm(math.sqrt(4 * A1 / (3 * A3)))                        # -0.36 dBm
+
+P1DB_STEPS = st.Steps(tones=(1e9,), levels_dbm=(-31, -19, -15, -13, -12, -11, -10, -9),
+                      grid_hz=1e8, settle=1, window=1, windows=2, points=64)
+TWOTONE_STEPS = st.Steps(tones=(0.98e9, 1.02e9), levels_dbm=(-30, -25), grid_hz=2e7,
+                         settle=1, window=1, windows=2, points=64)
+
+
+def cubic(steps, tmp_path):
+    d = run_case("cubic", tmp_path, stimulus=steps.ngspice("x", source="port"))
+    t = read_wrdata(d / "tran.txt")
+    return t.x, t["v(x)"], t["v(y)"]
+
+
+def test_hand_values():
+    assert HAND_P1DB == pytest.approx(-10.0, abs=0.01)
+    # the issue's rounded 0.145 a1/a3 is the same point within 0.01 dB
+    assert st.dbm(math.sqrt(0.145 * A1 / A3)) == pytest.approx(HAND_P1DB, abs=0.01)
+    assert HAND_IIP3 == pytest.approx(-0.36, abs=0.01)
+
+
+def test_cubic_p1db(tmp_path):
+    r = st.p1db(*cubic(P1DB_STEPS, tmp_path), P1DB_STEPS, source="port")
+    print(f"cubic_ip1db_dbm = {r.ip1db_dbm:.4f} (hand {HAND_P1DB:.4f})")
+    assert abs(r.ip1db_dbm - HAND_P1DB) < 0.2
+    assert r.gain_db == pytest.approx(20 * math.log10(A1), abs=0.02)
+    assert np.all(np.diff(r.compression_db) < 0)
+
+
+def test_cubic_iip3(tmp_path):
+    r = st.iip3(*cubic(TWOTONE_STEPS, tmp_path), TWOTONE_STEPS, source="port",
+                ip1db_dbm=HAND_P1DB)
+    print(f"cubic_iip3_dbm = {r.iip3_dbm:.4f} (hand {HAND_IIP3:.4f}); at the lower level "
+          f"{r.iip3_lower_dbm:.4f}; IM3 slopes {r.slopes[0]:.4f}, {r.slopes[1]:.4f} dB/dB")
+    assert abs(r.iip3_dbm - HAND_IIP3) < 0.2
+    assert abs(r.iip3_lower_dbm - HAND_IIP3) < 0.2
+    assert all(abs(s - 3) < 0.05 for s in r.slopes)
+
+
+def test_the_same_record_read_as_an_open_source_fails(tmp_path):
+    # x is the port voltage; read as a source's open-circuit voltage it sits 6 dB low
+    with pytest.raises(MeasureError, match="schedule's"):
+        st.p1db(*cubic(P1DB_STEPS, tmp_path), P1DB_STEPS, source="open")
+
+
+def test_the_deck_takes_the_stimulus_from_the_schedule():
+    assert "{stimulus}" in (CASES / "cubic.sp").read_text()
+
+
+# ---- synthetic records -------------------------------------------------------------------
+
+def record(steps, gain, dc=lambda i, j: 0.0, im3=lambda i: (0.0, 0.0), source="open"):
+    """A record of `steps` as the schedule writes it: vin the source's stepped tones; vout
+    gain(i) x the matched input, plus im3(i) = (amplitude at 2f1-f2, at 2f2-f1) and a DC level
+    dc(i, j) in window j of level i (the settling part takes window 0's)."""
+    dt = steps.dt
+    n = round(steps.tstop / dt) + 1
+    t = np.arange(n) * dt
+    vin, vout = np.zeros(n), np.zeros(n)
+    per = round(1 / (steps.grid_hz * dt))
+    for i in range(len(steps.levels_dbm)):
+        a = steps.amplitude_v(i, source)
+        lo, hi = i * steps.level_periods * per, (i + 1) * steps.level_periods * per
+        seg = slice(lo, hi)
+        wave = sum(np.sin(2 * np.pi * f * t[seg]) for f in steps.tones)
+        vin[seg] = a * wave
+        vout[seg] = gain(i) * a * st._scale(source) * wave
+        if len(steps.tones) == 2:
+            f1, f2 = steps.tones
+            b, c = im3(i)
+            vout[seg] += b * np.sin(2 * np.pi * (2 * f1 - f2) * t[seg])
+            vout[seg] += c * np.sin(2 * np.pi * (2 * f2 - f1) * t[seg])
+        for j in range(-1, steps.windows):
+            w0 = lo + (steps.settle + max(j, 0) * steps.window) * per if j >= 0 else lo
+            w1 = lo + (steps.settle + (j + 1) * steps.window) * per if j >= 0 else w0 + steps.settle * per
+            vout[w0:w1] += dc(i, max(j, 0))
+    return t, vin, vout
+
+
+STEPS = st.Steps(tones=(1e9,), levels_dbm=(-32, -12, -10, -8), grid_hz=1e8, settle=2, window=1,
+                 windows=3, points=16)
+# gain of each level in dB below the first: P1dB half way from -10 to -8 dBm, -9 dBm
+COMP = [0.0, -0.5, -0.75, -1.25]
+
+
+def gain_of(comp):
+    return lambda i: 10 ** ((20 + comp[i]) / 20)
+
+
+def test_synthetic_p1db_interpolates():
+    r = st.p1db(*record(STEPS, gain_of(COMP)), STEPS)
+    assert r.ip1db_dbm == pytest.approx(-9.0, abs=1e-6)
+    assert r.gain_db == pytest.approx(20.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("comp, p1", [
+    ([0, -0.5, -1.5, -1.2], -12 + 2 * 0.5 / 1.0),    # the deepest level is the first past 1 dB
+    ([0, -0.5, -1.2, -1.5], -12 + 2 * 0.5 / 0.7),    # the deepest comes after the first past
+    ([0, 0.3, -0.6, -1.5], -10 + 2 * 0.4 / 0.9),     # expansion first: still against level 0
+])
+def test_p1db_takes_the_first_level_past_1_db(comp, p1):
+    assert st.p1db(*record(STEPS, gain_of(comp)), STEPS).ip1db_dbm == pytest.approx(p1)
+
+
+@pytest.mark.parametrize("drift_mv, ok", [(9.9, True), (10.1, False)])
+def test_dc_drift_between_the_last_two_windows(drift_mv, ok):
+    # OUT's mean walks at level 2 only; window 0 is further off still, unread by the check
+    dc = lambda i, j: (0.05 if j == 0 else 0.4 + (drift_mv * 1e-3 if j == 2 else 0)) if i == 2 else 0.9
+    rec = record(STEPS, gain_of(COMP), dc=dc)
+    if ok:
+        r = st.p1db(*rec, STEPS)
+        assert r.levels[2].means == pytest.approx([0.05, 0.4, 0.4 + drift_mv * 1e-3], abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match=r"level 2 .* moved 10\.10 mV"):
+            st.p1db(*rec, STEPS)
+
+
+def test_p1db_failures():
+    with pytest.raises(MeasureError, match="no level compressed 1 dB"):
+        st.p1db(*record(STEPS, gain_of([0, -0.2, -0.5, -0.9])), STEPS)
+    high = st.Steps(tones=(1e9,), levels_dbm=(-20, -12, -10, -8), grid_hz=1e8, settle=2,
+                    window=1, windows=2, points=16)
+    with pytest.raises(MeasureError, match="less than 20 dB"):
+        st.p1db(*record(high, gain_of(COMP)), high)
+    t, vin, vout = record(STEPS, gain_of(COMP))
+    cut = len(t) - 20
+    with pytest.raises(MeasureError, match="shorter than its schedule"):
+        st.p1db(t[:cut], vin[:cut], vout[:cut], STEPS)
+    with pytest.raises(MeasureError, match="schedule's"):
+        st.p1db(t, vin * 1.02, vout, STEPS)            # 0.17 dB off the schedule's level
+    with pytest.raises(MeasureError, match="not uniformly sampled"):
+        st.p1db(np.r_[t[:100], t[100:] + 1e-13], vin, vout, STEPS)
+    with pytest.raises(MeasureError, match="one tone"):
+        st.p1db(t, vin, vout, TWOTONE_STEPS)
+
+
+def test_schedule_refuses_counts_it_cannot_read():
+    with pytest.raises(MeasureError, match="whole multiple of the grid"):
+        st.Steps(tones=(1.05e9,), levels_dbm=(-30,), grid_hz=1e8)
+    with pytest.raises(MeasureError, match="two a level"):
+        st.Steps(tones=(1e9,), levels_dbm=(-30,), grid_hz=1e8, windows=1)
+
+
+TT = st.Steps(tones=(0.98e9, 1.02e9), levels_dbm=(-30, -25), grid_hz=2e7, settle=1, window=1,
+              windows=2, points=16)
+
+
+def twotone(slope_low=3.0, slope_high=3.0, ratio_low=0.01, ratio_high=0.01):
+    """IM3 at -30 dBm of ratio x the output tone; at -25 dBm risen by slope x 5 dB."""
+    g = 10.0
+    a = [TT.amplitude_v(i) * 0.5 * g for i in range(2)]
+    b = [a[0] * ratio_low, a[0] * ratio_low * 10 ** (slope_low * 5 / 20)]
+    c = [a[0] * ratio_high, a[0] * ratio_high * 10 ** (slope_high * 5 / 20)]
+    return record(TT, lambda i: g, im3=lambda i: (b[i], c[i]))
+
+
+def test_synthetic_iip3_by_hand():
+    # IM3 40 dB under the tones at -30 dBm: IIP3 = -30 + 40/2 = -10 dBm
+    r = st.iip3(*twotone(), TT)
+    assert r.iip3_dbm == pytest.approx(-10.0, abs=1e-6)
+    assert r.iip3_lower_dbm == pytest.approx(-10.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("low, high", [(0.02, 0.01), (0.01, 0.02)])
+def test_iip3_takes_the_worse_side_in_either_order(low, high):
+    # IM3 at -34 dBc on one side gives -13 dBm, at -40 dBc on the other -10 dBm
+    r = st.iip3(*twotone(ratio_low=low, ratio_high=high), TT)
+    assert r.iip3_dbm == pytest.approx(-30 + 20 * math.log10(1 / 0.02) / 2, abs=1e-6)
+
+
+@pytest.mark.parametrize("slope, ok", [(3.49, True), (3.51, False), (2.51, True), (2.49, False)])
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_im3_slope_just_past_half_a_db(slope, ok, side):
+    kw = {f"slope_{side}": slope}
+    if ok:
+        r = st.iip3(*twotone(**kw), TT)
+        assert r.slopes[0 if side == "low" else 1] == pytest.approx(slope, abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="not third-order"):
+            st.iip3(*twotone(**kw), TT)
+
+
+def test_iip3_failures():
+    rec = twotone()
+    with pytest.raises(MeasureError, match="less than 10 dB below P1dB"):
+        st.iip3(*rec, TT, ip1db_dbm=-15.5)
+    st.iip3(*rec, TT, ip1db_dbm=-15.0)
+    with pytest.raises(MeasureError, match="two tones"):
+        st.iip3(*rec, P1DB_STEPS)
+    silent = record(TT, lambda i: 10.0)
+    with pytest.raises(MeasureError, match="reads zero|not third-order"):
+        st.iip3(*silent, TT)
