@@ -6,8 +6,9 @@ their first block: a feed-forward noise-cancelling LNA for phased-array receiver
 applications" (S. A. Jackson), section 5.
 
 This release so far holds the multi-finger RF transistor with gate straps, dummies and its
-own tap, and the guard ring it sits in. The LNA, the other primitives and the measurement code
-are open items (`signoff/pending`, printed by `make test`).
+own tap, the guard ring it sits in, and the measurement code that the LNA's benches will use
+(`arkrf/measure/`, checked against hand cases). The LNA and the other primitives are open
+items (`signoff/pending`, printed by `make test`).
 
 ## Specification
 
@@ -109,6 +110,59 @@ timing script was written) took 0.32 to 0.42 s, about a third of each run.
 on this machine's 8 cores and 76.4 s under `taskset -c 0,1` (101 s of CPU), against the budget
 of 180 core-minutes.
 
+## Measurement code (`arkrf/measure/`)
+
+The LNA's benches write their vectors with ngspice's `wrdata` (`set wr_vecnames`,
+`set wr_singlescale`) and call `python3 -m arkrf.measure sp|noise|p1db|twotone FILES ...`
+through ngspice's `shell`; it prints the figures as `name = value`, for signoff to judge.
+
+| module | figures |
+|---|---|
+| `read` | wrdata tables (a complex vector is two columns under one name) and `name = value` lines |
+| `sparams` | S11, S21, S12, S22 from port voltages with forward and reverse drive (S11 = 2 V(port)/Vs - 1, S21 = 2 V(load)/Vs); Edwards-Sinsky mu; least or greatest over a band, the band's edges interpolated in log f where the sweep has no point |
+| `noise` | NF = 1 + inoise/(4 k 290 K Rs), the source noiseless (DR-3); from an enabled and a disabled run: nf_1g_nocancel_db, nf_1g_cgonly_db, cancel_k, and cancel_residual (M1's output noise enabled over disabled) |
+| `fft` | tone amplitudes from one DFT bin each, refused unless the record holds whole periods of every tone |
+| `steps` | one stepped-level transient: input P1dB (first level >= 20 dB below it, OUT's mean within 10 mV between the last two windows of each level, DR-18) and IIP3 (the worse IM3 side, its slope within 0.5 dB/dB of 3 between two levels) |
+
+Input power is what the source makes available to a matched 50 ohm input: a record of the
+source's open-circuit voltage Vs counts (Vs/2)^2/(2 x 50 ohm). A figure that cannot be known
+(a missing or garbled file, a NaN, a tone off the FFT grid, a record shorter than its
+schedule, a band the sweep does not cover, a drift or a slope past its limit, noise parts that
+do not add up to the total) raises `MeasureError`; the command then prints no figure and exits
+1, so signoff finds the figure missing.
+
+Hand cases, each an ngspice deck in `tests/cases/measure/` read by this code, from
+`make measure-cases` at commit 8b43c42:
+
+| case | figure | measured | hand | test holds |
+|---|---|---|---|---|
+| 6 dB T pad, 16.5 / 66.5 / 16.5 ohm, 27 C | S11 and S22 at 1 GHz | -52.02 dB | -52.02 dB, from its input resistance | 0.05 dB |
+| same | S21 and S12 at 1 GHz | -5.999 dB | -5.999 dB | 0.05 dB |
+| same at -40, 27, 85 C | NF at 1 GHz | 5.309, 6.111, 6.703 dB | 1 + (L - 1) T/290 with L from its available gain: 5.309, 6.111, 6.703 dB | 0.05 dB |
+| unilateral two-port, 100 ohm in, output 150, 25, -150 ohm | least mu, 10 MHz to 10 GHz | 2.000, 3.000, 0.500 | 1/\|S22\| (S12 = 0) | 1e-6 relative |
+| ideal noise-cancelling LNA at balance (gm1 20 mS, R1 200 ohm, gm2 60 mS, gm4 15 mS) | nf_1g_db, nf_1g_nocancel_db, nf_1g_cgonly_db | 2.898, 3.920, 8.366 dB | from the node equations: (1/A1 + gamma/(gm2 Rs)) T/290 = 0.917 x 300.15/290 gives 2.898 dB | 0.01 dB |
+| same | cancel_k, cancel_residual | 150.08 K, 0.000 | gamma/(4 gm1 Rs) x T = 0.5 x 300.15 K, 0 | 0.1 %, 1e-6 |
+| same, gm2 halved | cancel_k, cancel_residual | 200.10 K, 0.250 | 200.10 K, 0.25 | 0.1 %, 1e-6 |
+| y = 10 x - 145 x^3, one tone at 1 GHz, 8 levels | input P1dB | -9.979 dBm | -10.000 dBm: (3/4) a3 A^2 = (1 - 10^-0.05) a1 | 0.2 dB |
+| same, two tones at 0.98 and 1.02 GHz, -30 and -25 dBm | IIP3 | -0.380 dBm, IM3 slopes 3.001 | -0.364 dBm: A^2 = 4 a1/(3 a3) | 0.2 dB |
+
+A power slip of a factor of 2 or a peak read as RMS moves P1dB and IIP3 by 3 dB, past the
+0.2 dB the tests hold. Each failure the code must catch has its case in
+`tests/test_measure_*.py`, just past the limit where there is one (10.1 mV of drift fails,
+9.9 mV passes; IM3 slopes of 3.51 and 2.49 fail, 3.49 and 2.51 pass; 10.0015 periods in a
+window fails).
+
+Two cases fail and stay in as listed misses (xfail, strict; `signoff/pending`):
+- `open:measure_cancel_k_dr5`: DR-5 expects cancel_k to fall when the feed-forward gain is
+  halved; as architecture 2.4 defines it, it rises (150.1 K to 200.1 K above), because the
+  uncancelled noise is referred to the enabled run's gain, which the halving lowers.
+  cancel_residual is the figure that rises when cancellation breaks.
+- `open:noise_disable_loads_x`: the plan's disabled run holds g2 at AC ground and so loads X
+  with the whole coupling capacitor. With 5 pF into a 0.86 pF gate the hand model reads
+  nf_1g_nocancel_db 5.35 dB and cancel_k 366.8 K, against 4.40 dB and 171.0 K when the
+  common-source transconductance is cut instead (same run). A negative bench capacitor of
+  Cc^2/(Cc + Cg) at X in the disabled run gave the cut's figures back in that model.
+
 ## The lone guard rings and LVS
 
 signoff's lvs refuses a cell with no device ("the schematic holds no device"), so the lvs items
@@ -127,7 +181,8 @@ The two commands:
     make test     # draw, pytest, the own checks, signoff on every configuration, open items
 
 Targets run one by one: `make layout`, `make pytest`, `make check`, `make signoff`, `make ft`,
-`make benches` (rewrite the ft decks from their template), `make timing`. `bash .ci/run` installs
+`make benches` (rewrite the ft decks from their template), `make timing`, `make measure-cases`
+(the measurement code's hand cases, each figure beside its hand value). `bash .ci/run` installs
 the Python packages (numpy, pytest, klayout) and calls `make test`.
 
 Tools the project needs, from the machine (none is downloaded):

@@ -12,14 +12,19 @@ a second review of the plan").
 |---|---|---|---|
 | DR-1 | The supply-current budget checked the wrong corner (constant-gm current ~ 1/(mu R^2) is highest at ss_rl and ff_rl, 85 C). | The sizing code's IDD prediction against the simulated operating point at all 15 points, within 10 %; the idd row at schematic level before layout. | open: sizing code and LNA not built (`open:sizing`, `lna:spec:idd`) |
 | DR-2 | The output swing was budgeted at the least gain, while P1dB binds at the highest. | The p1db row at ff_rh/-40 C and ss_rl/85 C at schematic level; the gain_window row at every point. | open: LNA not built (`lna:spec:p1db`, `lna:spec:gain_window`) |
-| DR-3 | The NF formula counted the source at the run's temperature. | The measurement test: a resistive attenuator at -40, 27 and 85 C gives F = 1 + (L - 1) T/290. | open: measurement code not built (`open:measure`) |
+| DR-3 | The NF formula counted the source at the run's temperature. | The measurement test: a resistive attenuator at -40, 27 and 85 C gives F = 1 + (L - 1) T/290. | answered for the measurement code: `arkrf/measure/noise.py` takes F = 1 + inoise/(4 k 290 K Rs) with the source noiseless; `tests/test_measure_noise.py::test_attenuator_nf_at_each_temperature` runs a 6 dB T pad in ngspice at -40, 27 and 85 C and reads 5.3094, 6.1112 and 6.7027 dB against hand values of 5.3094, 6.1112 and 6.7027 dB (`make measure-cases`, commit 8b43c42; tolerance 0.05 dB, while counting the source at the run's temperature would be off by more than 0.1 dB at -40 and 85 C, which the test also asserts). The noise bench, which must set `noisy=0` on its source and load, is not built (`lna:spec:nf`) |
 | DR-4 | Transistor, pair, mirror and resistor primitives could not pass DRC and LVS on their own. | Every device primitive carries its tap (`tap = ring` by default) and port B; tests use `drc style drc(full)`; signoff on a lone pfet, a 1-finger and a 200-finger nfet. | answered for the transistor: `tests/test_drc.py` (12 parameter sets clean in the full style; a pfet with `tap = none` fails with nwell.4 and LU.3, an nfet with LU.2), and `signoff run signoff/primitives.toml` passes drc, lvs and pex on pfet_1f, nfet_1f_w0p42 and nfet_m2_700u (README, "Measured"). Open for pair, mirror and resistor (`open:matched_pair`, `open:current_mirror`, `open:res_high_po_array`) |
-| DR-5 | "Cancelling path disabled" measured lost signal, not cancellation. | The noise bench's figures against a hand case; `cancel_k` falls with M2 halved. | open: measurement code and noise bench not built (`open:measure`, `lna:spec:nf`) |
+| DR-5 | "Cancelling path disabled" measured lost signal, not cancellation. | The noise bench's figures against a hand case; `cancel_k` falls with M2 halved. | half answered, two listed misses. `arkrf/measure/noise.py` gives nf_1g_nocancel_db, nf_1g_cgonly_db and cancel_k as architecture 2.4 defines them; on an ideal noise-cancelling LNA in ngspice (`tests/cases/measure/cancel.sp`) each agrees with its hand value within 0.0001 dB or 0.001 K at balance and with the feed-forward transconductance halved (`make measure-cases`, commit 8b43c42). Miss 1 (`open:measure_cancel_k_dr5`): halving the feed-forward gain raises cancel_k from 150.1 K to 200.1 K, since the uncancelled noise is referred to the lower gain; a figure added beside it, cancel_residual (M1's output noise enabled over disabled), goes from 0 to 0.25. Miss 2 (`open:noise_disable_loads_x`, found while writing the case): holding g2 at AC ground loads X with the whole coupling capacitor, so at Cc = 5 pF into 0.86 pF the disabled run reads cancel_k 366.8 K against 171.0 K with the common-source transconductance cut; a negative bench capacitor at X restored it in the model. The noise bench is not built (`lna:spec:nf`) |
 | DR-6 | CI could not fit 120 minutes on 2 cores. | The README's timing table, measured with `taskset -c 0,1` at every change of bench, count or parasitics mode. | started: the README gives this issue's `.ci/run` time on 8 cores and on 2; the LNA's benches are not built |
 | DR-7 | The bias start-up was never checked. | The startup row at schematic level, then extracted. | open: LNA bias not built (`lna:spec:startup`, `open:review2_startup_every_reference`) |
 | DR-8 | Steps 5 to 7 could not close inside one issue. | Issue sizes as filed. | followed: this issue is step 1 |
 | DR-9 | No noise budget. | The noise bench's per-device contributions beside the budget at tt and ss_rh/85 C. | open: noise bench not built; the second review's case 6 changes R1's line (`open:review2_r1_noise`) |
 | DR-10 | The fix to DR-4 could hide the planted guard-ring fault. | The transistor takes `tap = ring, strip or none`; a pytest case in which the patched copy fails the guard-ring check and the clean copy passes. | half answered: `tap = ring, strip, none` exists and is tested (`tests/test_drc.py`, `tests/test_mosfet.py`); the LNA-level guard-ring check and its fault come with the LNA layout (`lna:faults:guard_ring_deleted`) |
+
+DR-18 (from the review of the revised section 3; its row comes with the LNA schematic): the
+drift check itself is in `arkrf/measure/steps.py`, and `tests/test_measure_steps.py` passes a
+level whose OUT mean moves 9.9 mV between its last two windows and fails one that moves
+10.1 mV. The step bench that sets the counts, and the p1db bench, are not built.
 
 ## Second review
 
