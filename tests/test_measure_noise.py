@@ -118,7 +118,7 @@ def test_residual_rises_when_the_feed_forward_gain_is_halved(cancel_runs):
 
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending open:measure_cancel_k_dr5):"
                    " with cancel_k = 290 K x (F_nocancel - F) as the plan defines it, halving the"
-                   " feed-forward gain halves the signal that M1's noise is referred to, so cancel_k"
+                   " feed-forward gain lowers the signal gain that M1's noise is referred to, so cancel_k"
                    " rises (150 K to 200 K here) where DR-5 expects it to fall")
 def test_cancel_k_falls_when_the_feed_forward_gain_is_halved(cancel_runs):
     print(f"cancel_k = {cancel_runs[0.060].cancel_k:.1f} K at balance, "
