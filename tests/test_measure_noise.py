@@ -44,7 +44,7 @@ def test_attenuator_nf_at_each_temperature(temp_c, tmp_path):
         assert abs(10 * math.log10(attenuator_f(T0)) - hand) > 0.1
 
 
-# ---- the cancellation case (tests/cases/measure/cancel.sp), worked by hand --------------
+# ---- the cancellation case (tests/cases/measure/cancel.sp): hand values from node equations
 
 RS, GM1, R1, GM4, RL, GAMMA = 50.0, 0.020, 200.0, 0.015, 50.0, 2.0
 TC = 300.15  # the deck runs at 27 C

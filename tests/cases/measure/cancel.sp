@@ -1,7 +1,8 @@
 * Hand case for the cancellation figures: the LNA of architecture section 3 as ideal
-* transconductors, its noise sources known by hand.  The test fills gm2 (the feed-forward,
-* common-source transconductance), cc and cgate (the coupling capacitor and a gate
-* capacitance at g2) and disable (a bench capacitor holding g2 at AC ground, or nothing).
+* transconductors, whose figures follow in closed form from its node equations.  The test
+* fills gm2 (the feed-forward, common-source transconductance), cc and cgate (the coupling
+* capacitor and a gate capacitance at g2) and disable (a bench capacitor holding g2 at AC
+* ground, or nothing).
 * T = 27 C.  Writes noise.txt, the spectra of one noise run, in V^2/Hz.
 *
 *   M1  common gate: input conductance gm1 = 20 mS at X, its current into Y; load R1 = 200
