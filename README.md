@@ -108,7 +108,9 @@ timing script was written) took 0.32 to 0.42 s, about a third of each run.
 
 `.ci/run` on a fresh clone with an empty HOME, `../shared` beside it (commit 1fcbe25): 53.5 s
 on this machine's 8 cores and 76.4 s under `taskset -c 0,1` (101 s of CPU), against the budget
-of 180 core-minutes.
+of 180 core-minutes. With the measurement code and its hand cases: 68.1 s on 8 cores (commit
+de91fc6) and 88.2 s under `taskset -c 0,1` (129 s of user and system CPU, commit 738b690),
+each from `time` around the whole `.ci/run`.
 
 ## Measurement code (`arkrf/measure/`)
 
