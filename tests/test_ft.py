@@ -4,30 +4,20 @@ operating point, gm / (2 pi Cgg), with Cgg the BSIM4 intrinsic cgg plus the gate
 cgso and cgdo (the drain is at AC ground, so both overlaps load the gate).  Within 15 %."""
 import math
 import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from arkrf.instances import BY_NAME
+from arkrf.measure import read_figures
+from spice import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 LIB = "{pdk}/sky130A/libs.tech/combined/sky130.lib.spice"
 
 
-def ngspice(deck: str, cwd: Path) -> str:
-    (cwd / "deck.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=cwd, capture_output=True, text=True,
-                       timeout=600)
-    assert p.returncode == 0, p.stdout + p.stderr
-    return p.stdout
-
-
 def figure(out: str, name: str) -> float:
-    m = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", out, re.M)
-    assert len(m) == 1, f"{name} printed {len(m)} times"
-    return float(m[0])
+    return read_figures(out, [name])[name]  # printed once, a finite number
 
 
 @pytest.fixture(scope="module")

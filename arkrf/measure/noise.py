@@ -10,7 +10,9 @@ temperature the deck runs at (design review DR-3):
 
 Cancellation (architecture 2.4, DR-5) uses two runs: `enabled`, the amplifier as it is, and
 `disabled`, with the common-source path's input (net g2) held at AC ground by a bench
-capacitor, so that M1's noise reaches OUT through the common-gate path alone.
+capacitor, so that M1's noise reaches OUT through the common-gate path alone.  (Holding g2 also
+puts the whole coupling capacitor on X, which the amplifier has in series with M2's gate: a
+listed miss, open:noise_disable_loads_x; this code reads the two runs it is given.)
     nf_1g_nocancel_db  the enabled run's NF with M1's part of the output noise replaced by its
                        part in the disabled run: M1 uncancelled, the signal path intact
     nf_1g_cgonly_db    the disabled run's NF: the common-gate path alone
