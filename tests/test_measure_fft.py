@@ -48,3 +48,14 @@ def test_step_of_a_uniform_record():
         step(t)
     with pytest.raises(MeasureError, match="too short"):
         step([0.0, 1e-11])
+
+
+@pytest.mark.parametrize("off, ok", [(0.0009, True), (0.0011, False)])
+def test_step_just_past_its_tolerance(off, ok):
+    t = np.arange(N) * DT
+    t[500:] += off * DT                      # one step longer by off x DT
+    if ok:
+        step(t)
+    else:
+        with pytest.raises(MeasureError, match="not uniformly sampled"):
+            step(t)

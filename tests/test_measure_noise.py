@@ -215,3 +215,14 @@ def test_nf_formula_by_hand():
     # 4 k 290 K 50 ohm of added input noise doubles F: 3.01 dB, whatever the deck's temperature
     assert float(nz.nf_db(4 * K * T0 * 50)) == pytest.approx(10 * math.log10(2), abs=1e-12)
     assert float(nz.factor(4 * K * T0 * 50 * 3, rs=50)) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("r2, ok", [(0.5e-18 + 0.0199e-18, True), (0.5e-18 + 0.0201e-18, False),
+                                    (0.5e-18 - 0.0199e-18, True), (0.5e-18 - 0.0201e-18, False)])
+def test_parts_sum_just_past_one_percent(r2, ok):
+    # total 2e-18: a part 0.0201e-18 off puts the sum 1.005 % from it
+    if ok:
+        nz.noise_run(_noise(onoise_r2=[r2, r2]))
+    else:
+        with pytest.raises(MeasureError, match="adds up to"):
+            nz.noise_run(_noise(onoise_r2=[r2, r2]))

@@ -136,3 +136,11 @@ def test_spot_frequency_must_be_on_the_sweep():
     assert sp.at(F, np.arange(5), 1e9) == 2
     with pytest.raises(MeasureError, match="not a point of the sweep"):
         sp.at(F, np.arange(5), 1.01e9)
+
+
+def test_band_edge_just_past_the_sweep_fails():
+    assert sp.least(F, np.arange(5.0), 5e8, 2e9) == (1.0, 5e8)       # the sweep ends at 2 GHz
+    with pytest.raises(MeasureError, match="does not cover"):
+        sp.least(F, np.arange(5.0), 5e8, 2e9 * (1 + 1e-8))
+    with pytest.raises(MeasureError, match="does not cover"):
+        sp.least(F, np.arange(5.0), 1e8 * (1 - 1e-8), 1e9)

@@ -217,3 +217,27 @@ def test_iip3_failures():
     silent = record(TT, lambda i: 10.0)
     with pytest.raises(MeasureError, match="reads zero|not third-order"):
         st.iip3(*silent, TT)
+
+
+@pytest.mark.parametrize("db_off, ok", [(0.049, True), (0.051, False)])
+def test_input_level_just_past_its_tolerance(db_off, ok):
+    t, vin, vout = record(STEPS, gain_of(COMP))
+    vin = vin * 10 ** (db_off / 20)
+    if ok:
+        st.p1db(t, vin, vout, STEPS)
+    else:
+        with pytest.raises(MeasureError, match="schedule's"):
+            st.p1db(t, vin, vout, STEPS)
+
+
+@pytest.mark.parametrize("first, ok", [(-29.01, True), (-28.99, False)])
+def test_first_level_just_past_20_db_below_p1db(first, ok):
+    # P1dB stays at -9 dBm (COMP), so the first level may sit at -29 dBm at the highest
+    s = st.Steps(tones=(1e9,), levels_dbm=(first, -12, -10, -8), grid_hz=1e8, settle=2,
+                 window=1, windows=2, points=16)
+    rec = record(s, gain_of(COMP))
+    if ok:
+        assert st.p1db(*rec, s).ip1db_dbm == pytest.approx(-9.0)
+    else:
+        with pytest.raises(MeasureError, match="less than 20 dB"):
+            st.p1db(*rec, s)
