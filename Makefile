@@ -8,6 +8,12 @@
 #   make benches  rewrite the ft decks from their template (arkrf/benches.py)
 #   make timing   time our generator against the kit's on the 700 um device
 #   make measure-cases  the measurement code's hand cases, each figure beside its hand value
+#   make tmin     the T_min study: fT of nfet_01v8 against current density (tt, ss, ff at
+#                 -40, 27, 85 C) and the extracted fT of the last signoff run (run `make signoff`
+#                 first); writes docs/studies/tmin.md and tmin.svg
+#   make sizing   size the LNA's core from device data, predict the 15 points, write
+#                 docs/studies/cancellation.md
+#   make sizing-check  the sizing's predictions beside the second simulation of the sized core
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -16,7 +22,8 @@ export PYTHONPATH := $(CURDIR)
 
 FT_CELLS := $(patsubst benches/ft_%.sp,%,$(wildcard benches/ft_*.sp))
 
-.PHONY: all layout check pytest signoff test ft benches timing measure-cases clean
+.PHONY: all layout check pytest signoff test ft benches timing measure-cases tmin sizing \
+	sizing-check clean
 
 all: layout signoff
 
@@ -60,6 +67,15 @@ measure-cases:
 	  tests/test_measure_steps.py > build/measure-cases.txt || status=$$?; \
 	sed -n 's/^[.x]*\(.* = .*\)/\1/p' build/measure-cases.txt; tail -n 1 build/measure-cases.txt; \
 	exit $$status
+
+tmin:
+	$(PYTHON) -m arkrf.lna.tmin --jobs $(JOBS)
+
+sizing:
+	$(PYTHON) -m arkrf.lna.sizing --jobs $(JOBS) --doc
+
+sizing-check:
+	@$(PYTHON) -m pytest -q -s tests/test_sizing.py -k second_simulation | sed -n 's/^[.]*\(.* = .*\)/\1/p'
 
 clean:
 	rm -rf build

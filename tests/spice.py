@@ -1,22 +1,12 @@
-"""Run an ngspice deck in a run folder of its own (one thread, batch), for the tests."""
+"""The tests' ngspice runner (arkrf.spice) and the hand-case decks of the measurement code."""
 import re
-import subprocess
 from pathlib import Path
+
+from arkrf.spice import ngspice
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 
-
-def ngspice(deck: str, rundir: Path) -> str:
-    """Write `deck` to rundir/deck.sp, run it, return what ngspice printed.  ngspice goes on
-    after many errors, so any 'Error' it prints fails here, as does a non-zero exit."""
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / "deck.sp").write_text(deck)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True, text=True,
-                       timeout=600)
-    out = p.stdout + p.stderr
-    assert p.returncode == 0 and not re.search(r"^\s*Error", out, re.M | re.I), out[-3000:]
-    return p.stdout
+__all__ = ["ngspice", "run_case"]
 
 
 def run_case(name: str, rundir: Path, **fill) -> Path:

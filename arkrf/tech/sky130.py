@@ -119,3 +119,9 @@ def on_grid(nm: int) -> bool:
 def snap_up(nm: float) -> int:
     """Round a length in nm up to the 5 nm grid."""
     return int(math.ceil(nm / GRID_NM - 1e-9)) * GRID_NM
+
+
+# Sheet resistance of gate poly (silicided, not a resistor), milliohm per square: Magic's
+# sky130A technology, extract section, `resist (allpolynonres)/active 48200`.  The kit's MOS
+# models carry no gate resistance (rgatemod = 0), so the sizing adds it from this.
+POLY_SHEET_MOHM = 48200
