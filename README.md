@@ -6,9 +6,10 @@ their first block: a feed-forward noise-cancelling LNA for phased-array receiver
 applications" (S. A. Jackson), section 5.
 
 This release so far holds the multi-finger RF transistor with gate straps, dummies and its
-own tap, the guard ring it sits in, and the measurement code that the LNA's benches will use
-(`arkrf/measure/`, checked against hand cases). The LNA and the other primitives are open
-items (`signoff/pending`, printed by `make test`).
+own tap, the guard ring it sits in, the measurement code that the LNA's benches will use
+(`arkrf/measure/`, checked against hand cases), and the LNA's sizing from device data with its
+two studies (`arkrf/lna/`, `docs/studies/`). The LNA's schematic and layout and the other
+primitives are open items (`signoff/pending`, printed by `make test`).
 
 ## Specification
 
@@ -165,6 +166,54 @@ Two cases fail and stay in as listed misses (xfail, strict; `signoff/pending`):
   common-source transconductance is cut instead (same run). A negative bench capacitor of
   Cc^2/(Cc + Cg) at X in the disabled run gave the cut's figures back in that model.
 
+## The LNA's sizing (no schematic yet)
+
+`arkrf/lna/sizing.py` sizes the core of architecture section 3 from ngspice operating points
+of the kit's models (`arkrf/lna/devices.py`: gm, gmb, gds, the capacitances and each device's
+drain noise at 1 GHz), then solves the core in its bench as a nodal network at each frequency
+(`arkrf/lna/network.py`). It chooses M2 (200 x 3.5 um), the branch current, the cascode node,
+A1, the coupling capacitors and the references; it solves M1 for the match, R1's length, OUT's
+level and M4 for the exact cancellation condition. From `make sizing` at commit 9070fff
+(`docs/studies/cancellation.md`, where every table is):
+
+| at tt 27 C | value | hand |
+|---|---|---|
+| M1 | 24 x 3.5 um at 1.72 mA, input conductance 20.00 mS with R1's loading | 1/Rs = 20 mS |
+| R1 | 249.9 ohm, A1 = 5.0 | A1 Rs |
+| M4 | 16 x 7.135 um pfet, gm4 = 23.02 mS | gm2 Rs / R1 = 26.34 mS (the exact value is 0.874 of it: the coupling dividers and gmb1) |
+| M1's noise at the load | -23.8 dB against M2's gate at AC ground | |
+| F - 1 at 1 GHz | 0.711 (M2 0.368, R1 0.205, M4 0.103, the rest 0.035) | M2 0.338, R1 1/A1 = 0.200, M4 0.069 |
+| IDD | 13.72 mA (M1 1.72, branch 11.0, bias 1.0) | |
+
+Predicted at the 15 points (each branch's current times its simulated reference's rise):
+IDD 9.72 to 16.69 mA (most at ff_rl/85 C; 25 mA there allows 20.55 mA at tt 27 C), gain at
+1 GHz 15.61 to 17.59 dB, band minimum 15.05 to 16.82 dB, S11 at most -10.89 dB, NF at 1 GHz
+1.78 to 3.36 dB (worst ff_rl/85 C). Not yet within the plan's budgets: the gain spread
+(2.54 dB against 1.3 dB), the noise lines at the hot points and OUT's swing at -10 dBm; each
+is a row of `signoff/pending`.
+
+The second simulation: the sized core as an ngspice deck with ideal bias
+(`tests/cases/lna/core.sp`), tt 27 C, against the sizing (`make sizing-check`, commit 9070fff;
+`tests/test_sizing.py` holds IDD within 10 %, gain within 0.5 dB, NF within 0.3 dB, and M1's
+noise at least 20 dB below its level with M2's gate at AC ground):
+
+| figure | deck | sizing |
+|---|---|---|
+| IDD of the core (mA) | 12.61 | 12.72 |
+| gain at 1 GHz (dB) | 16.67 | 16.92 |
+| gain, band minimum (dB) | 16.03 | 16.25 |
+| S11, band maximum (dB) | -11.76 | -11.44 |
+| NF at 1 GHz (dB) | 2.408 | 2.331 |
+| M1's noise at the load, against M2's gate at AC ground (dB) | -21.98 | -23.8 |
+
+The T_min study (`arkrf/lna/tmin.py`, `docs/studies/tmin.md`, `make tmin` at commit 9070fff):
+fT of nfet_01v8 at l = 0.15 um and Vds = 0.9 V is 31.3 GHz at 20 uA/um (tt 27 C) and still
+rising at 100 uA/um (56.1 GHz); gm/(2 pi Cgg) lies within 0.930 to 0.946 of it at all 126
+points. T_min = 674 K x f/fT (gamma 2, delta 4, |c| 0.395; gamma the channel thermal-noise
+coefficient): at M2's bias (15.7 uA/um, Vds 0.35 V) 26.1 K at 1 GHz and 44.3 K at 1.7 GHz
+(tt 27 C), 48.6 K at 1.7 GHz at ss 85 C; for the extracted 700 um device at 20 uA/um
+24.6 K at 1 GHz (tt 27 C) and 46.3 K at 1.7 GHz at its worst point (ss 85 C).
+
 ## The lone guard rings and LVS
 
 signoff's lvs refuses a cell with no device ("the schematic holds no device"), so the lvs items
@@ -184,7 +233,10 @@ The two commands:
 
 Targets run one by one: `make layout`, `make pytest`, `make check`, `make signoff`, `make ft`,
 `make benches` (rewrite the ft decks from their template), `make timing`, `make measure-cases`
-(the measurement code's hand cases, each figure beside its hand value). `bash .ci/run` installs
+(the measurement code's hand cases, each figure beside its hand value), `make sizing` (size
+the LNA's core, predict the 15 points, write `docs/studies/cancellation.md`), `make
+sizing-check` (the sizing beside the second simulation), `make tmin` (the T_min study; after
+`make signoff`, whose extracted fT it reads). `bash .ci/run` installs
 the Python packages (numpy, pytest, klayout) and calls `make test`.
 
 Tools the project needs, from the machine (none is downloaded):
