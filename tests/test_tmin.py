@@ -67,7 +67,7 @@ def test_peak_refuses_a_non_positive_ft_and_an_empty_sweep():
 # --- the deck's output ---------------------------------------------------------------------
 
 def printed(densities, skip=(), twice=(), value=None):
-    """What the deck prints, written by hand: id matches each density's target."""
+    """A stand-in for the deck's output, made here: id matches each density's target."""
     lines = []
     for d in densities:
         t = tmin.tag(d)
