@@ -8,8 +8,8 @@ from arkrf.measure import read_figures
 from arkrf.spice import ngspice
 
 CORE = Path(__file__).resolve().parent / "cases" / "lna" / "core.sp"
-FIGURES = ("idd_ma", "vout_v", "gain_1g_db", "gain_min_db", "s11_max_db", "nf_1g_db",
-           "m1_on_v2", "m1_off_v2")
+FIGURES = ("idd_ma", "i1_ma", "i2_ma", "vout_v", "gain_1g_db", "gain_min_db", "s11_max_db",
+           "s11_1g_db", "nf_1g_db", "m1_on_v2", "m1_off_v2")
 
 
 def fields(d: sizing.Design, p: Point) -> dict[str, str]:
@@ -23,7 +23,7 @@ def fields(d: sizing.Design, p: Point) -> dict[str, str]:
     return {
         "header": header(p).rstrip(), "vdd": f"{p.vdd:g}",
         "r_lsh": f"{b.r_sh:.6g}", "c_lsh": f"{b.c_sh:.6g}",
-        "vb1": f"{d.vgs['m1']:.6g}", "rg1": f"{rg['m1']:.6g}",
+        "vb1": f"{d.vgs['m1'] + d.i1 * b.r_sh:.6g}", "rg1": f"{rg['m1']:.6g}",
         "m1": d.m1.instance("xm1", "y", "g1i", "x", "0"),
         "r1": d.r1.instance("xr1", "vdd", "y", "0"),
         "cc2": d.cc2.instance("xcc2", "x", "g2"),

@@ -49,9 +49,16 @@ def test_input_conductance_with_r1_loading():
 
 def test_gate_resistance_of_the_700_um_device():
     m2 = Fet("nfet_01v8", 3.5, 0.15, 200)
-    # 48.2 ohm/sq x (3.5/0.15) squares / 12 (both ends) / 200 fingers = 0.4686 ohm
-    assert sizing.gate_resistance(m2, 2) == pytest.approx(48.2 * 3.5 / 0.15 / 12 / 200, rel=1e-9)
-    assert sizing.gate_resistance(m2, 1) == pytest.approx(4 * sizing.gate_resistance(m2, 2))
+    # each finger: 48.2 ohm/sq x (3.5/0.15) squares / 12 (both ends) = 93.72 ohm, plus the
+    # neck at each end, 48.2 x (0.27 - 0.05)/0.15 = 70.69 ohm, the two in parallel: 35.35 ohm;
+    # 200 fingers: (93.72 + 35.35) / 200 = 0.6453 ohm
+    finger, neck = 48.2 * 3.5 / 0.15 / 12, 48.2 * 0.22 / 0.15
+    assert sizing.gate_resistance(m2, 2) == pytest.approx((finger + neck / 2) / 200, rel=1e-9)
+    assert sizing.gate_resistance(m2, 2) == pytest.approx(0.6453, abs=1e-4)
+    # one end: R/3 and one neck
+    assert sizing.gate_resistance(m2, 1) == pytest.approx((4 * finger + neck) / 200, rel=1e-9)
+    with pytest.raises(ValueError, match="straps = 3"):
+        sizing.gate_resistance(m2, 3)
 
 
 def test_network_divider_and_common_source_stage():
@@ -129,36 +136,59 @@ def test_points_refuse_a_missing_or_garbled_limits_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         corners.points(tmp_path / "none.toml")
     bad = tmp_path / "bad.toml"
-    bad.write_text('[[corner]]\nname = "x"\nprocess = "tt"\nres = "nokit"\n')
+    bad.write_text('[[corner]]\nname = "x"\nprocess = "tt"\nres = "nokit"\n'
+                   '[[spec]]\nname = "g"\nat = {temp = [27]}\n')
     with pytest.raises(ValueError, match="res = 'nokit'"):
+        corners.points(bad)
+    bad.write_text('[[corner]]\nname = "x"\nprocess = "tt"\n[[spec]]\nname = "g"\n')
+    with pytest.raises(ValueError, match="no row names its temperatures"):
         corners.points(bad)
     bad.write_text('kind = "analog"\n')
     with pytest.raises(ValueError, match="no \\[\\[corner\\]\\]"):
         corners.points(bad)
 
 
-def _device_text(k_id=1.0, drop=None, vds=0.35):
+# a device as the deck would print it: gm 10 mS, gmb 2 mS, gds 1 mS; Cgs 10, Cgd 3, Cgb 2,
+# Cdb 4, Csb 5 fF, as terminal admittances (current into each terminal per volt on g, d, b)
+_G = {("d", "g"): 0.01, ("d", "d"): 0.001, ("d", "b"): 0.002,
+      ("s", "g"): -0.01, ("s", "d"): -0.001, ("s", "b"): -0.002}
+_C = {("g", "g"): 15e-15, ("g", "d"): -3e-15, ("g", "b"): -2e-15,
+      ("d", "g"): -3e-15, ("d", "d"): 7e-15, ("d", "b"): -4e-15,
+      ("b", "g"): -2e-15, ("b", "d"): -4e-15, ("b", "b"): 11e-15,
+      ("s", "g"): -10e-15, ("s", "d"): 0.0, ("s", "b"): -5e-15}
+
+
+def _device_text(k_id=1.0, drop=None, vds=0.35, flip=None, f_hi=1e9):
     req = Requests(fets=[(Fet("nfet_01v8", 3.5, 0.15, 4), Bias(1e-3, 0.35))])
-    vals = dict(vgs=0.8, vds=vds, vth=0.7, vdsat=0.1, gm=0.01, gmb=0.002, gds=0.001,
-                cgs=1e-14, cgd=3e-15, cgb=2e-15, csb=5e-15, cdb=4e-15, id=1e-3 * k_id,
+    vals = dict(vgs=0.8, vds=vds, vth=0.7, vdsat=0.1, gm_int=0.0105, id=1e-3 * k_id,
                 sid=1e-22)
+    for t in "dgsb":
+        for drv in "gdb":
+            g = _G.get((t, drv), 0.0)
+            vals[f"{t}{drv}_g"] = -g if flip == (t, drv) else g
+            vals[f"{t}{drv}_c"] = _C[(t, drv)]
     text = "\n".join(f"f0_{k} = {v!r}" for k, v in vals.items() if k != drop)
-    return req, text
+    return req, text + f"\nac_f_hi = {f_hi!r}"
 
 
 def test_device_data_read():
     req, text = _device_text()
-    d = parse_devices(text, req, T27)
-    op = d.fets[0]
-    assert (op.gm, op.gmb, op.cgs) == (0.01, 0.002, 1e-14)
+    op = parse_devices(text, req, T27).fets[0]
+    assert (op.gm, op.gmb, op.gds) == (0.01, 0.002, 0.001)
+    assert (op.cgs, op.cgd, op.cgb, op.cdb, op.csb) == pytest.approx(
+        (10e-15, 3e-15, 2e-15, 4e-15, 5e-15), abs=1e-21)
+    # the source's column is the negative sum of the others: the current into d per volt on s
+    assert op.g[0][2] == pytest.approx(-(0.01 + 0.001 + 0.002))
     # gamma = S_id / (4 k T gm)
     assert op.gamma == pytest.approx(1e-22 / (4 * K_B * 300.15 * 0.01))
 
 
 @pytest.mark.parametrize("kw, words", [
-    (dict(drop="gm"), "f0_gm"), (dict(k_id=1.0011), "did not hold"),
-    (dict(k_id=0.9989), "did not hold"), (dict(vds=0.3521), "did not hold")])
-def test_device_data_refuse_a_missing_figure_or_a_bias_not_held(kw, words):
+    (dict(drop="gm_int"), "f0_gm_int"), (dict(drop="dg_g"), "f0_dg_g"),
+    (dict(k_id=1.0011), "did not hold"), (dict(k_id=0.9989), "did not hold"),
+    (dict(vds=0.3521), "did not hold"), (dict(flip=("s", "g")), "add to"),
+    (dict(f_hi=1e8), "not 1e\\+09 Hz")])
+def test_device_data_refuse_a_missing_figure_a_bias_not_held_or_a_garbled_matrix(kw, words):
     req, text = _device_text(**kw)
     with pytest.raises(MeasureError, match=words):
         parse_devices(text, req, T27)
@@ -172,9 +202,9 @@ def test_device_data_take_a_bias_held_just_inside():
 def test_device_data_refuse_a_garbled_or_doubled_figure():
     req, text = _device_text()
     with pytest.raises(MeasureError):
-        parse_devices(text.replace("f0_gm = 0.01", "f0_gm = nan"), req, T27)
+        parse_devices(text.replace("f0_dg_g = 0.01", "f0_dg_g = nan"), req, T27)
     with pytest.raises(MeasureError):
-        parse_devices(text + "\nf0_gm = 0.02", req, T27)
+        parse_devices(text + "\nf0_dg_g = 0.02", req, T27)
 
 
 def test_resistor_and_capacitor_requests_refuse_what_the_kit_does_not_model():
@@ -222,7 +252,7 @@ def test_a_noise_source_with_no_budget_line_fails():
 def sized(tmp_path_factory):
     build = tmp_path_factory.mktemp("sizing")
     d, parts = sizing.size(build=build, log=lambda *a: None)
-    pred = sizing.figures(parts, d.i1, d.ch.i2, 0.0, d.ch.vc, d.vout)
+    pred = sizing.figures(parts, d.i1, d.ch.i2, 0.0, d.ch.vc)
     deck = lna_core.run(d, T27, build / "core")
     return d, parts, pred, deck
 
@@ -246,16 +276,20 @@ def test_m1_noise_cancels_in_the_second_simulation(sized):
 
 def test_predictions_against_the_second_simulation(sized):
     _, _, pred, deck = sized
-    # the deck has no bias circuit: the core's current is M1's and the branch's
+    # the deck has no bias circuit: the core's current is M1's and the branch's, each held
     assert pred.i1_ma + pred.i2_ma == pytest.approx(deck["idd_ma"], rel=0.10)
+    assert pred.i1_ma == pytest.approx(deck["i1_ma"], rel=0.02)
+    assert pred.i2_ma == pytest.approx(deck["i2_ma"], rel=0.02)
     assert abs(pred.gain_1g_db - deck["gain_1g_db"]) <= 0.5
     assert abs(pred.gain_min_db - deck["gain_min_db"]) <= 0.5
+    assert abs(pred.s11_max_db - deck["s11_max_db"]) <= 0.5
     assert abs(pred.nf_1g_db - deck["nf_1g_db"]) <= 0.3
     # OUT sits where the sizing put it (the ideal loop holds it)
     assert deck["vout_v"] == pytest.approx(sized[0].vout, abs=0.01)
     # `make sizing-check` prints the two side by side
     m1_db = 10 * math.log10(deck["m1_on_v2"] / deck["m1_off_v2"])
     for name, p, s in (("idd_core_ma", pred.i1_ma + pred.i2_ma, deck["idd_ma"]),
+                       ("i1_ma", pred.i1_ma, deck["i1_ma"]),
                        ("gain_1g_db", pred.gain_1g_db, deck["gain_1g_db"]),
                        ("gain_min_db", pred.gain_min_db, deck["gain_min_db"]),
                        ("s11_max_db", pred.s11_max_db, deck["s11_max_db"]),
@@ -267,12 +301,15 @@ def test_predictions_against_the_second_simulation(sized):
 def test_the_exact_condition_lies_inside_m4_s_grid_or_fails(sized):
     _, parts, _, _ = sized
     grid = [Fet("pfet_01v8", w, 0.15, 16) for w in (4.0, 8.0, 16.0)]
+
+    def scaled(k):  # M4's conductances (gm, gds, gmb) times k
+        return replace(parts.m4, g=tuple(tuple(x * k for x in row) for row in parts.m4.g))
     # M4's gm around the exact value: the least residual lies inside the grid
-    ok = [replace(parts.m4, gm=parts.m4.gm * k) for k in (0.5, 1.0, 2.0)]
+    ok = [scaled(k) for k in (0.5, 1.0, 2.0)]
     w = sizing._cancel_width(parts, grid, ok)
     assert 4.0 < w < 16.0 and w == pytest.approx(8.0, rel=0.05)
     # every width too weak: the least lies at the grid's wide edge, which must fail
-    weak = [replace(parts.m4, gm=parts.m4.gm * k) for k in (0.1, 0.2, 0.3)]
+    weak = [scaled(k) for k in (0.1, 0.2, 0.3)]
     with pytest.raises(ValueError, match="grid's edge"):
         sizing._cancel_width(parts, grid, weak)
 
@@ -282,3 +319,16 @@ def test_a_reference_kind_the_sizing_does_not_simulate_fails():
     assert (c.of("beta"), c.of("vr")) == (80.0, 100.0)
     with pytest.raises(ValueError, match="reference = 'bandgap'"):
         c.of("bandgap")
+
+
+def test_junction_areas_follow_the_primitive_s_columns():
+    # one finger: each side an end column 0.14 + 0.125 = 0.265 um long; its perimeter has both
+    # long sides, the outer edge and the gate edge (the models take the gate edge off)
+    ad, as_, pd, ps = Fet("nfet_01v8", 2.0, 0.15, 1).junctions()
+    assert (ad, as_) == (pytest.approx(2.0 * 0.265), pytest.approx(2.0 * 0.265))
+    assert (pd, ps) == (pytest.approx(2 * 0.265 + 2 * 2.0), pytest.approx(2 * 0.265 + 2 * 2.0))
+    # two fingers: the drain is the shared middle column (0.28 um), half of it a finger
+    ad, as_, pd, ps = Fet("nfet_01v8", 2.0, 0.15, 2).junctions()
+    assert ad == pytest.approx(2.0 * 0.28 / 2)
+    assert pd == pytest.approx((2 * 0.28 + 2 * 2.0) / 2)
+    assert as_ == pytest.approx(2.0 * 0.265)          # two end columns over two fingers

@@ -1,8 +1,9 @@
 """The 15 corner-temperature points of the LNA's locked specification, and the model header
 of an ngspice deck at one of them.
 
-The points come from signoff/lna.limits.toml (its corners, each at -40, 27 and 85 C, as the
-binding rows' `at` asks), so the sizing predicts at the points signoff judges.  The header
+The points come from signoff/lna.limits.toml: its corners, each at the temperatures its rows'
+`at = {temp = [...]}` name (-40, 27 and 85 C), so the sizing predicts at the points signoff
+judges.  The header
 includes the kit's files the way the kit's own `.lib` sections do, with the MOS process, the
 resistor corner and the capacitor corner chosen apart (architecture section 2.3).
 """
@@ -15,7 +16,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "lna.limits.toml"
-TEMPS = (-40, 27, 85)
 RES = {"typical": "nom", "high": "high", "low": "low"}     # parameters_res_* names
 RESCAP = {"typical": "typical", "high": "high", "low": "low"}
 
@@ -41,13 +41,18 @@ class Point:
 
 
 def points(limits: Path = LIMITS) -> list[Point]:
-    """Every corner of the limits file at -40, 27 and 85 C: 15 points for the LNA."""
+    """Every corner of the limits file at every temperature its rows name: 15 points for the
+    LNA (5 corners at -40, 27 and 85 C)."""
     if not limits.is_file():
         raise FileNotFoundError(f"{limits}: the locked limits file is missing")
     data = tomllib.loads(limits.read_text())
     corners = data.get("corner") or []
     if not corners:
         raise ValueError(f"{limits}: no [[corner]] table")
+    temps = sorted({float(t) for row in data.get("spec", [])
+                    for t in (row.get("at") or {}).get("temp", [])})
+    if not temps:
+        raise ValueError(f"{limits}: no row names its temperatures (at = {{temp = [...]}})")
     out = []
     for c in corners:
         for key in ("name", "process"):
@@ -58,8 +63,8 @@ def points(limits: Path = LIMITS) -> list[Point]:
             if v not in RES:
                 raise ValueError(f"{limits}: corner {c['name']}: {what} = {v!r}, not one of "
                                  f"{sorted(RES)}")
-        for t in TEMPS:
-            out.append(Point(c["name"], c["process"], res, cap, float(t), float(c.get("vdd", 1.8))))
+        for t in temps:
+            out.append(Point(c["name"], c["process"], res, cap, t, float(c.get("vdd", 1.8))))
     return out
 
 

@@ -22,6 +22,7 @@ class Network:
     _y: list[tuple[str, str, object]] = field(default_factory=list)     # a, b, y(w) or number
     _g: list[tuple[str, str, str, str, float]] = field(default_factory=list)
     noise: dict[str, tuple[str, str, float]] = field(default_factory=dict)
+    _blk: list[tuple[str, str, float, float]] = field(default_factory=list)
 
     def _node(self, n: str) -> None:
         if n != "0" and n not in self.nodes:
@@ -57,6 +58,21 @@ class Network:
             self._node(n)
         self._g.append((out_p, out_n, ctl_p, ctl_n, g))
 
+    def block(self, nodes: list[str], g, c) -> None:
+        """A multi-terminal device by its admittance matrix Y = g + j omega c between
+        `nodes` (rows: current into each node per volt on each node)."""
+        n = len(nodes)
+        if len(g) != n or len(c) != n or any(len(r) != n for r in (*g, *c)):
+            raise ValueError(f"block on {nodes}: g and c must be {n} x {n}")
+        for a in nodes:
+            self._node(a)
+        for i, a in enumerate(nodes):
+            for j, b in enumerate(nodes):
+                gij, cij = g[i][j], c[i][j]
+                if not (math.isfinite(gij) and math.isfinite(cij)):
+                    raise ValueError(f"block on {nodes}: entry {a},{b} is not a number")
+                self._blk.append((a, b, gij, cij))
+
     def i_noise(self, name: str, a: str, b: str, psd: float) -> None:
         if name in self.noise:
             raise ValueError(f"noise source {name!r} given twice")
@@ -75,6 +91,10 @@ class Network:
             for p, q, s in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
                 if p != "0" and q != "0":
                     m[ix[p], ix[q]] += s * v
+        for a, b, g, c in self._blk:
+            # the current into a per volt on b: a KCL row of a, a column of b
+            if a != "0" and b != "0":
+                m[ix[a], ix[b]] += g + 1j * w * c
         for op, on, cp, cn, g in self._g:
             # KCL rows: current leaving out_p through the source, entering out_n
             for row, sr in ((op, 1), (on, -1)):

@@ -7,8 +7,8 @@ Two references on kit devices, both from VDD alone (architecture section 3.2):
          I = 2 (1 - 1/sqrt K)^2 / (mu Cox (W/L) R^2): the current rises as mobility and R fall
          (hot, res low: the most-current points, DR-1, DR-15), and gm of a device it biases
          holds near 1/R.
-  vr     a resistor from VDD into a diode-connected nfet: I = (VDD - Vgs) / R.  It rises when
-         R is low and Vgs falls (fast, hot), less than beta when hot.
+  vr     a resistor from VDD into a diode-connected nfet: I = (VDD - Vgs) / R.  It is
+         highest where R is low; hot, R's rise outweighs Vgs's fall and it falls a little.
 
 These are the sizing's first-order models of how each branch's current moves over the 15
 points; the block's bias circuit (with its start-up) is drawn with the LNA schematic.  The

@@ -38,7 +38,8 @@ from arkrf.lna.corners import Point
 from arkrf.lna.devices import Bias as FetBias, Data, Fet, Mim, Op, Requests, Res, measure, \
     measure_points
 from arkrf.lna.network import K_B, Network
-from arkrf.tech.sky130 import GRID_NM, POLY_SHEET_MOHM
+from arkrf.primitives.mosfet import STRAP_PC
+from arkrf.tech.sky130 import GRID_NM, POLY_SHEET_MOHM, rule
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "sizing"
@@ -47,6 +48,7 @@ T0 = 290.0
 BAND = (0.5e9, 1.7e9)
 F0 = 1e9
 P_IN_DBM = -10.0          # the swing lines are at the p1db row's input level
+VDD = 1.8                 # every corner of the locked table (architecture 2.3)
 
 
 @dataclass(frozen=True)
@@ -138,11 +140,21 @@ class Design:
 
 
 def gate_resistance(fet: Fet, straps: int = 2) -> float:
-    """Gate resistance of the primitive (ohm): each finger's poly, w/l squares, distributed:
-    R/12 strapped at both ends, R/3 at one; fingers in parallel."""
-    squares = fet.w / fet.l
-    r_finger = POLY_SHEET_MOHM / 1000 * squares / (12 if straps == 2 else 3)
-    return r_finger / fet.m
+    """Gate resistance of the primitive (ohm).  Each finger: its poly over the diffusion, w/l
+    squares, distributed (R/12 strapped at both ends, R/3 at one), in series with the neck of
+    gate poly from the diffusion's edge to the strap's poly, (STRAP_PC - licon.8)/l squares
+    at each strapped end (the two ends in parallel when both are); fingers in parallel.  The
+    strap's own poly and contact are left out: wide, and shared by all fingers."""
+    sheet = POLY_SHEET_MOHM / 1000
+    r_finger = sheet * fet.w / fet.l
+    r_neck = sheet * (STRAP_PC - rule("licon.8")) / 1000 / fet.l
+    if straps == 2:
+        per = r_finger / 12 + r_neck / 2
+    elif straps == 1:
+        per = r_finger / 3 + r_neck
+    else:
+        raise ValueError(f"straps = {straps!r}: 1 (one end) or 2 (both ends)")
+    return per / fet.m
 
 
 def hand_gm4(gm2: float, r1: float, rs: float = 50.0) -> float:
@@ -182,16 +194,11 @@ class Parts:
 
 def _fet(net: Network, name: str, op: Op, d: str, g: str, s: str, b: str, rg: float,
          temp: float) -> None:
+    """A transistor by its terminal admittance matrix (device data), its gate resistance in
+    series (the models carry none), its drain noise between drain and source."""
     gi = f"{name}_g"
     net.r(g, gi, max(rg, 1e-6), temp, f"{name}.rg")
-    net.gm(d, s, gi, s, op.gm)
-    net.gm(d, s, b, s, op.gmb)
-    net.r(d, s, 1 / op.gds)
-    net.c(gi, s, op.cgs)
-    net.c(gi, d, op.cgd)
-    net.c(gi, b, op.cgb)
-    net.c(s, b, op.csb)
-    net.c(d, b, op.cdb)
+    net.block([d, gi, s, b], op.g, op.c)
     net.i_noise(f"{name}.id", d, s, op.sid)
 
 
@@ -261,7 +268,7 @@ def transfer(net: Network, f: float, rs: float) -> dict:
     return net.solve(f, {"src": 1.0 / rs})
 
 
-def figures(pt: Parts, i1: float, i2: float, bias: float, vc: float, vout: float) -> Figures:
+def figures(pt: Parts, i1: float, i2: float, bias: float, vc: float) -> Figures:
     b = pt.bench
     net = network(pt)
     v0 = transfer(net, F0, b.rs)
@@ -282,7 +289,7 @@ def figures(pt: Parts, i1: float, i2: float, bias: float, vc: float, vout: float
         nf_1g_db=10 * math.log10(f), shares=shares, m1_cancel_db=cancel,
         idd_ma=(i1 + i2 + bias) * 1e3, i1_ma=i1 * 1e3, i2_ma=i2 * 1e3, bias_ma=bias * 1e3,
         v_x=vs * abs(v0["x"]), v_y=vs * abs(v0["y"]), v_g4=vs * abs(v0["g4"]),
-        v_out=vs * abs(v0["out"]), i2_peak_ma=vs * abs(v0["g2"]) * pt.m2.gm * 1e3,
+        v_out=vs * abs(v0["out"]), i2_peak_ma=vs * abs(v0["m2_g"]) * pt.m2.gm * 1e3,
         out_window=win,
         gm4r1_over_gm2rs=pt.m4.gm * pt.r1 / (pt.m2.gm * b.rs))
 
@@ -333,7 +340,7 @@ def requests(d: Design, i1: float, i2: float, vy: float, m4: Fet | None = None) 
     return Requests(
         fets=[(d.m1, FetBias(i1, vy)), (d.m2, FetBias(i2, ch.vc)),
               (d.m3, FetBias(i2, d.vout - ch.vc, ch.vc)),
-              (m4 or d.m4, FetBias(i2, 1.8 - d.vout))],
+              (m4 or d.m4, FetBias(i2, VDD - d.vout))],
         res=[d.r1, d.rb2, d.rf, d.r_sense] + ([d.r_shunt] if d.r_shunt else []),
         mims=[d.cc2, d.cc4] + ([d.c_shunt] if d.r_shunt else []))
 
@@ -397,14 +404,23 @@ def size(ch: Choices = Choices(), build: Path = BUILD, log=print) -> tuple[Desig
 
 
 def _interp_op(grid: list[Fet], ops: list[Op], w: float) -> Op:
-    ws = np.log([f.w for f in grid])
-    vals = {}
-    for k in ("vgs", "vth", "vdsat", "gm", "gmb", "gds", "cgs", "cgd", "cgb", "csb", "cdb",
-              "sid"):
-        vals[k] = float(np.exp(np.interp(math.log(w), ws, np.log([abs(getattr(o, k)) + 1e-30
-                                                                  for o in ops]))))
+    """M4's data at finger width w, between the grid's widths (linear in log w; the noise
+    in log of itself)."""
+    x = np.log([f.w for f in grid])
+    lw = math.log(w)
+
+    def lin(vals):
+        return float(np.interp(lw, x, vals))
     o = ops[0]
-    return Op(Fet(o.fet.model, w, o.fet.l, o.fet.m), o.bias, o.point, **vals)
+    mat = {}
+    for k in ("g", "c"):
+        mat[k] = tuple(tuple(lin([getattr(op, k)[i][j] for op in ops]) for j in range(4))
+                       for i in range(4))
+    sid = float(np.exp(lin(np.log([op.sid for op in ops]))))
+    return Op(Fet(o.fet.model, w, o.fet.l, o.fet.m), o.bias, o.point,
+              lin([op.vgs for op in ops]), lin([op.vth for op in ops]),
+              lin([op.vdsat for op in ops]), lin([op.gm_int for op in ops]), sid,
+              mat["g"], mat["c"])
 
 
 def _cancel_width(parts: Parts, grid: list[Fet], ops: list[Op], log=print) -> float:
@@ -467,7 +483,7 @@ def predict(d: Design, refs: dict, build: Path = BUILD, jobs: int = 1) -> dict[P
     out = {}
     for p, (i1, i2, ib) in plan.items():
         PARTS[p.key] = _parts(d, data[p], p)
-        out[p] = figures(PARTS[p.key], i1, i2, ib, ch.vc, d.vout)
+        out[p] = figures(PARTS[p.key], i1, i2, ib, ch.vc)
     return out
 
 
@@ -488,14 +504,13 @@ def budget_back(figs: dict[Point, Figures], limit_ma: float = 25.0) -> dict:
 
 # ---- printing ----------------------------------------------------------------------------
 
-SHARE_LINES = (  # budget line: noise sources (architecture 3.4)
-    ("m2", ("m2.id", "m2.rg")),
+SHARE_LINES = (  # architecture 3.4's noise budget lines, and the sources each holds
+    ("m2", ("m2.id",)),
     ("r1", ("r1",)),
-    ("m4", ("m4.id", "m4.rg", "rf")),
-    ("m1_residual", ("m1.id", "m1.rg")),
-    ("out_resistors", ("r_sense", "r_shunt", "m3.id", "m3.rg")),
-    ("rb2", ("rb2",)),
-    ("bench_inductor", ("bench.l_loss",)),
+    ("m4", ("m4.id",)),
+    ("m1_residual", ("m1.id",)),
+    ("out_loop_bias", ("r_sense", "r_shunt", "m3.id", "rf", "rb2")),
+    ("gate_r_losses", ("m1.rg", "m2.rg", "m3.rg", "m4.rg", "bench.l_loss")),
 )
 
 
@@ -510,15 +525,39 @@ def lines(f: Figures) -> dict[str, float]:
 
 
 def hand_lines(pt: Parts, a1: float) -> dict[str, float]:
-    """The hand relations of architecture 3.1/3.4, from the same device data."""
-    rs = pt.bench.rs
-    g2 = pt.m2.gamma
-    g4 = pt.m4.gamma
+    """The hand relations of architecture 3.1/3.4, from the same device data: M2's gate
+    divider k2 = Cc2/(Cc2 + Cgs + Cgb + 2 Cgd) (the cascode holds M2's Miller gain near 1),
+    signal current gm2 k2 per volt of the source's open-circuit voltage."""
+    rs, b = pt.bench.rs, pt.bench
     k2 = pt.cc2 / (pt.cc2 + pt.m2.cgs + pt.m2.cgb + 2 * pt.m2.cgd)
-    return {"m2": g2 / (pt.m2.gm * k2 ** 2 * rs), "r1": 1 / a1,
-            "m4": g4 * pt.m4.gm / ((pt.m2.gm * k2) ** 2 * rs),
-            "out_resistors": (1 / pt.r_sense + (1 / pt.r_shunt if pt.r_shunt else 0))
-            / ((pt.m2.gm * k2) ** 2 * rs)}
+    gsig = pt.m2.gm * k2
+    w0 = 2 * math.pi * F0
+    r_par = (w0 * b.l_sh) ** 2 / b.r_sh          # the inductor's loss as a shunt at X
+    return {"m2": pt.m2.gamma * pt.m2.gm / (gsig ** 2 * rs), "r1": 1 / a1,
+            "m4": pt.m4.gamma * pt.m4.gm / (gsig ** 2 * rs),
+            "out_loop_bias": (1 / pt.r_sense + (1 / pt.r_shunt if pt.r_shunt else 0))
+            / (gsig ** 2 * rs),
+            "gate_r_losses": (pt.rg["m2"] * pt.m2.gm ** 2 + pt.rg["m4"] * pt.m4.gm ** 2)
+            / (gsig ** 2 * rs) + rs / r_par}
+
+
+def gap_factors(pt: Parts) -> dict[str, float]:
+    """Why the exact gm4 differs from gm2 Rs / R1, at 1 GHz: M2's and M4's gate dividers, the
+    share of M2's drain current that the cascode passes to a shorted OUT, and the ratio of
+    M1's noise voltages at Y and X against R1/Rs.  Their product is the exact gm4 over the
+    hand one, to the extent that the two paths add at OUT alone."""
+    net = network(pt)
+    v = transfer(net, F0, pt.bench.rs)
+    k2 = abs(v["m2_g"] / v["x"])
+    k4 = abs(v["m4_g"] / v["y"])
+    vn = net.solve(F0, {"y": -1.0, "x": 1.0})          # M1's noise current, drain to source
+    ratio = abs(vn["y"] / vn["x"]) / (pt.r1 / pt.bench.rs)
+    short = network(pt)
+    short.r("out", "0", 1e-6)
+    vc = short.solve(F0, {"c": -1.0})                  # M2's drain current out of node c
+    casc = abs(vc["out"] / 1e-6)
+    return {"k2": k2, "k4": k4, "cascode": casc, "noise_ratio": ratio,
+            "product": k2 * casc / (k4 * ratio)}
 
 
 def report(d: Design, parts: Parts, figs: dict[Point, Figures], log=print) -> None:
@@ -564,8 +603,8 @@ def report(d: Design, parts: Parts, figs: dict[Point, Figures], log=print) -> No
 
 # ---- the study document -------------------------------------------------------------------
 
-BUDGET = {"m2": 0.30, "r1": 0.22, "m4": 0.08, "m1_residual": 0.03, "out_resistors": 0.04,
-          "rb2": None, "bench_inductor": 0.03}   # architecture 3.4 (rb2: no line of its own)
+BUDGET = {"m2": 0.30, "r1": 0.22, "m4": 0.08, "m1_residual": 0.03, "out_loop_bias": 0.04,
+          "gate_r_losses": 0.03}                 # architecture 3.4
 NOISE_POINTS = ("tt_27", "ss_rl_85", "ff_rl_85", "ss_rh_85")
 SWEEP_FINGERS = (100, 150, 200, 250, 300)        # M2 of 350 to 1050 um, 3.5 um fingers
 
@@ -582,7 +621,7 @@ def sweep(ch: Choices, build: Path = BUILD) -> list[tuple]:
             # a width whose condition no M4 can meet is a row of the table, with its reason
             out.append((c, None, str(e)))
             continue
-        out.append((d, parts, figures(parts, d.i1, c.i2, c.bias_ma * 1e-3, c.vc, d.vout)))
+        out.append((d, parts, figures(parts, d.i1, c.i2, c.bias_ma * 1e-3, c.vc)))
     return out
 
 
@@ -590,11 +629,13 @@ def _commit() -> str:
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                              capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "arkrf", "signoff"], cwd=ROOT,
-                               check=True, capture_output=True, text=True).stdout.strip()
+        # what the figures follow from: the code and the locked table (not signoff/pending)
+        dirty = subprocess.run(["git", "status", "--porcelain", "arkrf",
+                                "signoff/lna.limits.toml"], cwd=ROOT, check=True,
+                               capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as e:
         raise RuntimeError(f"cannot name the commit the figures come from: {e}") from None
-    return rev + (" with uncommitted changes under arkrf/ or signoff/" if dirty else "")
+    return rev + (" with uncommitted changes under arkrf/ or to the limits" if dirty else "")
 
 
 def doc(d: Design, parts: Parts, figs: dict, refs: dict, sw: list, commit: str,
@@ -604,6 +645,7 @@ def doc(d: Design, parts: Parts, figs: dict, refs: dict, sw: list, commit: str,
     typ = by["tt_27"]
     gm4_hand = hand_gm4(parts.m2.gm, parts.r1, parts.bench.rs)
     hand = hand_lines(parts, ch.a1)
+    gf = gap_factors(parts)
     bb = budget_back(figs)
     t = refs[corners.typical()]
     run = f"`python3 -m arkrf.lna.sizing --doc` at commit {commit}"
@@ -646,30 +688,35 @@ def doc(d: Design, parts: Parts, figs: dict, refs: dict, sw: list, commit: str,
           f"VDD - Vdsat4 = {typ.out_window[1]:.3f} V |",
           f"| Cc2, Cc4 | {d.cc2.w} um square, {d.cc4.w} um square | {parts.cc2 * 1e12:.2f}, "
           f"{parts.cc4 * 1e12:.2f} pF from the model |", "",
-          "Device data at tt 27 C (operating points; gamma = S_id/(4 k T gm) from `.noise` at "
-          "1 GHz with every noise source of the model):", "",
-          "| device | Id (mA) | gm (mS) | gmb (mS) | gds (mS) | Cgs (fF) | Cgd (fF) | Vdsat (V) "
-          "| gamma |", "|---|---|---|---|---|---|---|---|---|"]
+          "Device data at tt 27 C (arkrf/lna/devices.py: each device at its operating point, "
+          "its terminal admittances at 1 MHz and 1 GHz, which hold the kit's source and drain "
+          "diffusion resistance; BSIM4's own gm, at the internal nodes, beside them; gamma = "
+          "S_id/(4 k T gm) from `.noise` at 1 GHz with every noise source of the model):", "",
+          "| device | Id (mA) | gm (mS) | BSIM4 gm (mS) | gmb (mS) | gds (mS) | Cgs (fF) | "
+          "Cgd (fF) | Vdsat (V) | gamma |", "|---|---|---|---|---|---|---|---|---|---|"]
     for name, op in (("M1", parts.m1), ("M2", parts.m2), ("M3", parts.m3), ("M4", parts.m4)):
-        w.append(f"| {name} | {op.bias.id * 1e3:.3f} | {op.gm * 1e3:.2f} | {op.gmb * 1e3:.2f} | "
-                 f"{op.gds * 1e3:.3f} | {op.cgs * 1e15:.0f} | {op.cgd * 1e15:.1f} | "
-                 f"{op.vdsat:.3f} | {op.gamma:.2f} |")
+        w.append(f"| {name} | {op.bias.id * 1e3:.3f} | {op.gm * 1e3:.2f} | "
+                 f"{op.gm_int * 1e3:.2f} | {op.gmb * 1e3:.2f} | {op.gds * 1e3:.3f} | "
+                 f"{op.cgs * 1e15:.0f} | {op.cgd * 1e15:.1f} | {op.vdsat:.3f} | "
+                 f"{op.gamma:.2f} |")
     w += ["", "## The cancellation condition", "",
           f"Hand: gm4 R1 = gm2 Rs gives gm4 = {parts.m2.gm * 1e3:.1f} mS x 50 / "
           f"{parts.r1:.1f} ohm = {gm4_hand * 1e3:.2f} mS. Exact, from the network with body "
-          f"effect, output conductance, every capacitance, the coupling dividers and the input "
-          f"match: gm4 = {parts.m4.gm * 1e3:.2f} mS, {parts.m4.gm / gm4_hand:.3f} of the hand "
-          f"value. The gap is mostly the two coupling dividers: M2's gate sees "
-          f"{parts.cc2 / (parts.cc2 + parts.m2.cgg + parts.m2.cgd):.3f} of X (Cc2 against "
-          f"Cgg2 and the cascode's Miller share of Cgd2) and M4's gate "
-          f"{parts.cc4 / (parts.cc4 + parts.m4.cgg):.3f} of Y, and gmb1 raises the common-gate "
-          "gain over gm1 R1.", "",
+          f"effect, output conductance, the diffusion resistance, every capacitance, the "
+          f"coupling dividers and the input match: gm4 = {parts.m4.gm * 1e3:.2f} mS, {parts.m4.gm / gm4_hand:.3f} of the hand "
+          f"value. At 1 GHz the network gives the parts of that gap: M2's gate sees "
+          f"{gf['k2']:.3f} of X and M4's gate {gf['k4']:.3f} of Y (the coupling dividers), the "
+          f"cascode passes {gf['cascode']:.3f} of M2's drain current to a shorted OUT (gds2 "
+          f"and the cascode node's capacitance take the rest), and M1's noise voltages at Y "
+          f"and X stand in {gf['noise_ratio']:.3f} times R1/Rs; k2 x cascode / (k4 x ratio) = "
+          f"{gf['product']:.3f}.", "",
           f"At that gm4, M1's noise at the load is {typ.m1_cancel_db:.1f} dB against its level "
           "with M2's gate at AC ground (tests/test_sizing.py holds it at least 20 dB below in "
           "the network and in a second simulation of the sized core in ngspice).", "",
           "## Noise budget: F - 1 at 1 GHz by source", "",
           "Each line from the network (every noise source of the models at the point's "
-          "temperature, source and load noiseless, F referred to 290 K as architecture 2.4 "
+          "temperature, each transistor's S_id with all its model's parts at 1 GHz, flicker "
+          "too; source and load noiseless, F referred to 290 K as architecture 2.4 "
           "writes it), beside architecture 3.4's line. The hand column is the relation of 3.1 "
           "at tt 27 C with the same device data and M2's divider.", "",
           "| line | budget | hand, tt 27 | " + " | ".join(NOISE_POINTS) + " |",
@@ -691,16 +738,31 @@ def doc(d: Design, parts: Parts, figs: dict, refs: dict, sw: list, commit: str,
     for name in ("m1", "m2", "m3", "m4"):
         w.append(f"| {name.upper()} | " + " | ".join(
             f"{getattr(pts[k], name).gamma:.2f}" for k in NOISE_POINTS) + " |")
+    for name in ("m1", "m2", "m3", "m4"):
+        t0 = getattr(pts["tt_27"], name)
+        for k in NOISE_POINTS[1:]:
+            op = getattr(pts[k], name)
+            if op.gamma > 1.5 * t0.gamma:
+                dgm = abs(op.gm / t0.gm - 1) * 100
+                w += ["", f"{name.upper()}'s gamma at {k} is {op.gamma / t0.gamma:.1f} times its "
+                      f"value at tt 27 C at a gm within {dgm:.0f} % of it: the models' drain "
+                      "noise S_id itself rises there, and the line with it."]
     w += ["", "Lines that the budget holds and this sizing does not are figures to close, not "
           "changed limits: see 'Open' below.", "",
           "## Swings at an input of -10 dBm (the p1db row's level), peak", "",
           "| point | X (V) | Y (V) | M4's gate (V) | OUT (V) | M2's drain current (mA) | "
-          "branch current (mA) | OUT's window (V) |", "|---|---|---|---|---|---|---|---|"]
+          "branch current (mA) | peak over bias | OUT's window (V) |",
+          "|---|---|---|---|---|---|---|---|---|"]
     for k in ("tt_27", "ss_rl_85", "ff_rl_85", "ss_rh_85", "ff_rh_m40"):
         f = by[k]
         w.append(f"| {k} | {f.v_x:.3f} | {f.v_y:.3f} | {f.v_g4:.3f} | {f.v_out:.3f} | "
-                 f"{f.i2_peak_ma:.2f} | {f.i2_ma:.2f} | {f.out_window[0]:.2f} to "
-                 f"{f.out_window[1]:.2f} |")
+                 f"{f.i2_peak_ma:.2f} | {f.i2_ma:.2f} | {f.i2_peak_ma / f.i2_ma:.2f} | "
+                 f"{f.out_window[0]:.2f} to {f.out_window[1]:.2f} |")
+    over = {p.key: f.i2_peak_ma / f.i2_ma for p, f in figs.items()}
+    w += ["", f"M2's drain current is the linear model's peak, gm2 times its gate's swing: over "
+          f"the 15 points it is {min(over.values()):.2f} to {max(over.values()):.2f} times the "
+          "branch's bias (worst at " + max(over, key=over.get) + "). Above 1 the class-A "
+          "branch, which M4 shares, would cut off on the negative swing before -10 dBm."]
     w += ["", f"OUT's window is Vc + Vdsat3 to VDD - Vdsat4 (BSIM's Vdsat at the operating "
           f"point); OUT sits at {d.vout} V, so it has "
           f"{min(d.vout - typ.out_window[0], typ.out_window[1] - d.vout):.3f} V each way at tt "

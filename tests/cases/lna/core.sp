@@ -3,8 +3,9 @@
 * the sizing's predictions are held against.  Kit devices, resistors and MIM capacitors as
 * sized; gate resistance as explicit resistors (the kit's models carry none); VB1, M2's gate
 * bias, VC and the DC loop are ideal sources.  Source and load are noiseless (architecture
-* section 2.4).  Prints, in mA, dB and V^2/Hz:
-*   idd_ma, gain_1g_db, gain_min_db, s11_max_db, nf_1g_db, m1_on_v2, m1_off_v2
+* section 2.4).  Prints, in mA, V, dB and V^2/Hz:
+*   idd_ma, i1_ma, i2_ma, vout_v, gain_1g_db, gain_min_db, s11_max_db, s11_1g_db, nf_1g_db,
+*   m1_on_v2, m1_off_v2
 {header}
 vdd vdd 0 {vdd}
 
@@ -16,7 +17,8 @@ lsh x xl 22n
 rlsh xl 0 {r_lsh}
 clsh x 0 {c_lsh}
 
-* M1, common gate, with R1 to VDD
+* M1, common gate, with R1 to VDD; X sits at M1's current times the inductor's loss, so VB1
+* is M1's Vgs above that
 vb1 vb1 0 {vb1}
 rg1 vb1 g1i {rg1}
 {m1}
@@ -57,16 +59,23 @@ op
 * supply current (mA) and OUT's level (V)
 let idd = -i(vdd)*1e3
 echo "idd_ma = $&idd"
+let i1 = @m.xm1.m{nmodel}[id]*1e3
+let i2 = @m.xm2.m{nmodel}[id]*1e3
+echo "i1_ma = $&i1"
+echo "i2_ma = $&i2"
 let vo = v(out)
 echo "vout_v = $&vo"
-* S21 = 2 V(load)/Vs and S11 = 2 V(src)/Vs - 1 with Vs = 1 V, in dB
-ac dec 40 1e8 1e10
+* S21 = 2 V(load)/Vs and S11 = 2 V(src)/Vs - 1 with Vs = 1 V, in dB, over the band in 20 MHz
+* steps (both edges and 1 GHz are points)
+ac lin 61 0.5e9 1.7e9
 let s21 = db(2*v(ld))
 let s11 = db(2*v(src) - 1)
 meas ac g1 find s21 at=1e9
-meas ac gmin min s21 from=0.5e9 to=1.7e9
-meas ac smax max s11 from=0.5e9 to=1.7e9
+meas ac q1 find s11 at=1e9
+meas ac gmin min s21
+meas ac smax max s11
 echo "gain_1g_db = $&g1"
+echo "s11_1g_db = $&q1"
 echo "gain_min_db = $&gmin"
 echo "s11_max_db = $&smax"
 * one frequency: the noise plot made is the spectrum, and it is current
