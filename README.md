@@ -168,45 +168,49 @@ Two cases fail and stay in as listed misses (xfail, strict; `signoff/pending`):
 
 ## The LNA's sizing (no schematic yet)
 
-`arkrf/lna/sizing.py` sizes the core of architecture section 3 from ngspice operating points
-of the kit's models (`arkrf/lna/devices.py`: gm, gmb, gds, the capacitances and each device's
-drain noise at 1 GHz), then solves the core in its bench as a nodal network at each frequency
+`arkrf/lna/sizing.py` sizes the core of architecture section 3 from ngspice at the operating
+points of the kit's models (`arkrf/lna/devices.py`: each device's terminal admittances at
+1 MHz and 1 GHz, which hold the kit's diffusion resistance, and its drain noise at 1 GHz),
+then solves the core in its bench as a nodal network at each frequency
 (`arkrf/lna/network.py`). It chooses M2 (200 x 3.5 um), the branch current, the cascode node,
 A1, the coupling capacitors and the references; it solves M1 for the match, R1's length, OUT's
-level and M4 for the exact cancellation condition. From `make sizing` at commit 9070fff
+level and M4 for the exact cancellation condition. From `make sizing` at commit 83cf214
 (`docs/studies/cancellation.md`, where every table is):
 
 | at tt 27 C | value | hand |
 |---|---|---|
-| M1 | 24 x 3.5 um at 1.72 mA, input conductance 20.00 mS with R1's loading | 1/Rs = 20 mS |
+| M1 | 25 x 3.5 um at 1.731 mA, input conductance 20.02 mS with R1's loading | 1/Rs = 20 mS |
 | R1 | 249.9 ohm, A1 = 5.0 | A1 Rs |
-| M4 | 16 x 7.135 um pfet, gm4 = 23.02 mS | gm2 Rs / R1 = 26.34 mS (the exact value is 0.874 of it: the coupling dividers and gmb1) |
-| M1's noise at the load | -23.8 dB against M2's gate at AC ground | |
-| F - 1 at 1 GHz | 0.711 (M2 0.368, R1 0.205, M4 0.103, the rest 0.035) | M2 0.338, R1 1/A1 = 0.200, M4 0.069 |
-| IDD | 13.72 mA (M1 1.72, branch 11.0, bias 1.0) | |
+| M4 | 16 x 7.505 um pfet, gm4 = 22.48 mS | gm2 Rs / R1 = 25.92 mS; the exact value is 0.867 of it (coupling dividers 0.899 and 0.957, the cascode passes 0.899 of M2's current) |
+| M1's noise at the load | -22.7 dB against M2's gate at AC ground | |
+| F - 1 at 1 GHz | 0.738 (M2 0.374, R1 0.204, M4 0.094, the rest 0.066) | M2 0.349, R1 1/A1 = 0.200, M4 0.071 |
+| IDD | 13.73 mA (M1 1.73, branch 11.0, bias 1.0) | |
 
 Predicted at the 15 points (each branch's current times its simulated reference's rise):
-IDD 9.72 to 16.69 mA (most at ff_rl/85 C; 25 mA there allows 20.55 mA at tt 27 C), gain at
-1 GHz 15.61 to 17.59 dB, band minimum 15.05 to 16.82 dB, S11 at most -10.89 dB, NF at 1 GHz
-1.78 to 3.36 dB (worst ff_rl/85 C). Not yet within the plan's budgets: the gain spread
-(2.54 dB against 1.3 dB), the noise lines at the hot points and OUT's swing at -10 dBm; each
-is a row of `signoff/pending`.
+IDD 9.73 to 16.71 mA (most at ff_rl/85 C; 25 mA there allows 20.55 mA at tt 27 C), gain at
+1 GHz 15.50 to 17.44 dB, band minimum 14.92 to 16.64 dB, S11 at most -11.07 dB, NF at 1 GHz
+1.83 to 3.43 dB (worst ff_rl/85 C). Not met yet: the band minimum at ff_rl/85 C is below the
+gain row's 15 dB, the gain spread is 2.52 dB against the plan's 1.3 dB, several noise lines
+are over architecture 3.4's budget, and OUT's swing at -10 dBm outgrows its window; each is a
+row of `signoff/pending`.
 
 The second simulation: the sized core as an ngspice deck with ideal bias
-(`tests/cases/lna/core.sp`), tt 27 C, against the sizing (`make sizing-check`, commit 9070fff;
-`tests/test_sizing.py` holds IDD within 10 %, gain within 0.5 dB, NF within 0.3 dB, and M1's
-noise at least 20 dB below its level with M2's gate at AC ground):
+(`tests/cases/lna/core.sp`), tt 27 C, against the sizing (`make sizing-check`, commit 83cf214;
+`tests/test_sizing.py` holds M1's and the branch's currents within 2 %, the core's IDD within
+10 %, gain and S11 within 0.5 dB, NF within 0.3 dB, and M1's noise at least 20 dB below its
+level with M2's gate at AC ground):
 
 | figure | deck | sizing |
 |---|---|---|
-| IDD of the core (mA) | 12.61 | 12.72 |
-| gain at 1 GHz (dB) | 16.67 | 16.92 |
-| gain, band minimum (dB) | 16.03 | 16.25 |
-| S11, band maximum (dB) | -11.76 | -11.44 |
-| NF at 1 GHz (dB) | 2.408 | 2.331 |
-| M1's noise at the load, against M2's gate at AC ground (dB) | -21.98 | -23.8 |
+| IDD of the core (mA) | 12.71 | 12.73 |
+| M1's current (mA) | 1.713 | 1.731 |
+| gain at 1 GHz (dB) | 16.78 | 16.78 |
+| gain, band minimum (dB) | 16.08 | 16.09 |
+| S11, band maximum (dB) | -11.63 | -11.63 |
+| NF at 1 GHz (dB) | 2.404 | 2.400 |
+| M1's noise at the load, against M2's gate at AC ground (dB) | -22.6 | -22.66 |
 
-The T_min study (`arkrf/lna/tmin.py`, `docs/studies/tmin.md`, `make tmin` at commit 9070fff):
+The T_min study (`arkrf/lna/tmin.py`, `docs/studies/tmin.md`, `make tmin` at commit 83cf214):
 fT of nfet_01v8 at l = 0.15 um and Vds = 0.9 V is 31.3 GHz at 20 uA/um (tt 27 C) and still
 rising at 100 uA/um (56.1 GHz); gm/(2 pi Cgg) lies within 0.930 to 0.946 of it at all 126
 points. T_min = 674 K x f/fT (gamma 2, delta 4, |c| 0.395; gamma the channel thermal-noise
