@@ -111,7 +111,9 @@ timing script was written) took 0.32 to 0.42 s, about a third of each run.
 on this machine's 8 cores and 76.4 s under `taskset -c 0,1` (101 s of CPU), against the budget
 of 180 core-minutes. With the measurement code and its hand cases: 68.1 s on 8 cores (commit
 de91fc6) and 88.2 s under `taskset -c 0,1` (129 s of user and system CPU, commit 738b690),
-each from `time` around the whole `.ci/run`.
+each from `time` around the whole `.ci/run`. With the LNA's sizing and the T_min study and
+their tests: 107.7 s on 8 cores and 140.5 s under `taskset -c 0,1` (192 s of user and system
+CPU), both at commit 54ec987.
 
 ## Measurement code (`arkrf/measure/`)
 
