@@ -251,7 +251,7 @@ def test_a_noise_source_with_no_budget_line_fails():
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     build = tmp_path_factory.mktemp("sizing")
-    d, parts = sizing.size(build=build, log=lambda *a: None)
+    d, parts = sizing.size(build=build)
     pred = sizing.figures(parts, d.i1, d.ch.i2, 0.0, d.ch.vc)
     deck = lna_core.run(d, T27, build / "core")
     return d, parts, pred, deck

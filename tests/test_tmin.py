@@ -186,3 +186,10 @@ def test_deck_ft_against_gm_over_cgg(small):
 def test_deck_ft_rises_with_density(small):
     assert small[20.0].ft_ghz > small[5.0].ft_ghz
     assert small[20.0].vgs > small[5.0].vgs
+
+
+def test_uncommitted_paths_keep_their_first_letter():
+    # the first status line starts with a space (" M"): nothing may strip it before the cut
+    status = " M arkrf/lna/sizing.py\n?? docs/studies/tmin.md\nM  tests/test_tmin.py"
+    assert tmin.uncommitted(status, {"docs/studies/tmin.md"}) == [
+        "arkrf/lna/sizing.py", "tests/test_tmin.py"]

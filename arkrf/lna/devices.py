@@ -29,10 +29,10 @@ from pathlib import Path
 
 from arkrf.lna.corners import Point, header
 from arkrf.measure import MeasureError, read_figures
+from arkrf.measure.noise import K_B
 from arkrf.primitives.mosfet import DIFF_END, GATE_TO_CONT
 from arkrf.spice import SpiceError, ngspice
 
-K_B = 1.380649e-23
 MODELS = {"nfet_01v8": "sky130_fd_pr__nfet_01v8", "pfet_01v8": "sky130_fd_pr__pfet_01v8"}
 RES_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)   # the kit's res_high_po models (um)
 SERVO_GAIN = 1e4

@@ -13,7 +13,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-K_B = 1.380649e-23
+from arkrf.measure.noise import K_B  # noqa: F401  (the sizing imports it from here)
 
 
 @dataclass

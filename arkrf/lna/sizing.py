@@ -17,9 +17,11 @@ What is chosen and what is solved:
           (gm1 + gmb1 + gds1) / (1 + gds1 R1), is 1/Rs; R1's length; OUT's level, the middle
           of what M3 and M4 leave; M4's finger width so that M1's noise at OUT is least at
           1 GHz (the exact condition), beside the hand condition gm4 R1 = gm2 Rs.
-Every device number comes from ngspice operating points (arkrf.lna.devices); the exact model
-is a nodal network at each frequency (arkrf.lna.network), which holds body effect, output
-conductance, every capacitance, the coupling dividers and the input match.  Gate resistance,
+Every device number comes from ngspice at the operating points (arkrf.lna.devices: each
+transistor's terminal admittances, which hold the kit's diffusion resistance, and its drain
+noise); the exact model is a nodal network at each frequency (arkrf.lna.network), which holds
+body effect, output conductance, every capacitance, the coupling dividers and the input
+match.  Gate resistance,
 which the kit's models leave out (rgatemod = 0), is added from the primitive's geometry.
 """
 from __future__ import annotations
@@ -37,14 +39,14 @@ from arkrf.lna import corners, reference
 from arkrf.lna.corners import Point
 from arkrf.lna.devices import Bias as FetBias, Data, Fet, Mim, Op, Requests, Res, measure, \
     measure_points
-from arkrf.lna.network import K_B, Network
+from arkrf.lna.network import Network
+from arkrf.measure.noise import K_B, T0
 from arkrf.primitives.mosfet import STRAP_PC
 from arkrf.tech.sky130 import GRID_NM, POLY_SHEET_MOHM, rule
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "sizing"
 DOC = ROOT / "docs" / "studies" / "cancellation.md"
-T0 = 290.0
 BAND = (0.5e9, 1.7e9)
 F0 = 1e9
 P_IN_DBM = -10.0          # the swing lines are at the p1db row's input level
@@ -254,6 +256,7 @@ class Figures:
     i2_peak_ma: float
     out_window: tuple       # OUT's least and greatest level that keeps M3 and M4 saturated
     gm4r1_over_gm2rs: float
+    parts: Parts | None = None   # the device data and passives these figures came from
 
     def f_minus_1(self) -> float:
         return sum(self.shares.values())
@@ -273,8 +276,9 @@ def figures(pt: Parts, i1: float, i2: float, bias: float, vc: float) -> Figures:
     net = network(pt)
     v0 = transfer(net, F0, b.rs)
     h = abs(v0["ld"])                               # V(load) per volt of Vs
-    gains = [20 * math.log10(2 * abs(transfer(net, f, b.rs)["ld"])) for f in _freqs()]
-    s11 = [20 * math.log10(abs(2 * transfer(net, f, b.rs)["src"] - 1)) for f in _freqs()]
+    band = [transfer(net, f, b.rs) for f in _freqs()]
+    gains = [20 * math.log10(2 * abs(v["ld"])) for v in band]
+    s11 = [20 * math.log10(abs(2 * v["src"] - 1)) for v in band]
     noise = net.noise_at(F0, "ld")
     ref = 4 * K_B * T0 * b.rs * h ** 2
     shares = {k: v / ref for k, v in noise.items()}
@@ -291,7 +295,7 @@ def figures(pt: Parts, i1: float, i2: float, bias: float, vc: float) -> Figures:
         v_x=vs * abs(v0["x"]), v_y=vs * abs(v0["y"]), v_g4=vs * abs(v0["g4"]),
         v_out=vs * abs(v0["out"]), i2_peak_ma=vs * abs(v0["m2_g"]) * pt.m2.gm * 1e3,
         out_window=win,
-        gm4r1_over_gm2rs=pt.m4.gm * pt.r1 / (pt.m2.gm * b.rs))
+        gm4r1_over_gm2rs=pt.m4.gm * pt.r1 / (pt.m2.gm * b.rs), parts=pt)
 
 
 # ---- sizing at tt 27 C ------------------------------------------------------------------
@@ -345,7 +349,7 @@ def requests(d: Design, i1: float, i2: float, vy: float, m4: Fet | None = None) 
         mims=[d.cc2, d.cc4] + ([d.c_shunt] if d.r_shunt else []))
 
 
-def size(ch: Choices = Choices(), build: Path = BUILD, log=print) -> tuple[Design, Parts]:
+def size(ch: Choices = Choices(), build: Path = BUILD) -> tuple[Design, Parts]:
     """Size the core at tt 27 C.  Returns the design and its parts there."""
     pt = corners.typical()
     build = Path(build)
@@ -375,20 +379,20 @@ def size(ch: Choices = Choices(), build: Path = BUILD, log=print) -> tuple[Desig
         op = measure(Requests(fets=[(m1, FetBias(i1, vy))]), pt, build / f"m1_f{it}").fets[0]
         i1 *= (1 / rs) / input_conductance(op, r1_val)
     vy = pt.vdd - i1 * r1_val
-    # M4: a grid of finger widths at the branch current, OUT first at mid-rail
+    # M4: a grid of finger widths at the branch current, from 140 uA/um (about all a pfet
+    # carries with its gate near VSS) to 4.5 times wider; OUT first at mid-rail
+    w_lo = ch.i2 / 140e-6 / ch.m4_fingers
+    ws = np.geomspace(w_lo, 4.5 * w_lo, 9)
     vout = 0.9
-    d = Design(ch, m1, i1, Fet("pfet_01v8", 9.0, ch.m4_l, ch.m4_fingers), r1, rb2, rf,
-               rsen, cc2, cc4, rsh, csh, vout, vy)
+    d = Design(ch, m1, i1, Fet("pfet_01v8", _snap(ws[4]), ch.m4_l, ch.m4_fingers), r1, rb2,
+               rf, rsen, cc2, cc4, rsh, csh, vout, vy)
     for rnd in range(2):
-        # from 140 uA/um, about all a pfet carries with its gate near VSS, to 4.5 times wider
-        w_lo = ch.i2 / 140e-6 / ch.m4_fingers
-        ws = np.geomspace(w_lo, 4.5 * w_lo, 9)
         grid = [Fet("pfet_01v8", _snap(w), ch.m4_l, ch.m4_fingers) for w in ws]
         req = Requests(fets=[(f, FetBias(ch.i2, pt.vdd - vout)) for f in grid])
         ops4 = measure(req, pt, build / f"m4grid_{rnd}").fets
         base = measure(requests(d, i1, ch.i2, vy), pt, build / f"core_{rnd}")
         parts = _parts(d, base, pt)
-        w4 = _cancel_width(parts, grid, ops4, log)
+        w4 = _cancel_width(parts, grid, ops4)
         m4 = Fet("pfet_01v8", _snap(w4), ch.m4_l, ch.m4_fingers)
         d = replace(d, m4=m4)
         data = measure(requests(d, i1, ch.i2, vy), pt, build / f"final_{rnd}")
@@ -423,7 +427,7 @@ def _interp_op(grid: list[Fet], ops: list[Op], w: float) -> Op:
               mat["g"], mat["c"])
 
 
-def _cancel_width(parts: Parts, grid: list[Fet], ops: list[Op], log=print) -> float:
+def _cancel_width(parts: Parts, grid: list[Fet], ops: list[Op]) -> float:
     """M4's finger width at which M1's noise reaches OUT least at 1 GHz (golden section in
     log w over the grid)."""
     def residual(w):
@@ -431,16 +435,19 @@ def _cancel_width(parts: Parts, grid: list[Fet], ops: list[Op], log=print) -> fl
                      rg={**parts.rg, "m4": gate_resistance(Fet(grid[0].model, w, grid[0].l,
                                                                grid[0].m))})
         return network(pt).noise_at(F0, "ld")["m1.id"]
-    lo, hi = math.log(grid[0].w), math.log(grid[-1].w)
     g = (math.sqrt(5) - 1) / 2
-    a, b = lo, hi
+    a, b = math.log(grid[0].w), math.log(grid[-1].w)
     c, d = b - g * (b - a), a + g * (b - a)
+    rc, rd = residual(math.exp(c)), residual(math.exp(d))
     for _ in range(40):
-        if residual(math.exp(c)) < residual(math.exp(d)):
-            b = d
+        if rc < rd:
+            b, d, rd = d, c, rc
+            c = b - g * (b - a)
+            rc = residual(math.exp(c))
         else:
-            a = c
-        c, d = b - g * (b - a), a + g * (b - a)
+            a, c, rc = c, d, rd
+            d = a + g * (b - a)
+            rd = residual(math.exp(d))
     w = math.exp((a + b) / 2)
     if not (grid[0].w * 1.01 < w < grid[-1].w * 0.99):
         raise ValueError(f"M4: the least residual lies at the grid's edge (w = {w:.3g} um per "
@@ -480,14 +487,8 @@ def predict(d: Design, refs: dict, build: Path = BUILD, jobs: int = 1) -> dict[P
         vy = p.vdd - i1 * rdata[p].res[0].r
         reqs[p] = requests(d, i1, i2, vy)
     data = measure_points(reqs, build / "points", jobs)
-    out = {}
-    for p, (i1, i2, ib) in plan.items():
-        PARTS[p.key] = _parts(d, data[p], p)
-        out[p] = figures(PARTS[p.key], i1, i2, ib, ch.vc)
-    return out
-
-
-PARTS: dict[str, Parts] = {}   # the last prediction's parts at each point, for the document
+    return {p: figures(_parts(d, data[p], p), i1, i2, ib, ch.vc)
+            for p, (i1, i2, ib) in plan.items()}
 
 
 def budget_back(figs: dict[Point, Figures], limit_ma: float = 25.0) -> dict:
@@ -616,7 +617,7 @@ def sweep(ch: Choices, build: Path = BUILD) -> list[tuple]:
     for n in SWEEP_FINGERS:
         c = replace(ch, m2=replace(ch.m2, m=n))
         try:
-            d, parts = size(c, build / f"sweep_{n}", log=lambda *a: None)
+            d, parts = size(c, build / f"sweep_{n}")
         except ValueError as e:
             # a width whose condition no M4 can meet is a row of the table, with its reason
             out.append((c, None, str(e)))
@@ -638,9 +639,9 @@ def _commit() -> str:
     return rev + (" with uncommitted changes under arkrf/ or to the limits" if dirty else "")
 
 
-def doc(d: Design, parts: Parts, figs: dict, refs: dict, sw: list, commit: str,
-        pts: dict) -> str:
+def doc(d: Design, parts: Parts, figs: dict, refs: dict, sw: list, commit: str) -> str:
     ch = d.ch
+    pts = {p.key: f.parts for p, f in figs.items()}
     by = {p.key: f for p, f in figs.items()}
     typ = by["tt_27"]
     gm4_hand = hand_gm4(parts.m2.gm, parts.r1, parts.bench.rs)
@@ -833,7 +834,7 @@ def main(argv=None) -> int:
         commit = _commit()
         sw = sweep(d.ch)
         DOC.parent.mkdir(parents=True, exist_ok=True)
-        DOC.write_text(doc(d, parts, figs, refs, sw, commit, PARTS))
+        DOC.write_text(doc(d, parts, figs, refs, sw, commit))
         print(f"wrote {DOC.relative_to(ROOT)}")
     return 0
 

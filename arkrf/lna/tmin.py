@@ -23,11 +23,11 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from arkrf.lna.corners import points as lna_points
 from arkrf.measure import MeasureError, read_figures
 from arkrf.spice import SpiceError, ngspice
 
@@ -174,13 +174,15 @@ def simulate(run: Run, build: Path = BUILD) -> dict[float, Point]:
 # --- the corners, the extracted device -----------------------------------------------------
 
 def lna_corners(path: Path = LIMITS) -> tuple[dict[str, str], tuple[float, ...]]:
-    """{corner: MOS process} of the LNA's locked table and the temperatures its nf row runs at."""
-    spec = tomllib.loads(path.read_text())
-    corners = {c["name"]: c["process"] for c in spec.get("corner", [])}
-    nf = [r for r in spec.get("spec", []) if r.get("name") == "nf"]
-    if not corners or len(nf) != 1 or "temp" not in nf[0].get("at", {}):
-        raise MeasureError(f"{path}: no corners, or no nf row with at.temp")
-    return corners, tuple(nf[0]["at"]["temp"])
+    """{corner: MOS process} of the LNA's locked table and the temperatures its rows run at,
+    from the same reading of the table as the sizing's (arkrf.lna.corners)."""
+    try:
+        pts = lna_points(path)
+    except (OSError, ValueError) as e:
+        raise MeasureError(f"{path}: {e}") from None
+    procs = {p.corner: p.process for p in pts}
+    temps = tuple(sorted({p.temp for p in pts}))
+    return procs, temps
 
 
 def read_extracted(path: Path, corners: list[str], temps: tuple[float, ...]
@@ -245,11 +247,19 @@ def check_report_inputs(report: Path = SIGNOFF_DIR / "report.json") -> dict:
     return rep
 
 
+def uncommitted(status: str, outputs: set[str]) -> list[str]:
+    """The paths of `git status --porcelain` (two status letters, a space, the path), less
+    the study's own outputs."""
+    paths = [ln[3:] for ln in status.splitlines() if ln.strip()]
+    return [p for p in paths if p not in outputs]
+
+
 def git(*args: str) -> str:
     p = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
     if p.returncode:
         raise RuntimeError(f"git {' '.join(args)}: {p.stderr.strip()}")
-    return p.stdout.strip()
+    # only the trailing newline: a status line's leading space is part of its format
+    return p.stdout.rstrip("\n")
 
 
 # --- the study -----------------------------------------------------------------------------
@@ -623,8 +633,7 @@ def main(argv: list[str] | None = None) -> int:
         ap.error(f"--jobs = {a.jobs}: at least 1")
     commit = git("rev-parse", "--short", "HEAD")
     outputs = {str(p.resolve().relative_to(ROOT)) for p in (a.doc, a.plot)}
-    dirty = [ln[3:] for ln in git("status", "--porcelain", "--untracked-files=all").splitlines()
-             if ln[3:] not in outputs]
+    dirty = uncommitted(git("status", "--porcelain", "--untracked-files=all"), outputs)
     s = study(a.jobs)
     plot(s, a.plot)
     write_doc(s, a.doc, a.plot, commit, dirty)
