@@ -158,7 +158,7 @@ _C = {("g", "g"): 15e-15, ("g", "d"): -3e-15, ("g", "b"): -2e-15,
       ("s", "g"): -10e-15, ("s", "d"): 0.0, ("s", "b"): -5e-15}
 
 
-def _device_text(k_id=1.0, drop=None, vds=0.35, flip=None, f_hi=1e9):
+def _device_text(k_id=1.0, drop=None, vds=0.35, flip=None, f_hi=1e9, off=0.0):
     req = Requests(fets=[(Fet("nfet_01v8", 3.5, 0.15, 4), Bias(1e-3, 0.35))])
     vals = dict(vgs=0.8, vds=vds, vth=0.7, vdsat=0.1, gm_int=0.0105, id=1e-3 * k_id,
                 sid=1e-22)
@@ -167,6 +167,7 @@ def _device_text(k_id=1.0, drop=None, vds=0.35, flip=None, f_hi=1e9):
             g = _G.get((t, drv), 0.0)
             vals[f"{t}{drv}_g"] = -g if flip == (t, drv) else g
             vals[f"{t}{drv}_c"] = _C[(t, drv)]
+    vals["sg_g"] += off * 0.01            # the source's current for a gate drive, off by `off`
     text = "\n".join(f"f0_{k} = {v!r}" for k, v in vals.items() if k != drop)
     return req, text + f"\nac_f_hi = {f_hi!r}"
 
@@ -332,3 +333,30 @@ def test_junction_areas_follow_the_primitive_s_columns():
     assert ad == pytest.approx(2.0 * 0.28 / 2)
     assert pd == pytest.approx((2 * 0.28 + 2 * 2.0) / 2)
     assert as_ == pytest.approx(2.0 * 0.265)          # two end columns over two fingers
+
+
+@pytest.mark.parametrize("off, ok", [(0.5e-4, True), (2e-4, False), (-2e-4, False)])
+def test_terminal_currents_must_add_to_nothing_within_the_printed_precision(off, ok):
+    req, text = _device_text(off=off)
+    if ok:
+        parse_devices(text, req, T27)
+    else:
+        with pytest.raises(MeasureError, match="add to"):
+            parse_devices(text, req, T27)
+
+
+@pytest.mark.parametrize("target, ok", [(216.0, True), (214.0, False)])
+def test_a_resistor_too_short_to_draw_fails(monkeypatch, tmp_path, target, ok):
+    # two lengths of 5 and 20 um read 350 and 800 ohm, so l = 5 + (R - 350)/30 um: 216 ohm
+    # needs 0.533 um, just above the 0.5 um bound, and 214 ohm 0.467 um, just below
+    from arkrf.lna.devices import Data, ResOp
+
+    def fake(req, p, rundir):
+        return Data(p, [], [ResOp(req.res[0], p, 350.0, 0.0), ResOp(req.res[1], p, 800.0, 0.0)],
+                    [])
+    monkeypatch.setattr(sizing, "measure", fake)
+    if ok:
+        assert sizing._res_length(target, 2.85, 1, T27, tmp_path).l == pytest.approx(0.535)
+    else:
+        with pytest.raises(ValueError, match="below 0.5 um"):
+            sizing._res_length(target, 2.85, 1, T27, tmp_path)
