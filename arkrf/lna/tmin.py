@@ -406,7 +406,8 @@ def write_doc(s: dict, path: Path, plot_path: Path, commit: str, dirty: list[str
     w(f"- Bias: drain current density {DENSITY_RANGE[0]:g} to {DENSITY_RANGE[1]:g} uA/um "
       f"({len(DENSITIES)} points: {', '.join(tag(d) for d in DENSITIES)}), Vds = "
       f"{VDS_SWEEP:g} V, source and body at 0. One DC sweep of the gate in 1 mV steps gives "
-      "each density's Vgs; the deck checks the operating point's current against it (1 %).")
+      "each density's Vgs; the study checks each operating point's current against the "
+      "density's (1 %).")
     w("- fT: where the short-circuit current gain |id/ig| falls through 1 (AC, 10 MHz to "
       "1 THz, 50 points a decade), the drain held at AC ground by its DC source, as the "
       "primitives' ft bench does it. Beside it, the hand figure gm / (2 pi Cgg) from the "
