@@ -176,7 +176,7 @@ points of the kit's models (`arkrf/lna/devices.py`: each device's terminal admit
 then solves the core in its bench as a nodal network at each frequency
 (`arkrf/lna/network.py`). It chooses M2 (200 x 3.5 um), the branch current, the cascode node,
 A1, the coupling capacitors and the references; it solves M1 for the match, R1's length, OUT's
-level and M4 for the exact cancellation condition. From `make sizing` at commit 392e3b7
+level and M4 for the exact cancellation condition. From `make sizing` at commit b8af37a
 (`docs/studies/cancellation.md`, where every table is):
 
 | at tt 27 C | value | hand |
@@ -197,7 +197,7 @@ are over architecture 3.4's budget, and OUT's swing at -10 dBm outgrows its wind
 row of `signoff/pending`.
 
 The second simulation: the sized core as an ngspice deck with ideal bias
-(`tests/cases/lna/core.sp`), tt 27 C, against the sizing (`make sizing-check`, commit 392e3b7;
+(`tests/cases/lna/core.sp`), tt 27 C, against the sizing (`make sizing-check`, commit b8af37a;
 `tests/test_sizing.py` holds M1's and the branch's currents within 2 %, the core's IDD within
 10 %, gain and S11 within 0.5 dB, NF within 0.3 dB, and M1's noise at least 20 dB below its
 level with M2's gate at AC ground):
@@ -212,7 +212,7 @@ level with M2's gate at AC ground):
 | NF at 1 GHz (dB) | 2.404 | 2.400 |
 | M1's noise at the load, against M2's gate at AC ground (dB) | -22.6 | -22.66 |
 
-The T_min study (`arkrf/lna/tmin.py`, `docs/studies/tmin.md`, `make tmin` at commit 392e3b7):
+The T_min study (`arkrf/lna/tmin.py`, `docs/studies/tmin.md`, `make tmin` at commit b8af37a):
 fT of nfet_01v8 at l = 0.15 um and Vds = 0.9 V is 31.3 GHz at 20 uA/um (tt 27 C) and still
 rising at 100 uA/um (56.1 GHz); gm/(2 pi Cgg) lies within 0.930 to 0.946 of it at all 126
 points. T_min = 674 K x f/fT (gamma 2, delta 4, |c| 0.395; gamma the channel thermal-noise
