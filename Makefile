@@ -25,6 +25,9 @@ JOBS ?= $(shell nproc)
 CONFIGS := signoff/primitives.toml signoff/lna.toml
 export PYTHONPATH := $(CURDIR)
 
+# the LNA's benches (xschem/benches/), one a measurement; noise_cgonly is the noise bench's
+# disabled run, which only the cancel check runs
+BENCHES := sp noise p1db settle loop noise_cgonly
 FT_CELLS := $(patsubst benches/ft_%.sp,%,$(wildcard benches/ft_*.sp))
 
 .PHONY: all layout check pytest signoff test ft benches timing measure-cases tmin sizing \
@@ -46,8 +49,8 @@ pytest:
 netlist:
 	@mkdir -p "$$HOME/.xschem" build/xschem
 	$(PYTHON) -m arkrf.xschem netlist xschem/lna.sch build/xschem --subckt
-	$(PYTHON) -m arkrf.xschem netlist xschem/benches/sp.sch build/xschem
-	$(PYTHON) -m arkrf.xschem netlist xschem/benches/loop.sch build/xschem
+	@for b in $(BENCHES); do $(PYTHON) -m arkrf.xschem netlist xschem/benches/$$b.sch build/xschem \
+	  || exit 1; done
 
 schematic:
 	$(PYTHON) -m arkrf.lna.schematic

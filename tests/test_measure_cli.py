@@ -58,12 +58,34 @@ def test_noise_figures(tmp_path):
     for name, disable in (("en", ""), ("dis", "cdis g2 0 1")):
         d = run_case("cancel", tmp_path / name, gm2=0.06, cc="1f", cgate=0, disable=disable)
         shutil.copy(d / "noise.txt", tmp_path / f"{name}.txt")
-    p = cli("noise", "en.txt", "dis.txt", "--m1", "onoise_rm1", cwd=tmp_path)
+    p = cli("noise", "en.txt", "--disabled", "dis.txt", "--m1", "onoise_rm1", "--part",
+            "m1=rm1", "--part", "r1=r1", "--part", "m2=rm2", cwd=tmp_path)
     assert p.returncode == 0, p.stderr
     f = read_figures(p.stdout, ["nf_1g_db", "nf_max_db", "nf_1g_nocancel_db",
-                                "nf_1g_cgonly_db", "cancel_k", "cancel_residual"])
+                                "nf_1g_cgonly_db", "cancel_k", "cancel_residual", "cancel_db",
+                                "fm1_m1", "fm1_r1", "fm1_m2"])
     assert f["cancel_k"] == pytest.approx(0.5 * 300.15, rel=1e-3)
     assert f["nf_max_db"] >= f["nf_1g_db"]
+    # the hand case at balance (tests/test_measure_noise.py): R1 adds 1/A1 = 0.25 and M2
+    # gamma/(gm2 Rs) = 0.667 at 300.15 K over 290 K; M1 cancels
+    assert f["fm1_r1"] == pytest.approx(0.25 * 300.15 / 290, rel=1e-3)
+    assert f["fm1_m2"] == pytest.approx(2 / 3 * 300.15 / 290, rel=1e-3)
+    assert f["fm1_m1"] < 1e-9
+    assert 10 ** (f["nf_1g_db"] / 10) - 1 == pytest.approx(f["fm1_r1"] + f["fm1_m2"] + f["fm1_m1"],
+                                                          rel=1e-6)
+
+
+def test_enabled_run_alone_prints_nf_and_shares(tmp_path):
+    d = run_case("cancel", tmp_path / "en", gm2=0.06, cc="1f", cgate=0, disable="")
+    p = cli("noise", "noise.txt", "--part", "r1=r1", "--rest", "others=rm1", cwd=d)
+    # rm2 is in no group: every part must be counted somewhere
+    assert p.returncode == 1 and p.stdout == "" and "rm2 is in no group" in p.stderr
+    p = cli("noise", "noise.txt", "--part", "r1=r1", "--part", "m=rm1,rm2", cwd=d)
+    assert p.returncode == 0, p.stderr
+    f = read_figures(p.stdout, ["nf_1g_db", "nf_max_db", "fm1_r1", "fm1_m"])
+    assert "cancel_db" not in f and "nf_1g_cgonly_db" not in f
+    p = cli("noise", "noise.txt", "--m1", "onoise_rm1", cwd=d)
+    assert p.returncode == 1 and "both --disabled and --m1" in p.stderr
 
 
 def test_p1db_and_twotone_figures(tmp_path):

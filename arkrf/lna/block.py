@@ -146,6 +146,35 @@ def instances(d: Design, b: BiasChoices = BiasChoices()) -> list[Inst]:
     return core + ref + bias + loop
 
 
+# The disabled noise run's copy (architecture 2.4, DR-21): CC2's far end moves from g2 to g2d,
+# where a dummy of M2 (DM2, drain on dd2) and a copy of RB2 from vb2 (DRB2) load it as M2 and
+# RB2 load g2.  The bench holds g2 at AC ground and dd2 at cas's operating-point level; the
+# dummy's channel noise reaches no node of the block but dd2, which the bench holds.
+CGONLY = "lna_cgonly"
+CGONLY_NETS = ("g2d", "dd2")
+
+
+def cgonly(insts: list[Inst]) -> list[Inst]:
+    """The block's instances for the disabled noise run: the common-source path's input
+    removed without changing what X sees.  Only for the noise bench's disabled copy, never the
+    block."""
+    by = {i.name: i for i in insts}
+    for need in ("CC2", "M2", "RB2"):
+        if need not in by:
+            raise ValueError(f"the block has no {need}: the disabled copy cannot be made")
+    cc2, m2, rb2 = by["CC2"], by["M2"], by["RB2"]
+    if cc2.pins != ("g2", "IN") or m2.pins[1] != "g2" or "g2" not in rb2.pins[:2]:
+        raise ValueError(f"CC2 {cc2.pins}, M2 {m2.pins}, RB2 {rb2.pins}: the disabled copy "
+                         "expects CC2 from IN to g2, M2's gate and RB2's end on g2")
+    g2d, dd2 = CGONLY_NETS
+    out = [Inst(i.name, i.dev, (g2d, "IN"), "X to the dummy of M2 (disabled run)")
+           if i.name == "CC2" else i for i in insts]
+    rb2_pins = tuple(g2d if n == "g2" else n for n in rb2.pins)
+    out += [Inst("DM2", m2.dev, (dd2, g2d, m2.pins[2], m2.pins[3]), "dummy of M2 (disabled run)"),
+            Inst("DRB2", rb2.dev, rb2_pins, "the dummy's gate bias, a copy of RB2")]
+    return out
+
+
 def subckt(insts: list[Inst], name: str = "lna") -> str:
     """The block as a plain subcircuit: each instance as the kit's xschem symbols write it
     (W per finger, m fingers), for the tests and studies beside the xschem netlist."""

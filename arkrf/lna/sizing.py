@@ -204,9 +204,11 @@ def _fet(net: Network, name: str, op: Op, d: str, g: str, s: str, b: str, rg: fl
     net.i_noise(f"{name}.id", d, s, op.sid)
 
 
-def network(pt: Parts, g2_ground: bool = False) -> Network:
+def network(pt: Parts, g2_ground: bool = False, cgonly: bool = False) -> Network:
     """The core in its bench; AC ground is node 0 (VDD, VB1, VC and the loop's output are
-    quiet).  g2_ground holds M2's gate at AC ground (the plan's disabled run)."""
+    quiet).  g2_ground holds M2's gate at AC ground (the plan's first disabled run); cgonly is
+    architecture 2.4's disabled run as the noise bench makes it (arkrf.lna.block.cgonly): Cc2
+    drives a dummy of M2 (its drain at AC ground) with a copy of Rb2, and g2 is held."""
     b, t = pt.bench, pt.point.temp
     n = Network()
     n.r("src", "0", b.rs)                       # the source, noiseless (architecture 2.4)
@@ -217,9 +219,14 @@ def network(pt: Parts, g2_ground: bool = False) -> Network:
     _fet(n, "m1", pt.m1, "y", "0", "x", "0", pt.rg["m1"], t)
     n.r("y", "0", pt.r1, t, "r1")
     n.c("y", "0", pt.r1_c / 2)                  # R1's far end is on VDD: AC ground
-    n.c("x", "g2", pt.cc2)
+    if cgonly:
+        n.c("x", "g2d", pt.cc2)
+        n.r("g2d", "0", pt.rb2, t, "rb2_dummy")
+        _fet(n, "m2_dummy", pt.m2, "0", "g2d", "0", "0", pt.rg["m2"], t)
+    else:
+        n.c("x", "g2", pt.cc2)
     n.r("g2", "0", pt.rb2, t, "rb2")
-    if g2_ground:
+    if g2_ground or cgonly:
         n.r("g2", "0", 1e-6)
     _fet(n, "m2", pt.m2, "c", "g2", "0", "0", pt.rg["m2"], t)
     _fet(n, "m3", pt.m3, "out", "0", "c", "0", pt.rg["m3"], t)
@@ -299,6 +306,33 @@ def figures(pt: Parts, i1: float, i2: float, bias: float, vc: float) -> Figures:
 
 
 # ---- sizing at tt 27 C ------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class CancelFigures:
+    """The noise bench's cancellation figures at 1 GHz, from the network (a second
+    computation beside the benches'; arkrf.measure.noise defines each)."""
+    nf_db: float
+    nf_nocancel_db: float
+    nf_cgonly_db: float
+    cancel_k: float
+    cancel_db: float
+
+
+def cancellation(pt: Parts) -> CancelFigures:
+    b = pt.bench
+    runs = []
+    for cg in (False, True):
+        net = network(pt, cgonly=cg)
+        h2 = abs(transfer(net, F0, b.rs)["ld"]) ** 2
+        runs.append((net.noise_at(F0, "ld"), h2))
+    (en, h_en), (dis, h_dis) = runs
+    ref = 4 * K_B * T0 * b.rs
+    f_en = 1 + sum(en.values()) / h_en / ref
+    f_nc = 1 + (sum(en.values()) - en["m1.id"] + dis["m1.id"]) / h_en / ref
+    f_cg = 1 + sum(dis.values()) / h_dis / ref
+    return CancelFigures(10 * math.log10(f_en), 10 * math.log10(f_nc), 10 * math.log10(f_cg),
+                         T0 * (f_nc - f_en), 10 * math.log10(en["m1.id"] / dis["m1.id"]))
+
 
 def _snap(um: float) -> float:
     g = GRID_NM / 1000

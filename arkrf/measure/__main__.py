@@ -1,7 +1,7 @@
 """Print a bench's figures as `name = value` from its ngspice output files.
 
     python3 -m arkrf.measure sp FWD REV --port1 in --port2 out
-    python3 -m arkrf.measure noise ENABLED DISABLED --m1 onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8
+    python3 -m arkrf.measure noise ENABLED [--disabled DISABLED --m1 VECTOR] --part m1=xdut.xm1 ...
     python3 -m arkrf.measure p1db TRAN --vin vs --vout out --tones 1e9 --grid 1e8 --levels ...
     python3 -m arkrf.measure twotone TRAN --vin vs --vout out --tones 0.98e9 1.02e9 --grid 2e7 ...
     python3 -m arkrf.measure loop RUN1 RUN2 --node px --source vprobe
@@ -40,22 +40,43 @@ def figures_sp(a) -> dict[str, float]:
     }
 
 
+def _groups(items: list[str], what: str) -> dict[str, list[str]]:
+    out: dict[str, list[str]] = {}
+    for it in items:
+        name, sep, paths = it.partition("=")
+        if not sep or not name or not paths:
+            raise MeasureError(f"{what} {it!r}: give NAME=PATH[,PATH...]")
+        if name in out:
+            raise MeasureError(f"{what} {name} is given twice")
+        out[name] = paths.split(",")
+    return out
+
+
 def figures_noise(a) -> dict[str, float]:
-    en, dis = nz.noise_run(read_wrdata(a.enabled)), nz.noise_run(read_wrdata(a.disabled))
-    c = nz.cancellation(en, dis, a.m1, F_SPOT, a.rs)
-    return {
-        "nf_1g_db": c.nf_db,
-        "nf_max_db": sp.greatest(en.f, nz.nf_db(en.inoise, a.rs), *a.band)[0],
-        "nf_1g_nocancel_db": c.nf_nocancel_db,
-        "nf_1g_cgonly_db": c.nf_cgonly_db,
-        "cancel_k": c.cancel_k,
-        "cancel_residual": c.residual,
-    }
+    en = nz.noise_run(read_wrdata(a.enabled))
+    figs = {"nf_1g_db": float(nz.nf_db(sp.at(en.f, en.inoise, F_SPOT), a.rs)),
+            "nf_max_db": sp.greatest(en.f, nz.nf_db(en.inoise, a.rs), *a.band)[0]}
+    if a.part:
+        rest = None
+        if a.rest:
+            rest = tuple(next(iter(_groups([a.rest], "--rest").items())))
+            rest = (rest[0], rest[1][0])
+        for g, v in nz.shares(en, F_SPOT, _groups(a.part, "--part"), rest, a.rs).items():
+            figs[f"fm1_{g}"] = v
+    if (a.disabled is None) != (a.m1 is None):
+        raise MeasureError("the cancellation figures need both --disabled and --m1")
+    if a.disabled is not None:
+        c = nz.cancellation(en, nz.noise_run(read_wrdata(a.disabled)), a.m1, F_SPOT, a.rs)
+        figs.update({"nf_1g_nocancel_db": c.nf_nocancel_db, "nf_1g_cgonly_db": c.nf_cgonly_db,
+                     "cancel_k": c.cancel_k, "cancel_residual": c.residual,
+                     "cancel_db": c.cancel_db})
+    return figs
 
 
 def _steps(a) -> st.Steps:
     return st.Steps(tones=tuple(a.tones), levels_dbm=tuple(a.levels), grid_hz=a.grid,
-                    settle=a.settle, window=a.window, windows=a.windows, points=a.points)
+                    settle=a.settle, window=a.window, windows=a.windows, points=a.points,
+                    gap=a.gap)
 
 
 def _means(levels) -> dict[str, float]:
@@ -65,8 +86,15 @@ def _means(levels) -> dict[str, float]:
 
 def figures_p1db(a) -> dict[str, float]:
     t = read_wrdata(a.tran)
-    r = st.p1db(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source)
-    return {"ip1db_dbm": r.ip1db_dbm, "p1db_gain_db": r.gain_db, **_means(r.levels)}
+    extra = {"idd": -t[f"i({a.idd})"]} if a.idd else None
+    vdc = t[f"v({a.vdc})"] if a.vdc else None
+    r = st.p1db(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source, extra, vdc)
+    figs = {"ip1db_dbm": r.ip1db_dbm, "p1db_gain_db": r.gain_db, **_means(r.levels)}
+    for i, lv in enumerate(r.levels):
+        figs[f"gain_l{i}_db"] = float(r.gain_db + r.compression_db[i])
+        if a.idd:
+            figs[f"idd_l{i}_ma"] = lv.dc["idd"] * 1e3
+    return figs
 
 
 def figures_twotone(a) -> dict[str, float]:
@@ -98,10 +126,15 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--band", type=float, nargs=2, default=BAND)
     p.add_argument("--mu-band", type=float, nargs=2, default=MU_BAND)
     p.set_defaults(run=figures_sp)
-    p = sub.add_parser("noise", help="NF and the cancellation figures from two noise runs")
+    p = sub.add_parser("noise", help="NF and each device's share of F - 1 from a noise run; "
+                       "the cancellation figures beside a disabled run")
     p.add_argument("enabled")
-    p.add_argument("disabled")
-    p.add_argument("--m1", action="append", required=True, help="M1's noise vector (repeat)")
+    p.add_argument("--disabled", help="the run with the common-source path disabled")
+    p.add_argument("--m1", action="append", help="M1's noise vector (repeat), with --disabled")
+    p.add_argument("--part", action="append", default=[], metavar="NAME=PATH[,PATH]",
+                   help="a group of devices by path (xdut.xm1), printed as fm1_NAME (repeat)")
+    p.add_argument("--rest", metavar="NAME=PATH",
+                   help="every other device under PATH, printed as fm1_NAME")
     p.add_argument("--band", type=float, nargs=2, default=BAND)
     p.add_argument("--rs", type=float, default=50.0)
     p.set_defaults(run=figures_noise)
@@ -119,8 +152,14 @@ def parser() -> argparse.ArgumentParser:
         p.add_argument("--window", type=int, required=True)
         p.add_argument("--windows", type=int, required=True)
         p.add_argument("--points", type=int, required=True)
+        p.add_argument("--gap", type=int, default=0, help="grid periods between windows")
         if kind == "twotone":
             p.add_argument("--ip1db", type=float, default=None)
+        else:
+            p.add_argument("--idd", metavar="VNAME",
+                           help="the supply's source: IDD at each level, from -i(VNAME)")
+            p.add_argument("--vdc", metavar="NODE",
+                           help="the node whose mean the drift check holds (default --vout)")
         p.set_defaults(run=fn)
     p = sub.add_parser("loop", help="phase margin and unity-gain frequency from a Tian probe's "
                        "two AC runs (arkrf.measure.loop)")

@@ -8,17 +8,22 @@ temperature the deck runs at (design review DR-3):
 
     F = 1 + inoise / (4 k T0 Rs)
 
-Cancellation (architecture 2.4, DR-5) uses two runs: `enabled`, the amplifier as it is, and
-`disabled`, with the common-source path's input (net g2) held at AC ground by a bench
-capacitor, so that M1's noise reaches OUT through the common-gate path alone.  (Holding g2 also
-puts the whole coupling capacitor on X, which the amplifier has in series with M2's gate: a
-listed miss, open:noise_disable_loads_x; this code reads the two runs it is given.)
+Each device's share of F - 1 (`shares`) is its output noise over the whole output noise,
+times F - 1: the vectors are grouped by device path (xdut.xm1 holds every vector of M1).
+
+Cancellation (architecture 2.4, DR-5, DR-21) uses two runs: `enabled`, the amplifier as it is,
+and `disabled`, in which M1's noise reaches OUT through the common-gate path alone.  The LNA's
+disabled run (arkrf.lna.block.cgonly) moves the coupling capacitor's far end onto a dummy of
+M2 and holds M2's own gate at AC ground, so X is loaded as in the amplifier; the first
+definition, g2 alone at AC ground, loaded X with the whole coupling capacitor (the listed miss
+open:noise_disable_loads_x).  This code reads the two runs it is given.
     nf_1g_nocancel_db  the enabled run's NF with M1's part of the output noise replaced by its
                        part in the disabled run: M1 uncancelled, the signal path intact
     nf_1g_cgonly_db    the disabled run's NF: the common-gate path alone
     cancel_k           290 K x (F_nocancel - F): the noise temperature cancellation removes
     cancel_residual    M1's output noise enabled over disabled: 0 when M1 cancels, 1 when the
                        common-source path takes none of it away
+    cancel_db          the same in dB: it rises whichever path is off balance
 """
 from __future__ import annotations
 
@@ -91,6 +96,52 @@ def noise_run(t: Table) -> NoiseRun:
     return NoiseRun(t.source, t.x, on, inn, parts)
 
 
+def device_path(vector: str) -> str:
+    """The device path of a part's vector: onoise.m.xdut.xm1.msky130_fd_pr__nfet_01v8 ->
+    xdut.xm1.msky130_fd_pr__nfet_01v8, onoise_r.xdut.xr1.rbody -> xdut.xr1.rbody, onoise_rlsh
+    -> rlsh."""
+    for pre in ("onoise.m.", "onoise_r.", "onoise."):
+        if vector.startswith(pre):
+            return vector[len(pre):]
+    if vector.startswith("onoise_"):
+        return vector[len("onoise_"):]
+    raise MeasureError(f"{vector}: not a noise part's vector (onoise...)")
+
+
+def _under(path: str, prefix: str) -> bool:
+    return path == prefix or path.startswith(prefix + ".")
+
+
+def shares(run: NoiseRun, f0: float, groups: dict[str, list[str]], rest: tuple[str, str] | None = None,
+           rs: float = 50.0) -> dict[str, float]:
+    """F - 1 at f0 of each group of devices.  groups maps a name to device paths (xdut.xm1):
+    a part belongs to a path that is its device path or a dotted prefix of it.  rest =
+    (name, path) takes every part under path that no group names.  A part in no group, or in
+    two, or a group that holds no part, fails: no noise is left uncounted."""
+    if not groups:
+        raise MeasureError("name at least one group of devices")
+    members: dict[str, list[str]] = {g: [] for g in groups}
+    if rest is not None:
+        if rest[0] in members:
+            raise MeasureError(f"group {rest[0]} is named twice")
+        members[rest[0]] = []
+    for vec in run.parts:
+        path = device_path(vec)
+        hit = [g for g, prefixes in groups.items() if any(_under(path, q) for q in prefixes)]
+        if len(hit) > 1:
+            raise MeasureError(f"{run.source}: {vec} is in groups {', '.join(hit)}")
+        if not hit and rest is not None and _under(path, rest[1]):
+            hit = [rest[0]]
+        if not hit:
+            raise MeasureError(f"{run.source}: {vec} is in no group")
+        members[hit[0]].append(vec)
+    empty = [g for g, m in members.items() if not m]
+    if empty:
+        raise MeasureError(f"{run.source}: no noise part in group {', '.join(empty)}")
+    ref = float(at(run.f, run.gain2, f0)) * 4 * K_B * T0 * rs
+    return {g: float(at(run.f, run.part(m), f0)) / ref for g, m in members.items()}
+
+
 def factor(inoise, rs: float = 50.0):
     """Noise factor from the added input-referred noise (V^2/Hz), the source at 290 K."""
     return 1 + np.asarray(inoise) / (4 * K_B * T0 * rs)
@@ -108,6 +159,11 @@ class Cancellation:
     nf_cgonly_db: float
     cancel_k: float
     residual: float
+
+    @property
+    def cancel_db(self) -> float:
+        """M1's output noise enabled over disabled, in dB (-inf where it cancels exactly)."""
+        return 10 * np.log10(self.residual) if self.residual > 0 else -np.inf
 
 
 def cancellation(enabled: NoiseRun, disabled: NoiseRun, m1: list[str], f0: float = 1e9,

@@ -1,13 +1,17 @@
 """Stepped-level transient records: P1dB from one tone, IIP3 from two.
 
 One transient steps the input level; each level is held for `settle` periods of the grid
-frequency, then read in `windows` windows of `window` grid periods each.  Every tone is a whole
-multiple of the grid frequency, so every window holds whole periods of every tone and its FFT
-is coherent.  The counts are counts (periods and points), never seconds (architecture 2.4, 7).
+frequency, then read in `windows` windows of `window` grid periods each, `gap` unread periods
+apart.  Every tone is a whole multiple of the grid frequency, so every window holds whole
+periods of every tone and its FFT is coherent.  The counts are counts (periods and points),
+never seconds (architecture 2.4, 7).
 
 A large tone shifts OUT's DC level until the block's bias settles (design review DR-18), so
 each level's last two windows must agree in their mean within DRIFT_V, or the record fails: a
-window read too early shows a state a steady tone never holds.
+window read too early shows a state a steady tone never holds.  Two adjacent short windows of
+a slow settle differ little while much is left to go (DR-24), so the bench sets `gap` to put
+the compared windows at least one time constant of OUT's mean apart, and `settle` to at least
+five: `settling` measures that time constant from a step of the tone's level.
 
 Input power is the power the source makes available to a matched 50 ohm input:
     source = "open":  the input record is the source's open-circuit voltage Vs, P = (Vs/2)^2/2R
@@ -63,6 +67,7 @@ class Steps:
     windows: int = 2        # windows read at each level
     points: int = 64        # samples a period of the highest tone
     r_ohm: float = 50.0
+    gap: int = 0            # grid periods between consecutive windows, unread
 
     def __post_init__(self):
         if not self.tones or not self.levels_dbm:
@@ -74,9 +79,10 @@ class Steps:
                                    f"{self.grid_hz:g} Hz")
         if self.windows < 2:
             raise MeasureError(f"windows = {self.windows}: the drift check needs two a level")
-        if self.settle < 0 or self.window < 1 or self.points < 8:
+        if self.settle < 0 or self.window < 1 or self.points < 8 or self.gap < 0:
             raise MeasureError(f"settle = {self.settle}, window = {self.window}, points = "
-                               f"{self.points}: need settle >= 0, window >= 1, points >= 8")
+                               f"{self.points}, gap = {self.gap}: need settle >= 0, window >= "
+                               "1, points >= 8, gap >= 0")
 
     @property
     def dt(self) -> float:
@@ -86,7 +92,13 @@ class Steps:
 
     @property
     def level_periods(self) -> int:
-        return self.settle + self.window * self.windows
+        return self.settle + self.window * self.windows + self.gap * (self.windows - 1)
+
+    @property
+    def spacing(self) -> int:
+        """Grid periods from the start of one window to the start of the next: how far apart
+        the drift check's two windows lie."""
+        return self.window + self.gap
 
     @property
     def tstop(self) -> float:
@@ -96,9 +108,9 @@ class Steps:
         """Peak volts of each tone of level i in the record's own terms (see `source`)."""
         return amplitude(self.levels_dbm[i], self.r_ohm) / _scale(source)
 
-    def ngspice(self, node: str, source: str = "open") -> str:
-        """ngspice lines for the stimulus at `node` (to ground) and the transient: a PWL
-        amplitude stepping at whole grid periods, where every tone crosses zero."""
+    def stimulus(self, node: str, source: str = "open") -> str:
+        """ngspice lines for the stimulus at `node` (to ground): a PWL amplitude stepping at
+        whole grid periods, where every tone crosses zero."""
         tl = self.level_periods / self.grid_hz
         pts = []
         for i in range(len(self.levels_dbm)):
@@ -106,8 +118,15 @@ class Steps:
             pts += [f"{i * tl:.12g} {a:.9g}", f"{(i + 1) * tl:.12g} {a:.9g}"]
         wave = " + ".join(f"sin(2*pi*{f:.12g}*time)" for f in self.tones)
         return (f"vstim_level stim_level 0 pwl({' '.join(pts)})\n"
-                f"bstim {node} 0 v = v(stim_level)*({wave})\n"
-                f".tran {self.dt:.12g} {self.tstop:.12g} 0 {self.dt:.12g}\n")
+                f"bstim {node} 0 v = v(stim_level)*({wave})\n")
+
+    def tran(self) -> str:
+        """The transient's arguments: the record's step, its length, from 0, at most one step."""
+        return f"{self.dt:.12g} {self.tstop:.12g} 0 {self.dt:.12g}"
+
+    def ngspice(self, node: str, source: str = "open") -> str:
+        """The stimulus and a .tran card."""
+        return self.stimulus(node, source) + f".tran {self.tran()}\n"
 
     def window_slices(self, t0: float, dt: float, n: int) -> list[list[slice]]:
         """Index slices of each level's windows in a record starting at t0 with step dt."""
@@ -121,7 +140,8 @@ class Steps:
         out = []
         for i in range(len(self.levels_dbm)):
             base = i * self.level_periods + self.settle
-            out.append([slice((base + j * self.window) * per, (base + (j + 1) * self.window) * per)
+            out.append([slice((base + j * self.spacing) * per,
+                              (base + j * self.spacing + self.window) * per)
                         for j in range(self.windows)])
         if out[-1][-1].stop > n:
             raise MeasureError(f"the record ({n} samples) is shorter than its schedule "
@@ -134,20 +154,27 @@ class Level:
     pin_dbm: np.ndarray     # available power of each tone, from the record
     out: np.ndarray         # complex output amplitude at each analysed frequency, last window
     means: np.ndarray       # OUT's mean in each window, V
+    dc: dict = None         # each extra record's mean over the last window (a supply current)
 
 
-def read_levels(t, vin, vout, steps: Steps, freqs_out, source: str = "open") -> list[Level]:
-    """Each level of the record: input power per tone, output tones, window means.  Raises on
-    a drift past DRIFT_V between a level's last two windows and on an input level that is not
-    the schedule's."""
+def read_levels(t, vin, vout, steps: Steps, freqs_out, source: str = "open",
+                mean_of: dict | None = None, vdc=None) -> list[Level]:
+    """Each level of the record: input power per tone, output tones, window means, and the
+    mean over the last window of each record in mean_of (name -> record).  The window means
+    are vdc's (OUT's DC-coupled level where vout is behind a DC block), else vout's.  Raises
+    on a drift past DRIFT_V between a level's last two windows and on an input level that is
+    not the schedule's."""
     t, vin, vout = (np.asarray(a, dtype=float) for a in (t, vin, vout))
-    if not (t.shape == vin.shape == vout.shape):
+    vdc = vout if vdc is None else np.asarray(vdc, dtype=float)
+    extra = {k: np.asarray(v, dtype=float) for k, v in (mean_of or {}).items()}
+    if not (t.shape == vin.shape == vout.shape == vdc.shape) or any(
+            v.shape != t.shape for v in extra.values()):
         raise MeasureError("time, input and output records differ in length")
     dt = step(t)
     scale = _scale(source)
     levels = []
     for i, wins in enumerate(steps.window_slices(t[0], dt, t.size)):
-        means = np.array([vout[w].mean() for w in wins])
+        means = np.array([vdc[w].mean() for w in wins])
         drift = abs(means[-1] - means[-2])
         if drift > DRIFT_V:
             raise MeasureError(f"level {i} ({steps.levels_dbm[i]:g} dBm): OUT's mean moved "
@@ -161,7 +188,12 @@ def read_levels(t, vin, vout, steps: Steps, freqs_out, source: str = "open") -> 
             raise MeasureError(f"level {i}: the record's input is {pin.round(3).tolist()} dBm, "
                                f"the schedule's {steps.levels_dbm[i]:g} dBm (source = "
                                f"{source!r}?)")
-        levels.append(Level(pin, tones(vout[last], dt, freqs_out), means))
+        dc = {}
+        for k, v in extra.items():
+            if not np.all(np.isfinite(v[last])):
+                raise MeasureError(f"level {i}: record {k} holds NaN or infinity")
+            dc[k] = float(v[last].mean())
+        levels.append(Level(pin, tones(vout[last], dt, freqs_out), means, dc))
     return levels
 
 
@@ -173,16 +205,19 @@ class P1dB:
     levels: list[Level]
 
 
-def p1db(t, vin, vout, steps: Steps, source: str = "open") -> P1dB:
+def p1db(t, vin, vout, steps: Steps, source: str = "open", mean_of: dict | None = None,
+         vdc=None) -> P1dB:
     """Input 1 dB compression point from one stepped single-tone record: the first level whose
-    gain has fallen 1 dB below the first level's, interpolated in dB from the level before."""
+    gain has fallen 1 dB below the first level's, interpolated in dB from the level before.
+    mean_of, vdc: records whose means each level reports, and whose drift it checks
+    (read_levels)."""
     if len(steps.tones) != 1:
         raise MeasureError(f"P1dB takes one tone, the schedule has {len(steps.tones)}")
     if len(steps.levels_dbm) < 3:
         raise MeasureError("P1dB needs at least three levels")
     if any(b <= a for a, b in zip(steps.levels_dbm, steps.levels_dbm[1:])):
         raise MeasureError("P1dB's levels must rise")
-    lv = read_levels(t, vin, vout, steps, steps.tones, source)
+    lv = read_levels(t, vin, vout, steps, steps.tones, source, mean_of, vdc)
     pin = np.array([l.pin_dbm[0] for l in lv])
     gain = np.array([20 * np.log10(abs(l.out[0]) / (amplitude(p, steps.r_ohm)))
                      for l, p in zip(lv, pin)])
@@ -247,3 +282,73 @@ def iip3(t, vin, vout, steps: Steps, source: str = "open",
                                f"{SLOPE_TOL:g} off 3: not third-order, no intercept")
         slopes.append(float(s))
     return IIP3(float(min(intercepts(hi))), float(min(intercepts(lo))), tuple(slopes), lv)
+
+
+# ---- settling of OUT's mean after a step of the tone's level (DR-18, DR-24) -------------------
+
+FIT_RMS_V = 0.002        # the one-exponential fit's largest rms error: a fifth of DRIFT_V
+SETTLED_TAUS = 5.0       # the record must run this many fitted time constants past the fit's start
+
+
+@dataclass(frozen=True)
+class Settling:
+    before_v: float     # OUT's mean over the last grid period before the step
+    final_v: float      # the fitted value it settles to
+    tau_s: float        # the time constant of OUT's mean after the step
+    amplitude_v: float  # the fitted exponential's size at the fit's start
+    settle_s: float     # step to the end of the last period whose mean is off final by > DRIFT_V
+    rms_v: float        # the fit's rms error
+
+
+def period_means(t, x, grid_hz: float) -> np.ndarray:
+    """The mean of x over each whole grid period of a uniformly sampled record from t = 0."""
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    if t.shape != x.shape:
+        raise MeasureError("time and output records differ in length")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("the record holds NaN or infinity")
+    dt = step(t)
+    per = 1 / (grid_hz * dt)
+    if abs(per - round(per)) > 1e-3 * per:
+        raise MeasureError(f"the record's step {dt:g} s is not a whole fraction of the grid "
+                           f"period {1 / grid_hz:g} s")
+    if abs(t[0]) > 1e-3 * dt:
+        raise MeasureError(f"the record starts at {t[0]:g} s, not at 0")
+    per = round(per)
+    k = x.size // per
+    return x[:k * per].reshape(k, per).mean(axis=1)
+
+
+def settling(t, vout, grid_hz: float, step_period: int, skip: int) -> Settling:
+    """The settling of OUT's mean after the tone's level steps at grid period `step_period`:
+    per-period means from `skip` periods after the step fitted by a + b exp(-t/tau) (tau on a
+    fine log grid, a and b by least squares).  Fails when the record is too short for the
+    step, the fit's error passes FIT_RMS_V (not one exponential: ringing, or a second slow
+    part), or the record ends before SETTLED_TAUS time constants past the fit's start."""
+    m = period_means(t, vout, grid_hz)
+    p = 1 / grid_hz
+    if step_period < 1 or skip < 0 or step_period + skip + 8 > m.size:
+        raise MeasureError(f"step at period {step_period}, fit from {skip} periods after it: "
+                           f"the record holds {m.size} periods")
+    y = m[step_period + skip:]
+    tt = np.arange(y.size) * p
+    best = None
+    for tau in np.geomspace(p, 10 * tt[-1], 2000):
+        a = np.vstack([np.ones_like(tt), np.exp(-tt / tau)]).T
+        c, *_ = np.linalg.lstsq(a, y, rcond=None)
+        r = float(np.sum((a @ c - y) ** 2))
+        if best is None or r < best[0]:
+            best = (r, tau, c)
+    r, tau, (final, amp) = best
+    rms = math.sqrt(r / y.size)
+    if rms > FIT_RMS_V:
+        raise MeasureError(f"OUT's mean after the step is not one exponential (rms error "
+                           f"{rms * 1e3:.2f} mV, more than {FIT_RMS_V * 1e3:g} mV)")
+    if tt[-1] < SETTLED_TAUS * tau:
+        raise MeasureError(f"the record runs {tt[-1] * 1e9:.0f} ns past the fit's start, less "
+                           f"than {SETTLED_TAUS:g} time constants of {tau * 1e9:.1f} ns: "
+                           "lengthen it")
+    off = np.nonzero(np.abs(m[step_period:] - final) > DRIFT_V)[0]
+    settle = (off[-1] + 1) * p if off.size else 0.0
+    return Settling(float(m[step_period - 1]), float(final), float(tau), float(amp),
+                    float(settle), rms)
