@@ -19,6 +19,11 @@
 #                 made first)
 #   make bias-study  the LNA's bias study from its last signoff run (run `make signoff` first);
 #                 writes docs/studies/bias.md
+#   make cancel   the project's own cancel check: M1's noise cancels at the 15 points on the
+#                 schematic (the noise bench and its disabled run; arkrf/lna/cancel.py)
+#   make settling the settling study: OUT's mean after a step of the tone's level at the 15
+#                 points, whose time constant sets the p1db bench's counts; writes
+#                 docs/studies/settling.md
 
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
@@ -31,7 +36,7 @@ BENCHES := sp noise p1db settle loop noise_cgonly
 FT_CELLS := $(patsubst benches/ft_%.sp,%,$(wildcard benches/ft_*.sp))
 
 .PHONY: all layout check pytest signoff test ft benches timing measure-cases tmin sizing \
-	sizing-check schematic netlist bias-study clean
+	sizing-check schematic netlist bias-study cancel settling clean
 
 all: layout signoff
 
@@ -58,6 +63,14 @@ schematic:
 bias-study:
 	$(PYTHON) -m arkrf.lna.bias_study --jobs $(JOBS)
 
+# prints each point's figures; the last line is CANCEL PASS, OPEN (every miss in
+# signoff/pending) or FAIL
+cancel: netlist
+	$(PYTHON) -m arkrf.lna.cancel --jobs $(JOBS)
+
+settling: netlist
+	$(PYTHON) -m arkrf.lna.settling --jobs $(JOBS)
+
 # Every verdict must be SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way.
 signoff: layout netlist
 	@status=0; \
@@ -68,7 +81,7 @@ signoff: layout netlist
 	echo "== signoff/pending: open items =="; cat signoff/pending; \
 	exit $$status
 
-test: layout pytest check signoff
+test: layout pytest check cancel signoff
 
 ft: layout
 	@for c in $(FT_CELLS); do signoff sim $(CONFIGS) ft_$$c --corner tt | grep "^ft_$$c"; done \

@@ -49,8 +49,9 @@ def test_committed_sheets_are_the_generator_s_output(design, tmp_path):
         fresh = sch.write(tmp_path / path.name)
         assert path.read_bytes() == fresh.read_bytes(), \
             f"{path.relative_to(ROOT)} differs: run `make schematic` and commit it"
-    sym = schematic.write_symbol(tmp_path / "lna.sym")
-    assert schematic.SYMBOL.read_bytes() == sym.read_bytes()
+    for path, fresh in schematic.symbols(tmp_path / "sym").items():
+        assert path.read_bytes() == fresh.read_bytes(), \
+            f"{path.relative_to(ROOT)} differs: run `make schematic` and commit it"
 
 
 def _devices(text: str) -> dict[str, dict]:

@@ -56,7 +56,7 @@ def test_through_ngspice_shell(att, tmp_path):
 
 def test_noise_figures(tmp_path):
     for name, disable in (("en", ""), ("dis", "cdis g2 0 1")):
-        d = run_case("cancel", tmp_path / name, gm2=0.06, cc="1f", cgate=0, disable=disable)
+        d = run_case("cancel", tmp_path / name, gm2=0.06, cc="1f", cgate=0, cc_to="g2", disable=disable)
         shutil.copy(d / "noise.txt", tmp_path / f"{name}.txt")
     p = cli("noise", "en.txt", "--disabled", "dis.txt", "--m1", "onoise_rm1", "--part",
             "m1=rm1", "--part", "r1=r1", "--part", "m2=rm2", cwd=tmp_path)
@@ -76,7 +76,7 @@ def test_noise_figures(tmp_path):
 
 
 def test_enabled_run_alone_prints_nf_and_shares(tmp_path):
-    d = run_case("cancel", tmp_path / "en", gm2=0.06, cc="1f", cgate=0, disable="")
+    d = run_case("cancel", tmp_path / "en", gm2=0.06, cc="1f", cgate=0, cc_to="g2", disable="")
     p = cli("noise", "noise.txt", "--part", "r1=r1", "--rest", "others=rm1", cwd=d)
     # rm2 is in no group: every part must be counted somewhere
     assert p.returncode == 1 and p.stdout == "" and "rm2 is in no group" in p.stderr

@@ -79,7 +79,7 @@ def cancel_runs(tmp_path_factory):
     for gm2 in (0.060, 0.030):
         runs = []
         for disable in ("", "cdis g2 0 1"):
-            d = run_case("cancel", tmp_path_factory.mktemp("cancel"), gm2=gm2, cc="1f", cgate=0,
+            d = run_case("cancel", tmp_path_factory.mktemp("cancel"), gm2=gm2, cc="1f", cgate=0, cc_to="g2",
                          disable=disable)
             runs.append(nz.noise_run(read_wrdata(d / "noise.txt")))
         out[gm2] = nz.cancellation(*runs, ["onoise_rm1"])
@@ -126,8 +126,9 @@ def test_cancel_k_falls_when_the_feed_forward_gain_is_halved(cancel_runs):
     assert cancel_runs[0.030].cancel_k < cancel_runs[0.060].cancel_k
 
 
-def _cancel_run(tmp_path, name, **fill):
-    return nz.noise_run(read_wrdata(run_case("cancel", tmp_path / name, **fill) / "noise.txt"))
+def _cancel_run(tmp_path, name, cc_to="g2", **fill):
+    return nz.noise_run(read_wrdata(run_case("cancel", tmp_path / name, cc_to=cc_to, **fill)
+                                    / "noise.txt"))
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending open:noise_disable_loads_x):"
@@ -147,6 +148,39 @@ def test_disabled_run_keeps_x_as_the_amplifier_loads_it(tmp_path):
     print(f"loaded_x_cancel_k = {plan.cancel_k:.1f} (gm2 cut {ref.cancel_k:.1f})")
     assert abs(plan.nf_nocancel_db - ref.nf_nocancel_db) < 0.1
     assert plan.cancel_k == pytest.approx(ref.cancel_k, rel=0.05)
+
+
+def test_the_dummy_m2_disabled_run_keeps_x_as_the_amplifier_loads_it(tmp_path):
+    # architecture 2.4 as revised (DR-21): the coupling capacitor's far end on a dummy gate of
+    # M2's capacitance (its transconductance drives a held node, so nothing here), M2's own
+    # gate held at AC ground.  X then sees Cc in series with Cg as in the amplifier, and the
+    # figures are the transconductance cut's: 4.40 dB and 171 K in this model
+    fill = dict(cc="5p", cgate="0.86p")
+    en = _cancel_run(tmp_path, "en", gm2=0.06, disable="", **fill)
+    dummy = _cancel_run(tmp_path, "dummy", cc_to="g2d", gm2=0.06,
+                        disable="cdis g2 0 1\ncgd g2d 0 0.86p\nrgd g2d 0 1e12 noisy=0", **fill)
+    cut = _cancel_run(tmp_path, "cut", gm2=0, disable="", **fill)
+    plan = nz.cancellation(en, dummy, ["onoise_rm1"])
+    ref = nz.cancellation(en, cut, ["onoise_rm1"])
+    print(f"dummy_nf_1g_nocancel_db = {plan.nf_nocancel_db:.4f} (gm2 cut {ref.nf_nocancel_db:.4f})")
+    print(f"dummy_cancel_k = {plan.cancel_k:.1f} (gm2 cut {ref.cancel_k:.1f})")
+    assert abs(plan.nf_nocancel_db - ref.nf_nocancel_db) < 0.01
+    assert plan.cancel_k == pytest.approx(ref.cancel_k, rel=1e-3)
+    assert ref.nf_nocancel_db == pytest.approx(4.40, abs=0.01)
+
+
+@pytest.mark.parametrize("gm2", [0.030, 0.120])
+def test_cancel_db_rises_when_either_path_is_off_balance(cancel_runs, tmp_path, gm2):
+    # DR-21: cancel_db, M1's output noise enabled over disabled, rises whichever path's
+    # transconductance moves off gm4 R1 = gm2 Rs; at gm2 = 30 mS and 120 mS the residual is
+    # (1 - gm2/60 mS)^2 of the common-gate copy by the node equations: -6.02 dB both
+    en = _cancel_run(tmp_path, f"en{gm2}", gm2=gm2, cc="1f", cgate=0, disable="")
+    dis = _cancel_run(tmp_path, f"dis{gm2}", gm2=gm2, cc="1f", cgate=0, disable="cdis g2 0 1")
+    c = nz.cancellation(en, dis, ["onoise_rm1"])
+    hand = 20 * math.log10(abs(1 - gm2 / 0.060))
+    print(f"cancel_db_gm2_{gm2 * 1e3:g}ms = {c.cancel_db:.3f} (hand {hand:.3f})")
+    assert c.cancel_db == pytest.approx(hand, abs=0.01)
+    assert cancel_runs[0.060].cancel_db < -60
 
 
 def test_a_negative_bench_capacitor_at_x_restores_its_loading(tmp_path):

@@ -13,7 +13,7 @@ extracted twin, so signoff cannot judge it.
 
 Open items are read as signoff reads its own: a point that misses fails the check unless
 signoff/pending has a row `open:cancel:POINT` (POINT a point's key, ss_rl_85) whose reason
-states the point's figure in dB within FIGURE_TOL_DB; a row under which nothing misses, a
+states the point's figure as `cancel_db X dB` within FIGURE_TOL_DB; a row under which nothing misses, a
 row naming no point, a row whose figure is stale, a run that fails and a figure that cannot
 be read all fail it.  The last line is CANCEL PASS, CANCEL OPEN (every miss listed, exit 0)
 or CANCEL FAIL (exit 1).
@@ -78,7 +78,7 @@ def measure_points(points: list[Point], build: Path = BUILD, jobs: int = 1,
 
 # ---- the verdict ------------------------------------------------------------------------------
 
-_DB = re.compile(r"(-?\d+(?:\.\d+)?)\s*dB\b")
+_DB = re.compile(r"cancel_db\s+(-?\d+(?:\.\d+)?)\s*dB\b")
 
 
 def pending_rows(text: str) -> dict[str, str]:

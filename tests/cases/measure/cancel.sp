@@ -1,8 +1,9 @@
 * Hand case for the cancellation figures: the LNA of architecture section 3 as ideal
 * transconductors, whose figures follow in closed form from its node equations.  The test
 * fills gm2 (the feed-forward, common-source transconductance), cc and cgate (the coupling
-* capacitor and a gate capacitance at g2) and disable (a bench capacitor holding g2 at AC
-* ground, or nothing).
+* capacitor and a gate capacitance at g2), cc_to (the coupling capacitor's far end: g2, or
+* g2d, a dummy gate that the disable text supplies) and disable (a bench capacitor holding g2
+* at AC ground, a dummy gate, or nothing).
 * T = 27 C.  Writes noise.txt, the spectra of one noise run, in V^2/Hz.
 *
 *   M1  common gate: input conductance gm1 = 20 mS at X, its current into Y; load R1 = 200
@@ -21,7 +22,7 @@ g1 x y x 0 20m
 rm1 n1 0 25
 gn1 x y n1 0 40m
 r1 y 0 200
-cc x g2 {cc}
+cc x {cc_to} {cc}
 cgate g2 0 {cgate}
 rg2 g2 0 1e12 noisy=0
 g2 out 0 g2 0 {gm2}
