@@ -21,6 +21,9 @@
 #                 writes docs/studies/bias.md
 #   make cancel   the project's own cancel check: M1's noise cancels at the 15 points on the
 #                 schematic (the noise bench and its disabled run; arkrf/lna/cancel.py)
+#   make noise-study  the noise study from the LNA's last signoff run (run `make signoff`
+#                 first): the 15 points' NF and shares beside the budget, the cancel check's
+#                 figures, the planted m2_half_width; writes docs/studies/noise.md
 #   make settling the settling study: OUT's mean after a step of the tone's level at the 15
 #                 points, whose time constant sets the p1db bench's counts; writes
 #                 docs/studies/settling.md
@@ -36,7 +39,7 @@ BENCHES := sp noise p1db settle loop noise_cgonly
 FT_CELLS := $(patsubst benches/ft_%.sp,%,$(wildcard benches/ft_*.sp))
 
 .PHONY: all layout check pytest signoff test ft benches timing measure-cases tmin sizing \
-	sizing-check schematic netlist bias-study cancel settling clean
+	sizing-check schematic netlist bias-study cancel settling noise-study clean
 
 all: layout signoff
 
@@ -67,6 +70,9 @@ bias-study:
 # signoff/pending) or FAIL
 cancel: netlist
 	$(PYTHON) -m arkrf.lna.cancel --jobs $(JOBS)
+
+noise-study:
+	$(PYTHON) -m arkrf.lna.noise_study --jobs $(JOBS)
 
 settling: netlist
 	$(PYTHON) -m arkrf.lna.settling --jobs $(JOBS)

@@ -105,8 +105,8 @@ def test_a_missing_input_fails_the_check(tmp_path):
 # ---- the disabled copy -------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def design(tmp_path_factory):
-    return sizing.size(build=tmp_path_factory.mktemp("sizing"))
+def design(sized):
+    return sized
 
 
 def test_the_copy_differs_in_cc2_s_far_end_and_the_dummy_alone(design):

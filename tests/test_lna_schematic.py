@@ -33,9 +33,8 @@ T27 = corners.typical()
 
 
 @pytest.fixture(scope="module")
-def design(tmp_path_factory):
-    d, _ = sizing.size(build=tmp_path_factory.mktemp("sizing"))
-    return d
+def design(sized):
+    return sized[0]
 
 
 @pytest.fixture(scope="module")

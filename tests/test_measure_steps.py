@@ -241,3 +241,20 @@ def test_first_level_just_past_20_db_below_p1db(first, ok):
     else:
         with pytest.raises(MeasureError, match="less than 20 dB"):
             st.p1db(*rec, s)
+
+
+# ---- settling(): a tau between the first search's points -----------------------------------
+
+def test_settling_finds_tau_between_the_first_search_s_points():
+    # OUT's mean after a step at period 100: 0.737 V + 60 mV exp(-k / 111.73 ns) a period, under
+    # a 1 GHz tone.  The first search's points lie 0.48 % apart, and alone it answered
+    # 111.96 ns (0.2 % off, as much as the counts' rounding); the second search, between the
+    # best point's neighbours, finds it within 0.01 %
+    per, tau_ns = 64, 111.73
+    k = np.arange(1020, dtype=float)
+    means = np.where(k < 100, 0.865, 0.737 + 0.06 * np.exp(-(k - 100) / tau_ns))
+    t = np.arange(k.size * per) / (1e9 * per)
+    v = np.repeat(means, per) + 0.3 * np.sin(2 * np.pi * 1e9 * t)
+    r = st.settling(t, v, 1e9, 100, 20)
+    print(f"settling_tau_ns = {r.tau_s * 1e9:.4f} (hand {tau_ns})")
+    assert r.tau_s * 1e9 == pytest.approx(tau_ns, rel=1e-4)

@@ -27,11 +27,6 @@ PARTS = ["--part", "m1=xdut.xm1", "--part", "m2=xdut.xm2", "--part", "m3=xdut.xm
 
 
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
-    return sizing.size(build=tmp_path_factory.mktemp("sizing"))
-
-
-@pytest.fixture(scope="module")
 def bench(tmp_path_factory):
     if not (benchrun.NETLISTS / "noise.spice").is_file():
         pytest.fail("build/xschem has no netlists: run `make netlist` first")
@@ -106,3 +101,32 @@ def test_the_m2_half_width_patch_halves_m2_alone(tmp_path):
     diff = [(a, b) for a, b in zip(clean, bad) if a != b]
     assert len(clean) == len(bad) and len(diff) == 1
     assert 'Inst("M2", _fingers(ch.m2, ch.m2.m // 2)' in diff[0][1]
+
+
+# ---- the noise study's reading ---------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_study_takes_the_greatest_in_either_order(order):
+    from arkrf.lna import noise_study
+    a, b = corners.point("tt/27"), corners.point("ff_rl/85")
+    pts = [(a, {"nf_1g_db": 2.37}), (b, {"nf_1g_db": 3.47})]
+    if order:
+        pts.reverse()
+    assert noise_study.worst(dict(pts), "nf_1g_db") == (b, 3.47)
+    with pytest.raises(ValueError, match="no point"):
+        noise_study.worst({}, "nf_1g_db")
+
+
+def test_the_study_refuses_a_missing_run(tmp_path):
+    from arkrf.lna import noise_study
+    from arkrf.measure import MeasureError
+    with pytest.raises(MeasureError, match="no such log"):
+        noise_study.read_points(tmp_path)
+
+
+def test_the_study_s_lines_hold_every_group_once():
+    from arkrf.lna import noise_study
+    keys = [k for _, ks in noise_study.LINES for k in ks]
+    assert sorted(keys) == sorted(noise_study.SHARES)
+    f = {f"fm1_{s}": 0.1 * (i + 1) for i, s in enumerate(noise_study.SHARES)}
+    assert sum(noise_study.bench_lines(f).values()) == pytest.approx(sum(f.values()))

@@ -28,11 +28,11 @@ POINTS = 64               # samples a period of the tone: 15.6 ps
 # -10 dBm and the bench's own P1dB (-15 to -9 dBm there), at most 8 (architecture section 7).
 LEVELS_DBM = (-40.0, -17.0, -14.0, -12.0, -10.0, -8.0, -6.0)
 
-# OUT's mean after a step from the first level to the top one, the slowest of the 15 points
-# (docs/studies/settling.md, `make settling`): 110.7 ns at ss_rh/85 C.  The counts below hold
-# that with the margins the test (tests/test_transient.py) checks: settle >= 5 tau, spacing
-# of the compared windows >= 1 tau.
-TAU_MAX_NS = 110.7
+# The settling study (arkrf/lna/settling.py, `make settling`, docs/studies/settling.md): OUT's
+# mean after a step from the first level to the top one settles slowest at ss_rh/85 C, tau =
+# 111.73 ns, here rounded up to 0.1 ns.  The counts below follow from it (tests/test_transient.py
+# holds them): settle >= 5 tau, the compared windows' starts >= 1 tau apart.
+TAU_MAX_NS = 111.8
 SETTLE_TAUS = 5.0
 WINDOW = 10               # periods a window: 10 whole periods of 1 GHz for the FFT and mean
 P1DB = st.Steps(tones=(TONE_HZ,), levels_dbm=LEVELS_DBM, grid_hz=TONE_HZ,

@@ -332,14 +332,23 @@ def settling(t, vout, grid_hz: float, step_period: int, skip: int) -> Settling:
                            f"the record holds {m.size} periods")
     y = m[step_period + skip:]
     tt = np.arange(y.size) * p
-    best = None
-    for tau in np.geomspace(p, 10 * tt[-1], 2000):
-        a = np.vstack([np.ones_like(tt), np.exp(-tt / tau)]).T
-        c, *_ = np.linalg.lstsq(a, y, rcond=None)
-        r = float(np.sum((a @ c - y) ** 2))
-        if best is None or r < best[0]:
-            best = (r, tau, c)
-    r, tau, (final, amp) = best
+
+    def fit(taus):
+        best = None
+        for tau in taus:
+            a = np.vstack([np.ones_like(tt), np.exp(-tt / tau)]).T
+            c, *_ = np.linalg.lstsq(a, y, rcond=None)
+            r = float(np.sum((a @ c - y) ** 2))
+            if best is None or r < best[0]:
+                best = (r, tau, c)
+        return best
+
+    # the coarse grid's steps are 0.5 % of tau, as much as the counts' rounding; so search
+    # again between the best point's neighbours, 0.005 % apart
+    grid = np.geomspace(p, 10 * tt[-1], 2000)
+    i = int(np.searchsorted(grid, fit(grid)[1]))
+    r, tau, (final, amp) = fit(np.geomspace(grid[max(i - 1, 0)], grid[min(i + 1, grid.size - 1)],
+                                            201))
     rms = math.sqrt(r / y.size)
     if rms > FIT_RMS_V:
         raise MeasureError(f"OUT's mean after the step is not one exponential (rms error "
