@@ -14,7 +14,6 @@
 """
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,9 +22,9 @@ import pytest
 
 from arkrf import xschem
 from arkrf.lna import block, cancel, corners, sizing
-from arkrf.lna.corners import Point
 from arkrf.lna.devices import Requests, Res, measure
 from arkrf.measure import MeasureError
+from patching import patched_copy
 from test_lna_schematic import _devices
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -180,14 +179,7 @@ def test_cancellation_against_the_sizing_s_network(design, bench_t27):
 # ---- the planted case ----------------------------------------------------------------------
 
 def _patched_copy(tmp_path: Path) -> Path:
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not on PATH: the planted case cannot be applied")
-    copy = tmp_path / "copy"
-    for d in ("arkrf", "xschem", "signoff"):
-        shutil.copytree(ROOT / d, copy / d, ignore=shutil.ignore_patterns("__pycache__"))
-    assert "deliberate test bug" in PATCH.read_text().splitlines()[0].lower()
-    subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
-    return copy
+    return patched_copy(tmp_path, PATCH)
 
 
 def test_the_planted_case_changes_r1_alone_to_0_7_of_its_value(design, tmp_path):

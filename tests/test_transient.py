@@ -18,7 +18,6 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import time
@@ -33,6 +32,7 @@ from arkrf.measure import MeasureError, read_wrdata
 from arkrf.measure import steps as st
 from arkrf.measure.fft import tones
 from arkrf.spice import ngspice
+from patching import patched_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "cases" / "faults" / "p1db_short_settle.patch"
@@ -241,20 +241,8 @@ def test_the_committed_run_s_time_one_thread(committed):
     assert 0 < cpu <= wall * 1.05 + 0.5
 
 
-def patched_copy(tmp_path: Path) -> Path:
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not on PATH: the planted fault cannot be applied")
-    copy = tmp_path / "copy"
-    # signoff/ for the limits file, whose points the copy's code reads
-    for d in ("arkrf", "xschem", "signoff"):
-        shutil.copytree(ROOT / d, copy / d, ignore=shutil.ignore_patterns("__pycache__"))
-    assert "deliberate test bug" in PATCH.read_text().splitlines()[0].lower()
-    subprocess.run(["patch", "-p1", "-s", "-i", str(PATCH)], cwd=copy, check=True)
-    return copy
-
-
 def test_the_short_settle_fails_the_drift_check(tmp_path):
-    copy = patched_copy(tmp_path)
+    copy = patched_copy(tmp_path, PATCH)
     env = {**os.environ, "PYTHONPATH": str(copy)}
     # the copy's schedule: settle 20, the rest as committed
     got = subprocess.run([sys.executable, "-c", "from arkrf.lna import transient as t; "
@@ -267,7 +255,7 @@ def test_the_short_settle_fails_the_drift_check(tmp_path):
                     "import sys; from pathlib import Path; "
                     "from arkrf.lna import schematic, sizing; "
                     "d, _ = sizing.size(build=Path(sys.argv[1])); "
-                    "schematic.bench_p1db(d).write(schematic.BENCHES / 'p1db.sch')",
+                    "schematic.benches(d)['p1db'].write(schematic.BENCHES / 'p1db.sch')",
                     str(tmp_path / "sizing")], env=env, cwd=copy, check=True,
                    capture_output=True)
     sheet = (copy / "xschem" / "benches" / "p1db.sch").read_text()

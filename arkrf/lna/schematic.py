@@ -223,26 +223,6 @@ def noise_code(disabled: bool = False) -> str:
     return NOISE_CODE.format(extra="", before="", file="noise.txt")
 
 
-def bench_noise(d: sizing.Design, b: sizing.Bench = sizing.Bench()) -> xschem.Schematic:
-    s = xschem.Schematic()
-    s.text(GENERATED)
-    s.text("noise: NF at 1 GHz and over the band, each device's share of F - 1 (architecture "
-           "2.4).  signoff runs it; arkrf.measure noise prints the figures.")
-    _environment(s, b, drive1=True)
-    s.code("noise", noise_code())
-    return s
-
-
-def bench_noise_cgonly(d: sizing.Design, b: sizing.Bench = sizing.Bench()) -> xschem.Schematic:
-    s = xschem.Schematic()
-    s.text(GENERATED)
-    s.text("noise_cgonly: the noise bench's disabled run on the LNA's disabled copy "
-           "(lna_cgonly): M1's noise reaches OUT through the common-gate path alone while X is "
-           "loaded as in the amplifier.  The project's cancel check runs it on the schematic "
-           "beside the noise bench (arkrf.lna.cancel); signoff does not.")
-    _environment(s, b, drive1=True, dut=f"benches/{block.CGONLY}.sym")
-    s.code("noise", noise_code(disabled=True))
-    return s
 
 
 TRAN_CODE = """\
@@ -285,25 +265,6 @@ def settle_code() -> str:
         tran=transient.settle_tran())
 
 
-def bench_p1db(d: sizing.Design, b: sizing.Bench = sizing.Bench()) -> xschem.Schematic:
-    s = xschem.Schematic()
-    s.text(GENERATED)
-    s.text("p1db: input P1dB at 1 GHz from one stepped single-tone transient, coherent FFT "
-           "(architecture 2.4, DR-18, DR-24).  signoff runs it; arkrf.lna.transient p1db prints "
-           "the figures.")
-    _environment(s, b, drive1=None)
-    s.code("p1db", p1db_code())
-    return s
-
-
-def bench_settle(d: sizing.Design, b: sizing.Bench = sizing.Bench()) -> xschem.Schematic:
-    s = xschem.Schematic()
-    s.text(GENERATED)
-    s.text("settle: OUT's mean after a step of the tone's level, whose time constant sets the "
-           "p1db bench's counts (DR-18, DR-24); the settling study runs it (arkrf.lna.settling).")
-    _environment(s, b, drive1=None)
-    s.code("settle", settle_code())
-    return s
 
 
 def two_runs(sweep: str, files: tuple[str, str], vectors: str, first: str, second: str) -> str:
@@ -313,16 +274,6 @@ def two_runs(sweep: str, files: tuple[str, str], vectors: str, first: str, secon
             f"alter {second} ac = 1\nac {sweep}\nwrdata {files[1]} {vectors}\n")
 
 
-def bench_sp(d: sizing.Design, b: sizing.Bench = sizing.Bench()) -> xschem.Schematic:
-    s = xschem.Schematic()
-    s.text(GENERATED)
-    s.text("sp: S-parameters forward and reverse, mu, IDD, the reference's current and the DC "
-           "levels (architecture 2.4).  signoff runs it; arkrf.measure sp prints the AC figures.")
-    _environment(s, b, drive1=True)
-    runs = two_runs("dec 100 1e7 1e10", ("fwd.txt", "rev.txt"), "v(p1) v(p2)", "vs1", "vs2")
-    s.code("sp", SP_CODE.replace("{rref}", _res_copy(block.REF_R)).replace("{runs}", runs))
-    return s
-
 
 def loop_code(d: sizing.Design) -> str:
     """The loop bench's code block: the probe at RF and its two AC runs."""
@@ -331,24 +282,58 @@ def loop_code(d: sizing.Design) -> str:
     return LOOP_CODE.replace("{rf}", _res_copy(d.rf)).replace("{runs}", runs)
 
 
-def bench_loop(d: sizing.Design, b: sizing.Bench = sizing.Bench()) -> xschem.Schematic:
+
+def bench(about: str, code_name: str, code: str, drive1: bool | None, dut: str = "lna.sym",
+          b: sizing.Bench = sizing.Bench()) -> xschem.Schematic:
+    """One bench's sheet: architecture 2.4's environment around the cell, and its code."""
     s = xschem.Schematic()
     s.text(GENERATED)
-    s.text("loop: the DC loop's gain broken at RF with a Tian probe; arkrf.measure loop prints "
-           "loop_pm_deg and loop_ugf_hz (DR-19).  Port 1 is driven with ac 0: it only loads IN.")
-    _environment(s, b, drive1=False)
-    s.code("loop", loop_code(d))
+    s.text(about)
+    _environment(s, b, drive1, dut)
+    s.code(code_name, code)
     return s
 
 
+def sp_code() -> str:
+    runs = two_runs("dec 100 1e7 1e10", ("fwd.txt", "rev.txt"), "v(p1) v(p2)", "vs1", "vs2")
+    return SP_CODE.replace("{rref}", _res_copy(block.REF_R)).replace("{runs}", runs)
+
+
+def benches(d: sizing.Design) -> dict[str, xschem.Schematic]:
+    """Each bench's sheet by name: (what it measures, its code block, port 1's drive)."""
+    table = {
+        "sp": ("sp: S-parameters forward and reverse, mu, IDD, the reference's current and the "
+               "DC levels (architecture 2.4).  signoff runs it; arkrf.measure sp prints the AC "
+               "figures.", "sp", sp_code(), True),
+        "noise": ("noise: NF at 1 GHz and over the band, each device's share of F - 1 "
+                  "(architecture 2.4).  signoff runs it; arkrf.measure noise prints the figures.",
+                  "noise", noise_code(), True),
+        "p1db": ("p1db: input P1dB at 1 GHz from one stepped single-tone transient, coherent FFT "
+                 "(architecture 2.4, DR-18, DR-24).  signoff runs it; arkrf.lna.transient p1db "
+                 "prints the figures.", "p1db", p1db_code(), None),
+        "settle": ("settle: OUT's mean after a step of the tone's level, whose time constant sets "
+                   "the p1db bench's counts (DR-18, DR-24); the settling study runs it "
+                   "(arkrf.lna.settling).", "settle", settle_code(), None),
+        "loop": ("loop: the DC loop's gain broken at RF with a Tian probe; arkrf.measure loop "
+                 "prints loop_pm_deg and loop_ugf_hz (DR-19).  Port 1 is driven with ac 0: it "
+                 "only loads IN.", "loop", loop_code(d), False),
+    }
+    out = {name: bench(*row) for name, row in table.items()}
+    out["noise_cgonly"] = bench(
+        "noise_cgonly: the noise bench's disabled run on the LNA's disabled copy (lna_cgonly): "
+        "M1's noise reaches OUT through the common-gate path alone while X is loaded as in the "
+        "amplifier.  The project's cancel check runs it on the schematic beside the noise bench "
+        "(arkrf.lna.cancel); signoff does not.", "noise", noise_code(disabled=True), True,
+        dut=f"benches/{block.CGONLY}.sym")
+    return out
+
+
 def views(d: sizing.Design, bc: block.BiasChoices = block.BiasChoices()) -> dict:
-    """Path -> Schematic for the cell and the benches."""
+    """Path -> Schematic for the cell, its disabled copy and the benches."""
     insts = block.instances(d, bc)
-    return {CELL: cell(insts), BENCHES / "sp.sch": bench_sp(d),
-            BENCHES / "noise.sch": bench_noise(d), BENCHES / "p1db.sch": bench_p1db(d),
-            BENCHES / "settle.sch": bench_settle(d), BENCHES / "loop.sch": bench_loop(d),
-            CGONLY: cell(block.cgonly(insts), CGONLY_TEXT),
-            BENCHES / "noise_cgonly.sch": bench_noise_cgonly(d)}
+    out = {CELL: cell(insts), CGONLY: cell(block.cgonly(insts), CGONLY_TEXT)}
+    out.update({BENCHES / f"{name}.sch": sch for name, sch in benches(d).items()})
+    return out
 
 
 def symbols(folder: Path = XSCHEM) -> dict[Path, Path]:
