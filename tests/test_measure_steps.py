@@ -258,3 +258,41 @@ def test_settling_finds_tau_between_the_first_search_s_points():
     r = st.settling(t, v, 1e9, 100, 20)
     print(f"settling_tau_ns = {r.tau_s * 1e9:.4f} (hand {tau_ns})")
     assert r.tau_s * 1e9 == pytest.approx(tau_ns, rel=1e-4)
+
+
+# ---- the drift check on a separate DC record, and each level's mean of another record ------
+
+@pytest.mark.parametrize("drift_mv, ok", [(9.9, True), (10.1, False)])
+def test_the_drift_check_reads_vdc_where_vout_is_behind_a_dc_block(drift_mv, ok):
+    # vout has no DC (the load behind its block); vdc is OUT, which walks at level 2 only
+    t, vin, vout = record(STEPS, gain_of(COMP))
+    dc_only = record(STEPS, lambda i: 0.0,
+                     dc=lambda i, j: 0.4 + (drift_mv * 1e-3 if (i, j) == (2, 2) else 0))[2]
+    if ok:
+        r = st.p1db(t, vin, vout, STEPS, vdc=dc_only)
+        assert r.levels[2].means[-1] - r.levels[2].means[-2] == pytest.approx(drift_mv * 1e-3)
+        assert r.ip1db_dbm == pytest.approx(-9.0, abs=1e-6)
+    else:
+        with pytest.raises(MeasureError, match="not settled"):
+            st.p1db(t, vin, vout, STEPS, vdc=dc_only)
+    # without vdc the same record's vout holds still: the check reads what it is given
+    st.p1db(t, vin, vout, STEPS)
+    # a NaN in OUT's record is no drift of zero
+    nan = dc_only.copy()
+    nan[STEPS.window_slices(t[0], STEPS.dt, t.size)[1][0].start + 1] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        st.p1db(t, vin, vout, STEPS, vdc=nan)
+
+
+def test_each_level_reports_the_mean_of_another_record():
+    t, vin, vout = record(STEPS, gain_of(COMP))
+    idd = np.repeat([0.010, 0.011, 0.012, 0.013], len(t) // 4 + 1)[:len(t)]
+    r = st.p1db(t, vin, vout, STEPS, mean_of={"idd": idd})
+    # each level's last window lies inside its quarter of the record
+    assert [lv.dc["idd"] for lv in r.levels] == pytest.approx([0.010, 0.011, 0.012, 0.013])
+    bad = idd.copy()
+    bad[STEPS.window_slices(t[0], STEPS.dt, t.size)[-1][-1].start + 1] = np.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        st.p1db(t, vin, vout, STEPS, mean_of={"idd": bad})
+    with pytest.raises(MeasureError, match="differ in length"):
+        st.p1db(t, vin, vout, STEPS, mean_of={"idd": idd[:-1]})

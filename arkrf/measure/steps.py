@@ -175,6 +175,8 @@ def read_levels(t, vin, vout, steps: Steps, freqs_out, source: str = "open",
     levels = []
     for i, wins in enumerate(steps.window_slices(t[0], dt, t.size)):
         means = np.array([vdc[w].mean() for w in wins])
+        if not np.all(np.isfinite(means)):
+            raise MeasureError(f"level {i}: OUT's record holds NaN or infinity in a window")
         drift = abs(means[-1] - means[-2])
         if drift > DRIFT_V:
             raise MeasureError(f"level {i} ({steps.levels_dbm[i]:g} dBm): OUT's mean moved "
