@@ -17,7 +17,7 @@ import math
 import sys
 from pathlib import Path
 
-from arkrf.measure import MeasureError, read_wrdata
+from arkrf.measure import read_wrdata
 from arkrf.measure import __main__ as measure_cli
 from arkrf.measure import steps as st
 
@@ -92,14 +92,8 @@ def main(argv=None) -> int:
     kind, rundir = argv[0], Path(argv[1])
     if kind == "p1db":
         return measure_cli.main(p1db_args(rundir / "tran.txt"))
-    try:
-        figs = settle_figures(rundir / "tran.txt")
-    except MeasureError as e:
-        print(f"arkrf.lna.transient settle: {e}", file=sys.stderr)
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    return measure_cli.report("arkrf.lna.transient settle",
+                              lambda: settle_figures(rundir / "tran.txt"))
 
 
 if __name__ == "__main__":

@@ -172,20 +172,26 @@ def parser() -> argparse.ArgumentParser:
     return ap
 
 
-def main(argv: list[str] | None = None) -> int:
-    a = parser().parse_args(argv)
+def report(who: str, run) -> int:
+    """Print run()'s figures as `name = value` and return 0; on a MeasureError or a figure
+    that is not finite print nothing but the reason (stderr) and return 1."""
     try:
-        figs = a.run(a)
+        figs = run()
     except MeasureError as e:
-        print(f"arkrf.measure {a.kind}: {e}", file=sys.stderr)
+        print(f"{who}: {e}", file=sys.stderr)
         return 1
     for k, v in figs.items():
         if not np.isfinite(v):
-            print(f"arkrf.measure {a.kind}: {k} is {v}", file=sys.stderr)
+            print(f"{who}: {k} is {v}", file=sys.stderr)
             return 1
     for k, v in figs.items():
         print(f"{k} = {v:.6g}")
     return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    a = parser().parse_args(argv)
+    return report(f"arkrf.measure {a.kind}", lambda: a.run(a))
 
 
 if __name__ == "__main__":
