@@ -86,6 +86,14 @@ def test_enabled_run_alone_prints_nf_and_shares(tmp_path):
     assert "cancel_db" not in f and "nf_1g_cgonly_db" not in f
     p = cli("noise", "noise.txt", "--m1", "onoise_rm1", cwd=d)
     assert p.returncode == 1 and "both --disabled and --m1" in p.stderr
+    # garbled groups fail: no path, a group twice, two paths to --rest, a device in two groups
+    for args, words in ((["--part", "r1="], "NAME=PATH"),
+                        (["--part", "m=rm1", "--part", "m=rm2", "--part", "r1=r1"], "twice"),
+                        (["--part", "r1=r1", "--rest", "m=rm1,rm2"], "one PATH"),
+                        (["--part", "r1=r1", "--part", "m=rm1,rm2", "--part", "x=rm2"],
+                         "in groups")):
+        p = cli("noise", "noise.txt", *args, cwd=d)
+        assert p.returncode == 1 and p.stdout == "" and words in p.stderr, (args, p.stderr)
 
 
 def test_p1db_and_twotone_figures(tmp_path):

@@ -59,8 +59,10 @@ def figures_noise(a) -> dict[str, float]:
     if a.part:
         rest = None
         if a.rest:
-            rest = tuple(next(iter(_groups([a.rest], "--rest").items())))
-            rest = (rest[0], rest[1][0])
+            ((name, paths),) = _groups([a.rest], "--rest").items()
+            if len(paths) != 1:
+                raise MeasureError(f"--rest {a.rest!r}: give one PATH")
+            rest = (name, paths[0])
         for g, v in nz.shares(en, F_SPOT, _groups(a.part, "--part"), rest, a.rs).items():
             figs[f"fm1_{g}"] = v
     if (a.disabled is None) != (a.m1 is None):
