@@ -28,7 +28,14 @@
 #                 points, whose time constant sets the p1db bench's counts; writes
 #                 docs/studies/settling.md
 
-PYTHON ?= python3
+# The Python the project runs: a virtual environment of its own (.venv), made from the python3
+# on PATH and filled from the project's extras (numpy, pytest, klayout) by `make venv`, which
+# every target that runs Python makes first; a system Python refuses pip installs of its own.
+# Its bin/ leads PATH, so the benches' posts (`python3 -m arkrf.measure ...`) run in it too.
+BASE_PYTHON := $(shell command -v python3)
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 JOBS ?= $(shell nproc)
 CONFIGS := signoff/primitives.toml signoff/lna.toml
 export PYTHONPATH := $(CURDIR)
@@ -38,12 +45,20 @@ export PYTHONPATH := $(CURDIR)
 BENCHES := sp noise p1db settle loop noise_cgonly
 FT_CELLS := $(patsubst benches/ft_%.sp,%,$(wildcard benches/ft_*.sp))
 
-.PHONY: all layout check pytest signoff test ft benches timing measure-cases tmin sizing \
+.PHONY: all venv layout check pytest signoff test ft benches timing measure-cases tmin sizing \
 	sizing-check schematic netlist bias-study cancel settling noise-study clean
 
 all: layout signoff
 
-layout:
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	@test -n "$(BASE_PYTHON)" || { echo "make venv: no python3 on PATH" >&2; exit 1; }
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
+	touch $@
+
+layout: venv
 	$(PYTHON) -m arkrf.build --jobs $(JOBS)
 
 # signoff's LVS refuses a cell with no device, so the lone rings are traced here (metal only)
@@ -51,19 +66,19 @@ check: layout
 	$(PYTHON) -m arkrf.checks.ring build/gds/ring_p.gds ring_p --kind p
 	$(PYTHON) -m arkrf.checks.ring build/gds/ring_n.gds ring_n --kind n
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
-netlist:
+netlist: venv
 	@mkdir -p "$$HOME/.xschem" build/xschem
 	$(PYTHON) -m arkrf.xschem netlist xschem/lna.sch build/xschem --subckt
 	@for b in $(BENCHES); do $(PYTHON) -m arkrf.xschem netlist xschem/benches/$$b.sch build/xschem \
 	  || exit 1; done
 
-schematic:
+schematic: venv
 	$(PYTHON) -m arkrf.lna.schematic
 
-bias-study:
+bias-study: venv
 	$(PYTHON) -m arkrf.lna.bias_study --jobs $(JOBS)
 
 # prints each point's figures; the last line is CANCEL PASS, OPEN (every miss in
@@ -71,7 +86,7 @@ bias-study:
 cancel: netlist
 	$(PYTHON) -m arkrf.lna.cancel --jobs $(JOBS)
 
-noise-study:
+noise-study: venv
 	$(PYTHON) -m arkrf.lna.noise_study --jobs $(JOBS)
 
 settling: netlist
@@ -93,28 +108,28 @@ ft: layout
 	@for c in $(FT_CELLS); do signoff sim $(CONFIGS) ft_$$c --corner tt | grep "^ft_$$c"; done \
 	  | tee build/ft.txt
 
-benches:
+benches: venv
 	$(PYTHON) -m arkrf.benches
 
 timing: layout
 	bash scripts/time_generators.sh
 
 # the hand cases print `name = value (hand ...)`; a listed miss prints its figures too
-measure-cases:
+measure-cases: venv
 	@mkdir -p build
 	@status=0; $(PYTHON) -m pytest -q -s tests/test_measure_sparams.py tests/test_measure_noise.py \
 	  tests/test_measure_steps.py > build/measure-cases.txt || status=$$?; \
 	sed -n 's/^[.x]*\(.* = .*\)/\1/p' build/measure-cases.txt; tail -n 1 build/measure-cases.txt; \
 	exit $$status
 
-tmin:
+tmin: venv
 	$(PYTHON) -m arkrf.lna.tmin --jobs $(JOBS)
 
-sizing:
+sizing: venv
 	$(PYTHON) -m arkrf.lna.sizing --jobs $(JOBS) --doc
 
-sizing-check:
+sizing-check: venv
 	@$(PYTHON) -m pytest -q -s tests/test_sizing.py -k second_simulation | sed -n 's/^[.]*\(.* = .*\)/\1/p'
 
 clean:
-	rm -rf build
+	rm -rf build .venv

@@ -13,13 +13,16 @@ class SpiceError(RuntimeError):
     """ngspice failed: a non-zero exit, an error line, or no run at all."""
 
 
-def ngspice(deck: str, rundir: Path) -> str:
+def ngspice(deck: str, rundir: Path, init: tuple[str, ...] = ()) -> str:
     """Write `deck` to rundir/deck.sp, run it, return what ngspice printed on stdout.
-    ngspice goes on after many errors, so any line starting 'Error' fails here, as does a
-    non-zero exit or a time-out."""
+    init: lines of a .spiceinit that ngspice reads from rundir before the deck (its start-up
+    settings).  ngspice goes on after many errors, so any line starting 'Error' fails here, as
+    does a non-zero exit or a time-out."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     (rundir / "deck.sp").write_text(deck)
+    if init:
+        (rundir / ".spiceinit").write_text("\n".join(init) + "\n")
     try:
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, capture_output=True,
                            text=True, timeout=TIMEOUT_S)

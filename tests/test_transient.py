@@ -288,7 +288,7 @@ def gain_at(level_dbm: float, rundir: Path) -> float:
     (coherent, whole periods), over the matched input's amplitude; OUT's mean within 10 mV
     between the two windows."""
     deck, one = one_level_deck(level_dbm)
-    ngspice(deck, rundir)
+    ngspice(deck, rundir, benchrun.KIT_INIT)
     t = read_wrdata(rundir / "tran.txt")
     (w0, w1), = one.window_slices(t.x[0], t.x[1] - t.x[0], t.x.size)
     out = t[f"v({transient.VOUT})"]

@@ -1,7 +1,8 @@
 """Run one of the LNA's xschem benches at points of the 15, as signoff composes its decks: the
 point's model lines (arkrf.lna.corners.header), then the bench's netlist with its cells as
-xschem wrote it (build/xschem/BENCH.spice, `make netlist`).  For what signoff does not run:
-the cancel check's disabled run and the settling study.
+xschem wrote it (build/xschem/BENCH.spice, `make netlist`), with the kit's ngspice start-up
+that signoff gives sky130 (KIT_INIT).  For what signoff does not run: the cancel check's
+disabled run and the settling study.
 """
 from __future__ import annotations
 
@@ -15,6 +16,10 @@ from arkrf.spice import SpiceError, ngspice
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLISTS = ROOT / "build" / "xschem"
+# The kit's BSIM compatibility mode (its libs.tech/ngspice/spinit) and no model checks, as
+# signoff starts ngspice for sky130: without hsa the noise bench's NF at ff_rl/85 C read 3.451
+# against signoff's 3.465 dB
+KIT_INIT = ("set ngbehavior=hsa", "set ng_nomodcheck")
 
 
 def deck(bench: str, p: Point, netlists: Path = NETLISTS) -> str:
@@ -29,7 +34,7 @@ def run(bench: str, p: Point, rundir: Path, netlists: Path = NETLISTS) -> Path:
     """Run the bench at p in rundir (its files land there); ngspice's output in run.log."""
     rundir = Path(rundir)
     try:
-        out = ngspice(deck(bench, p, netlists), rundir)
+        out = ngspice(deck(bench, p, netlists), rundir, KIT_INIT)
     except SpiceError as e:
         raise MeasureError(str(e)) from None
     (rundir / "run.log").write_text(out)

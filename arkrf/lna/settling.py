@@ -140,7 +140,7 @@ def timed(deck: str, rundir: Path) -> tuple[Path, float, float]:
     r0, t0 = resource.getrusage(resource.RUSAGE_CHILDREN), time.perf_counter()
     try:
         (Path(rundir) / "run.log").parent.mkdir(parents=True, exist_ok=True)
-        out = ngspice(deck, rundir)
+        out = ngspice(deck, rundir, benchrun.KIT_INIT)
     except SpiceError as e:
         raise MeasureError(str(e)) from None
     wall, r1 = time.perf_counter() - t0, resource.getrusage(resource.RUSAGE_CHILDREN)
