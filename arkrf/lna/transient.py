@@ -30,9 +30,10 @@ LEVELS_DBM = (-40.0, -17.0, -14.0, -12.0, -10.0, -8.0, -6.0)
 
 # The settling study (arkrf/lna/settling.py, `make settling`, docs/studies/settling.md): OUT's
 # mean after a step from the first level to the top one settles slowest at ss_rh/85 C, tau =
-# 111.73 ns, here rounded up to 0.1 ns.  The counts below follow from it (tests/test_transient.py
-# holds them): settle >= 5 tau, the compared windows' starts >= 1 tau apart.
-TAU_MAX_NS = 111.8
+# 111.93 ns with ngspice started as signoff starts it, here rounded up to 0.1 ns.  The counts
+# below follow from it (tests/test_transient.py holds them): settle >= 5 tau, the compared
+# windows' starts >= 1 tau apart.
+TAU_MAX_NS = 112.0
 SETTLE_TAUS = 5.0
 WINDOW = 10               # periods a window: 10 whole periods of 1 GHz for the FFT and mean
 P1DB = st.Steps(tones=(TONE_HZ,), levels_dbm=LEVELS_DBM, grid_hz=TONE_HZ,
