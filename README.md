@@ -9,9 +9,10 @@ This release so far holds the multi-finger RF transistor with gate straps, dummi
 own tap, the guard ring it sits in, the measurement code that the LNA's benches use
 (`arkrf/measure/`, checked against hand cases), the LNA's sizing from device data with its
 studies (`arkrf/lna/`, `docs/studies/`), and the LNA's schematic in xschem with its on-chip
-bias, DC loop and two benches (sp and loop), signed off at schematic level over the 15 points
-as far as it is built. The LNA's other benches (noise, p1db, twotone, startup), its layout
-and the other primitives are open items (`signoff/pending`, printed by `make test`).
+bias, DC loop and four signed-off benches (sp, noise, p1db and loop), signed off at schematic
+level over the 15 points as far as it is built, with the project's own cancel check. The
+LNA's other benches (twotone, startup), its layout and the other primitives are open items
+(`signoff/pending`, printed by `make test`).
 
 ## Specification
 
@@ -50,12 +51,16 @@ primitive by more than a tenth fails and has to be argued here.
 
 | loop_pm (the project's) | phase margin of the DC loop, broken at Rf (DR-19) | >= 45 deg |
 | loop_gain (the project's) | the DC loop's gain at 1 kHz: a railed loop keeps a fine margin | >= 20 dB |
+| cancel (the project's check, `make cancel`) | M1's noise at the load, noise bench over its disabled run, at 1 GHz (DR-25) | <= -12 dB |
 
 Each at every corner (tt, ss_rh, ss_rl, ff_rl, ff_rh) and at -40, 27 and 85 C after
 extraction, and gain, nf, s11 and idd under 30 mismatch samples; stretch rows for NF 2.5 dB,
 IIP3 0 dBm, area 0.1 mm2, NF over the band, stability and the 16.5 dB gain window. Until the
 layout exists, signoff holds each row to the schematic (its `ROW/schematic` item); every row
-is open in `signoff/pending` until it holds after extraction.
+is open in `signoff/pending` until it holds after extraction. The cancel check exists on the
+schematic alone (its disabled run has no extracted twin), at the 15 points; it treats
+`signoff/pending` as signoff does: a point that misses needs its row `open:cancel:POINT`
+stating the figure, and a row under a point that is met fails.
 
 ## Measured
 
@@ -140,56 +145,128 @@ VDD in a pfet pair, and sets M4's gate through Rf (20 kohm). Every MOS instance 
 drain and source areas and perimeters from the primitive's geometry. Which reference feeds
 which branch, and why: `docs/studies/bias.md`.
 
-Benches (xschem, `xschem/benches/`), each printing `name = value`:
+Benches (xschem, `xschem/benches/`), one a measurement, each printing `name = value`; the
+off-chip parts of architecture 2.4 around the cell in each:
 - `sp`: op, then AC forward and reverse, 10 MHz to 10 GHz; `arkrf.measure sp` gives
   gain_min_db, gain_1g_db, s11_max_db, s22_max_db and mu_min; the deck prints idd_ma,
   iref_ua (the reference's resistor voltage over a copy's resistance), vout_v and the inner
   levels.
+- `noise`: `.noise` at the load from 500 to 1700 MHz in 10 MHz steps (1 GHz a point), the
+  source and load noiseless (`noisy=0`) so that the source counts at 290 K by the formula
+  (DR-3); `arkrf.measure noise` gives nf_1g_db, nf_max_db and each group's share of F - 1 at
+  1 GHz: fm1_m1, fm1_m2, fm1_m3, fm1_m4, fm1_r1, fm1_bias_loop (every other device of the
+  block) and fm1_l_loss (the off-chip inductor's loss), which add up to F - 1.
+- `p1db`: one transient, a 1 GHz tone at 7 levels (-40, -17, -14, -12, -10, -8, -6 dBm
+  available), each level 560 periods of settling and two 10-period windows whose starts are
+  112 periods apart, 64 points a period (`arkrf/lna/transient.py`); `arkrf.lna.transient
+  p1db` gives ip1db_dbm, each level's gain, OUT's mean in each window and IDD, and fails a
+  level whose OUT moved more than 10 mV between its two windows (DR-18).
+- `settle` (the settling study's, not signoff's): the tone steps from -40 to -6 dBm; OUT's
+  mean settles with one time constant, 60.7 to 111.9 ns over the 15 points (tt 27 C 84.6 ns,
+  within 10 mV 167 ns after the step; slowest ss_rh/85 C), so the p1db bench settles each
+  level 5 x 112.0 ns and compares windows 112 ns apart (DR-24; `docs/studies/settling.md`,
+  `make settling` at commit f4e6190).
 - `loop`: the DC loop broken at Rf by a Tian probe. The block's Rf is left in place: a copy of
   the kit resistor at Rf's voltage gives Rf's current and a controlled source returns it, and
   the loop closes through a second copy in series with the probe. `arkrf.measure loop` gives
   loop_pm_deg, loop_ugf_hz and loop_dc_gain_db.
+- `noise_cgonly` (the cancel check's, not signoff's): the noise bench's disabled run
+  (architecture 2.4, DR-21) on `xschem/benches/lna_cgonly.sch`, a copy of the cell written by
+  the same code (`arkrf.lna.block.cgonly`) in which CC2's far end drives a dummy of M2 biased
+  through a copy of RB2; the bench holds M2's own gate at AC ground (1 uF) and the dummy's
+  drain at cas's operating-point level. `tests/test_cancel.py` holds the copy to the block:
+  CC2's far end and the dummy are all that differ, in the instance list and in xschem's
+  netlists.
 
-From `signoff run signoff/lna.toml` at commit b9db79d (SIGNOFF OPEN: lock and faults pass,
-every spec item is open with a reason in `signoff/pending`), on the schematic, worst of the 15
-points (5 corners at -40, 27 and 85 C) and of 30 mismatch samples at tt 27 C:
+The cancel check (`arkrf/lna/cancel.py`, `make cancel`, run by `make test`) runs `noise` and
+`noise_cgonly` at the 15 points and prints cancel_db (M1's noise at the load, enabled over
+disabled), cancel_k, nf_1g_db, nf_1g_nocancel_db and nf_1g_cgonly_db at each; its last line
+is CANCEL PASS, OPEN or FAIL.
+
+From `signoff run signoff/lna.toml` at commit f4e6190 (SIGNOFF OPEN: lock and faults pass,
+every spec item is open with a reason in `signoff/pending`) and `make cancel` at the same
+commit, on the schematic, worst of the 15 points (5 corners at -40, 27 and 85 C) and of 30
+mismatch samples at tt 27 C:
 
 | row | limit | worst on the schematic | where | status |
 |---|---|---|---|---|
 | gain | >= 15 dB | 14.76 dB | ff_rh, -40 C | missed at 1 of 15 points |
+| nf | <= 3.5 dB | 3.47 dB | ff_rl, 85 C | met |
 | s11 | <= -8 dB | -10.69 dB | ff_rh, 85 C | met |
+| p1db | >= -10 dBm | -15.35 dBm | ss_rl, 85 C | missed at 13 of 15 points: met at ff_rh/-40 C (-9.83 dBm) and ff_rl/-40 C (-9.94 dBm); -12.00 dBm at tt 27 C |
 | idd | <= 25 mA | 19.52 mA | ff_rl, 85 C | met |
-| gain_mc, s11_mc, idd_mc | as above | 15.71 dB, -11.13 dB, 15.10 mA | tt 27 C samples | met |
+| gain_mc, nf_mc, s11_mc, idd_mc | as above | 15.71 dB, 2.41 dB, -11.13 dB, 15.10 mA | tt 27 C samples | met |
+| nf_stretch (stretch) | <= 2.5 dB | 3.47 dB | ff_rl, 85 C | missed at 6 of 15 points |
+| nf_band (stretch) | <= 3.5 dB | 3.99 dB | ff_rl, 85 C | missed at 1 of 15 points |
 | stability (stretch) | mu >= 1 | 1.049 | ff_rl, -40 C | met |
 | gain_window (stretch) | <= 16.5 dB | 17.05 dB | ss_rh, 85 C | missed at 7 of 15 points |
 | loop_pm | >= 45 deg | 49.1 deg | ss_rh, -40 C | met |
 | loop_gain | >= 20 dB | 5.5 dB | ss_rl, 85 C | missed at 3 of 15 points: the loop's output rails, OUT sags to 0.67 V |
-| nf, p1db, startup, nf_mc | | not built (noise, p1db, startup benches) | | open |
+| cancel (the project's check) | <= -12 dB | -8.32 dB | ff_rl, 85 C | missed at 6 of 15 points (ss_rl at -40, 27 and 85 C, ff_rl at 27 and 85 C, ff_rh at -40 C) |
+| startup | | not built (startup bench) | | open |
 
 At tt 27 C: gain 16.72 dB at 1 GHz and 16.02 dB least over the band, S11 at most -11.26 dB,
-IDD 13.55 mA, the reference 110.1 uA, OUT 0.865 V, the loop's margin 62.2 deg at 8.75 MHz.
-Beside the sizing's predictions: IDD within 4.1 % and the gain within 0.38 dB (band minimum)
-and 0.49 dB (1 GHz) at every point. By hand (`docs/studies/bias.md`): the branch's current
-100 x 4 units x I/4 = 11.01 mA against 10.93 mA simulated; the loop T0 = k A gm4 r_out =
-36.2 dB against 34.8 dB, its margin 60.2 deg against 62.2 deg and its unity-gain frequency
-10.3 MHz against 8.75 MHz (`tests/test_lna_schematic.py` holds the margin within 5 deg, the
-frequency within 30 % and T0 within 2 dB). The gain's spread, highest 1 GHz gain less lowest
-band minimum, is 2.29 dB against the plan's 1.3 dB (`open:gain_spread`).
+IDD 13.55 mA, the reference 110.1 uA, OUT 0.865 V, the loop's margin 62.2 deg at 8.75 MHz;
+NF 2.37 dB at 1 GHz and 2.91 dB at most over the band, F - 1 = 0.726 (M2 0.370, R1 0.206,
+M4 0.095, M1 0.005, M3 0.006, bias and loop 0.034, the inductor's loss 0.009); cancel_db
+-18.56 dB, cancel_k 92.6 K (the paper quotes 180 K), NF 3.11 dB without cancellation and
+7.17 dB through the common-gate path alone; IP1dB -12.00 dBm with a small-signal gain of
+16.72 dB, so OP1dB = -12.00 + 16.72 - 1 = 3.7 dBm. Every point's figures and architecture
+3.4's budget line by line: `docs/studies/noise.md` (`make noise-study`) and
+`docs/studies/settling.md`.
 
-The planted fault `tests/cases/faults/loop_sign_reversed.patch` (the loop pair's inputs
-swapped) fails the loop_pm row on its copy: signoff's faults check passes.
+Beside second computations, at tt 27 C:
+- NF against the sizing's prediction (`make sizing`, the core's nodal network with ideal
+  bias): 2.369 against 2.400 dB, and M2's, R1's and M4's lines 0.370, 0.206, 0.095 against
+  0.374, 0.204, 0.094; at all 15 points the prediction lies within 0.23 dB of the bench
+  (furthest at ss_rl/85 C). By hand (architecture 3.1): M2's line gamma gm2/((gm2 k2)^2 Rs)
+  = 0.349 and R1's 1/A1 = 0.200 at A1 = 5.00 (`tests/test_noise_bench.py` holds the network
+  within 0.2 dB and 5 %, the hand relations within 10 %).
+- The cancellation figures against the same disabled run in the sizing's network
+  (`arkrf.lna.sizing.cancellation`): cancel_db -18.56 against -17.86 dB, cancel_k 92.6
+  against 91.3 K, NF without cancellation 3.107 against 3.123 dB, through the common-gate
+  path 7.165 against 7.230 dB (`tests/test_cancel.py`: within 1.5 dB, 10 %, 0.2 and 0.3 dB).
+- IP1dB against one constant-amplitude transient at the reported level (the same circuit,
+  settling and windows): its gain 0.997 dB below the small-signal gain of a run at -40 dBm
+  (`tests/test_transient.py`, within 0.15 dB). By hand: OP1dB 3.7 dBm is 0.48 V peak at
+  OUT, against the window of 0.38 V each way about OUT's level that M3 and M4 leave at tt
+  27 C (`docs/studies/cancellation.md`): OUT clips softly past it.
 
-Time on this machine (AMD EPYC, 8 cores), at commit 477c47d (same block and benches):
+The planted faults (each a patch in `tests/cases/faults/` whose first lines say it is a
+deliberate test bug), run by signoff's faults check on a copy:
+- `loop_sign_reversed` (the loop pair's inputs swapped) fails the loop_pm row.
+- `m2_half_width` (M2's fingers halved in `arkrf/lna/block.py`, its replica unchanged) fails
+  the nf row, at ff_rl/85 C alone (3.61 dB against the clean 3.47 dB); at tt 27 C it reads
+  2.92 dB, not the 3.6 dB the plan's sketch expected, since the common-gate path keeps its
+  gain (`docs/studies/noise.md`). The same patch fails the cancel check
+  (`m2_half_width_cancel`).
+- `cancel_unbalanced` (R1 at 0.7 of its value, 2.85 x 1.815 um against 3.13 um: 0.7003 of it
+  at tt 27 C) fails the cancel check; at tt 27 C cancel_db reads -7.13 dB against -7.36 dB
+  by hand, 20 log10(0.3/0.7) (`tests/test_cancel.py`).
+- `tests/cases/faults/p1db_short_settle.patch` (the p1db bench's settling cut to 20 periods),
+  a test's patch rather than signoff's: the drift check fails it at tt 27 C, OUT's mean moving
+  15.90 mV between the windows of the -17 dBm level (`tests/test_transient.py`).
+
+Time on this machine (AMD EPYC, 8 cores):
 
 | run | time |
 |---|---|
-| one sp bench run (ngspice, tt 27 C) | 0.75 s, and 0.48 s for `arkrf.measure sp` |
-| one loop bench run (ngspice, tt 27 C) | 0.81 s, and 0.58 s for `arkrf.measure loop` |
-| `signoff run signoff/lna.toml -j 8` (2 benches x 15 points, 30 samples, one fault) | 18.8 s (80 s of user and system CPU) |
-| the same under `taskset -c 0,1`, `-j 2` | 34.2 s (58.8 s of CPU) |
+| one sp bench run (ngspice, tt 27 C) | 0.75 s, and 0.48 s for `arkrf.measure sp` (commit 477c47d) |
+| one loop bench run (ngspice, tt 27 C) | 0.81 s, and 0.58 s for `arkrf.measure loop` (commit 477c47d) |
+| one noise bench run (ngspice, tt 27 C) | 0.32 to 0.37 s, and 0.24 to 0.29 s for `arkrf.measure noise` (3 and 2 runs, commit 2a607c9) |
+| one p1db bench run (ngspice, tt 27 C, 4.774 us simulated) | 36.3 s of one core, 7.6 ms of CPU a simulated ns (`make settling` at commit f4e6190, docs/studies/settling.md) |
+| `python3 -m arkrf.lna.cancel --jobs 8` (30 noise runs) | 2.0 s (12.0 s of CPU; commit f4e6190) |
+| `signoff run signoff/lna.toml -j 8` (4 benches x 15 points, 2 benches x 30 samples, 4 faults) | 132 s (794 s of user and system CPU; commit f4e6190) |
+| the same under `taskset -c 0,1`, `-j 2` | SIGNOFF_TIME_2 |
 
-Against the budget of 180 core-minutes for `.ci/run`, this configuration takes about one
-core-minute; the whole `.ci/run` is timed below.
+The p1db bench at 15 points takes 9.1 core-minutes on the schematic. Projected to the
+extracted netlist (docs/studies/settling.md, commit f4e6190: MOS instances extracted over
+drawn, 397 against 23, from the 700 um primitive's extraction; and a timed short transient of
+the block drawn as that extraction would be), one run takes 627 or 641 s of CPU and 15 points
+157 or 160 core-minutes: 87 or 89 % of the budget of a whole `.ci/run`
+(`open:p1db_ci_budget`). An extracted transient
+is timed when the layout exists, and its parasitics mode, counts or points are set then
+(DR-24).
 
 ## Measurement code (`arkrf/measure/`)
 
@@ -202,10 +279,10 @@ after each bench run as the bench's `post` in `signoff/lna.toml`, prints the fig
 |---|---|
 | `read` | wrdata tables (a complex vector is two columns under one name) and `name = value` lines |
 | `sparams` | S11, S21, S12, S22 from port voltages with forward and reverse drive (S11 = 2 V(port)/Vs - 1, S21 = 2 V(load)/Vs); Edwards-Sinsky mu; least or greatest over a band, the band's edges interpolated in log f where the sweep has no point |
-| `noise` | NF = 1 + inoise/(4 k 290 K Rs), the source noiseless (DR-3); from an enabled and a disabled run: nf_1g_nocancel_db, nf_1g_cgonly_db, cancel_k, and cancel_residual (M1's output noise enabled over disabled) |
+| `noise` | NF = 1 + inoise/(4 k 290 K Rs), the source noiseless (DR-3); each group of devices' share of F - 1 (`--part NAME=PATH`, `--rest`; a device in no group fails); beside a disabled run (`--disabled`): nf_1g_nocancel_db, nf_1g_cgonly_db, cancel_k, cancel_residual (M1's output noise enabled over disabled) and cancel_db (the same in dB) |
 | `fft` | tone amplitudes from one DFT bin each, refused unless the record holds whole periods of every tone |
 | `loop` | a Tian probe's two AC runs: the loop gain, its phase margin (the least over the falling unity-gain crossings and the lowest frequency, so a loop of reversed sign reads about 0), unity-gain frequency and low-frequency gain |
-| `steps` | one stepped-level transient: input P1dB (first level >= 20 dB below it, OUT's mean within 10 mV between the last two windows of each level, DR-18) and IIP3 (the worse IM3 side, its slope within 0.5 dB/dB of 3 between two levels) |
+| `steps` | one stepped-level transient: input P1dB (first level >= 20 dB below it, OUT's mean within 10 mV between the last two windows of each level, their starts `window + gap` periods apart, DR-18, DR-24; each level's mean of other records, such as IDD) and IIP3 (the worse IM3 side, its slope within 0.5 dB/dB of 3 between two levels); the settling of OUT's per-period mean after a step of the level, fitted by one exponential (it fails a fit worse than 2 mV rms or a record shorter than 5 time constants) |
 
 Input power is what the source makes available to a matched 50 ohm input: a record of the
 source's open-circuit voltage Vs counts (Vs/2)^2/(2 x 50 ohm). A figure that cannot be known
@@ -324,8 +401,16 @@ the LNA's core, predict the 15 points, write `docs/studies/cancellation.md`), `m
 sizing-check` (the sizing beside the second simulation), `make tmin` (the T_min study; after
 `make signoff`, whose extracted fT it reads), `make schematic` (rewrite the LNA's xschem
 sheets from the sizing), `make netlist` (netlist them with xschem into `build/xschem/`),
-`make bias-study` (after `make signoff`: write `docs/studies/bias.md` from the LNA's run). `bash .ci/run` installs
-the Python packages (numpy, pytest, klayout) and calls `make test`.
+`make bias-study` (after `make signoff`: write `docs/studies/bias.md` from the LNA's run),
+`make cancel` (the cancel check at the 15 points), `make noise-study` (after `make signoff`:
+write `docs/studies/noise.md`), `make settling` (the settle bench at the 15 points, the p1db
+bench's counts and its timing; write `docs/studies/settling.md`; its projection of an
+extracted run reads the 700 um primitive's extraction that `signoff run
+signoff/primitives.toml` leaves in build/). Every target that runs Python first makes the
+project's virtual environment, `.venv` (`make venv`: `python3 -m venv`, then the packages the
+project imports, numpy, pytest and klayout, from its extras); its `bin/` leads PATH inside make.
+`bash .ci/run` installs what the machine lacks (make, rsync, patch, python3's venv module) and
+calls `make test`.
 
 Tools the project needs, from the machine (none is downloaded):
 
@@ -336,7 +421,8 @@ Tools the project needs, from the machine (none is downloaded):
 - Magic 8.3 (`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc`),
   netgen, ngspice 45, xschem 3.4 (the LNA's schematic and benches, `make netlist`), KLayout's Python
   module, and the sky130A kit under `PDK_ROOT`.
-- Python 3.11 or later with numpy; pytest and klayout for the tests (`pip install ".[test]"`).
+- Python 3.11 or later with its venv module; `make venv` installs numpy, pytest and klayout
+  into `.venv`.
 
 ## Using the primitives
 
