@@ -257,7 +257,7 @@ Time on this machine (AMD EPYC, 8 cores):
 | one p1db bench run (ngspice, tt 27 C, 4.774 us simulated) | 36.3 s of one core, 7.6 ms of CPU a simulated ns (`make settling` at commit f4e6190, docs/studies/settling.md) |
 | `python3 -m arkrf.lna.cancel --jobs 8` (30 noise runs) | 2.0 s (12.0 s of CPU; commit f4e6190) |
 | `signoff run signoff/lna.toml -j 8` (4 benches x 15 points, 2 benches x 30 samples, 4 faults) | 132 s (794 s of user and system CPU; commit f4e6190) |
-| the same under `taskset -c 0,1`, `-j 2` | SIGNOFF_TIME_2 |
+| the same under `taskset -c 0,1`, `-j 2` | 359 s (702 s of CPU; commit ebb18d8, the same code) |
 
 The p1db bench at 15 points takes 9.1 core-minutes on the schematic. Projected to the
 extracted netlist (docs/studies/settling.md, commit f4e6190: MOS instances extracted over
