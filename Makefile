@@ -1,7 +1,7 @@
 # arkrf-primitives.  Each target runs alone; `make test` is what CI runs.
 #   make layout   draw every primitive instance in Magic (one process a cell, in parallel)
 #   make check    the project's own checks on the drawn cells (lone guard rings)
-#   make pytest   the unit and Magic tests
+#   make pytest   the unit and Magic tests (the LNA's netlists made first: its bench tests run them)
 #   make signoff  signoff run on every configuration, then the open items
 #   make test     layout, pytest, check, signoff
 #   make ft       fT of every transistor instance at tt, 27 C, extracted (signoff sim)
@@ -66,7 +66,7 @@ check: layout
 	$(PYTHON) -m arkrf.checks.ring build/gds/ring_p.gds ring_p --kind p
 	$(PYTHON) -m arkrf.checks.ring build/gds/ring_n.gds ring_n --kind n
 
-pytest: venv
+pytest: venv netlist
 	$(PYTHON) -m pytest -q
 
 netlist: venv
