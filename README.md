@@ -128,7 +128,11 @@ their tests: 107.7 s on 8 cores and 140.5 s under `taskset -c 0,1` (192 s of use
 CPU), both at commit 54ec987. With the LNA's schematic, its sp and loop benches, its
 schematic-level sign-off and their tests: 172.3 s on 8 cores (353 s of CPU, commit 810894c)
 and 242.5 s under `taskset -c 0,1` (320 s of CPU, commit 2f2774a, which changed only two test
-sheets' comments), about 5.3 core-minutes against the 180.
+sheets' comments), about 5.3 core-minutes against the 180. With the noise, p1db and settle
+benches, the cancel check, the project's virtual environment (`make venv`) and their tests:
+368.2 s on 8 cores (1121 s of CPU, commit 4421dad) and 589.4 s under `taskset -c 0,1` (965 s
+of CPU, commit 016b076, which changed only an open item's text), about 16 core-minutes against
+the 180; the p1db bench on the schematic is about 9 of them.
 
 ## The LNA at schematic level (`signoff/lna.toml`)
 

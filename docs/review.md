@@ -15,7 +15,7 @@ a second review of the plan").
 | DR-3 | The NF formula counted the source at the run's temperature. | The measurement test: a resistive attenuator at -40, 27 and 85 C gives F = 1 + (L - 1) T/290. | answered: the measurement code takes F = 1 + inoise/(4 k 290 K Rs) with the source noiseless; `tests/test_measure_noise.py::test_attenuator_nf_at_each_temperature` runs a 6 dB T pad in ngspice at -40, 27 and 85 C and reads 5.3094, 6.1112 and 6.7027 dB against hand values of 5.3094, 6.1112 and 6.7027 dB (`make measure-cases`, commit 8b43c42; tolerance 0.05 dB; counting the source at the run's temperature would be off by more than 0.1 dB at -40 and 85 C, which the test also asserts). The noise bench (xschem/benches/noise.sch) sets `noisy=0` on its source and its load, and its NF at tt 27 C lies within 0.031 dB of the sizing's network, which counts the source at 290 K (`signoff run signoff/lna.toml` at commit f4e6190, docs/studies/noise.md). After extraction it is open with the layout (`lna:spec:nf`) |
 | DR-4 | Transistor, pair, mirror and resistor primitives could not pass DRC and LVS on their own. | Every device primitive carries its tap (`tap = ring` by default) and port B; tests use `drc style drc(full)`; signoff on a lone pfet, a 1-finger and a 200-finger nfet. | answered for the transistor: `tests/test_drc.py` (12 parameter sets clean in the full style; a pfet with `tap = none` fails with nwell.4 and LU.3, an nfet with LU.2), and `signoff run signoff/primitives.toml` passes drc, lvs and pex on pfet_1f, nfet_1f_w0p42 and nfet_m2_700u (README, "Measured"). Open for pair, mirror and resistor (`open:matched_pair`, `open:current_mirror`, `open:res_high_po_array`) |
 | DR-5 | "Cancelling path disabled" measured lost signal, not cancellation. | The noise bench's figures against a hand case; `cancel_k` falls with M2 halved. | answered as the plan was revised (architecture 2.4, DR-21), with two listed misses. The noise bench's disabled run drives a dummy of M2 from CC2 and holds M2's gate at AC ground (xschem/benches/lna_cgonly.sch, noise_cgonly.sch); the cancel check (arkrf/lna/cancel.py) prints cancel_db, cancel_k, nf_1g_nocancel_db and nf_1g_cgonly_db at the 15 points, and at tt 27 C they agree with the sizing's network given the same disabled run: -18.56 against -17.86 dB, 92.6 against 91.3 K, 3.107 against 3.123 dB, 7.165 against 7.230 dB (`tests/test_cancel.py`). In the hand model cancel_db rises by 20 log10(1 - gm2/60 mS) = -6.02 dB with the feed-forward gain halved or doubled, as by hand (`tests/test_measure_noise.py`). Miss 1 (`open:measure_cancel_k_dr5`): halving the feed-forward gain raises cancel_k from 150.1 K to 200.1 K, where DR-5 expected a fall; the plan now holds cancel_db. Miss 2 (`open:noise_disable_loads_x`): the first definition, g2 alone at AC ground, loads X with the whole coupling capacitor (cancel_k 366.8 K against 171.0 K); the dummy-M2 run gives the cut's 4.40 dB in the same model (`tests/test_measure_noise.py::test_the_dummy_m2_disabled_run_keeps_x_as_the_amplifier_loads_it`) |
-| DR-6 | CI could not fit 120 minutes on 2 cores. | The README's timing table, measured with `taskset -c 0,1` at every change of bench, count or parasitics mode. | followed: the README gives `.ci/run` on 8 cores and on 2, and the LNA's schematic-level sign-off (sp and loop benches, 15 points and 30 samples, one fault) on both; the extracted benches are not built |
+| DR-6 | CI could not fit 120 minutes on 2 cores. | The README's timing table, measured with `taskset -c 0,1` at every change of bench, count or parasitics mode. | followed: the README gives `.ci/run` on 8 cores and on 2 (368.2 and 589.4 s with the noise, p1db and settle benches, commits 4421dad and 016b076), and the LNA's schematic-level sign-off (sp, noise, p1db and loop benches, 15 points and 30 samples, four faults) on both (132 and 359 s); the extracted benches are not built, and the p1db bench's extracted run is projected at 87 to 89 % of the budget on its own (`open:p1db_ci_budget`) |
 | DR-7 | The bias start-up was never checked. | The startup row at schematic level, then extracted. | open: the block's reference has a start-up circuit (MS1 to MS3 in xschem/lna.sch), which no transient has run yet; the startup bench comes with the next issue (`lna:spec:startup`, `open:review2_startup_every_reference`) |
 | DR-8 | Steps 5 to 7 could not close inside one issue. | Issue sizes as filed. | followed: this issue is step 1 |
 | DR-9 | No noise budget. | The noise bench's per-device contributions beside the budget at tt and ss_rh/85 C. | answered at schematic level, the budget open: the noise bench prints each group's share of F - 1 at 1 GHz (M1, M2, M3, M4, R1, the bias and loop devices, the inductor's loss), which add up to F - 1; docs/studies/noise.md sets them beside architecture 3.4's lines and the sizing's at tt 27, ss_rl/85, ff_rl/85 and ss_rh/85 C (`signoff run signoff/lna.toml` at commit f4e6190). The lines agree with the sizing's within 0.05 of F - 1 at each of those points (the largest gap M2's at ss_rl/85 C, 0.520 against 0.568; the sizing's losses line holds gate resistance, which the schematic lacks). Several lines are over their budget (`open:noise_budget`); the nf row holds at every point on the schematic, 3.47 dB at most |
