@@ -131,19 +131,24 @@ def _cancel_run(tmp_path, name, cc_to="g2", **fill):
                                     / "noise.txt"))
 
 
+def _against_the_cut(tmp_path, disable: str, cc_to: str = "g2"):
+    """The cancellation figures of a disabled run at the LNA's size (Cc = 5 pF into 0.86 pF,
+    M2's Cgg), and of the second simulation it is held to: the common-source path disabled at
+    its transconductance, X intact.  (disabled run, transconductance cut)"""
+    fill = dict(cc="5p", cgate="0.86p")
+    en = _cancel_run(tmp_path, "en", gm2=0.06, disable="", **fill)
+    dis = _cancel_run(tmp_path, "dis", cc_to=cc_to, gm2=0.06, disable=disable, **fill)
+    cut = _cancel_run(tmp_path, "cut", gm2=0, disable="", **fill)
+    return nz.cancellation(en, dis, ["onoise_rm1"]), nz.cancellation(en, cut, ["onoise_rm1"])
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending open:noise_disable_loads_x):"
                    " holding g2 at AC ground puts the whole coupling capacitor on X, so the"
                    " disabled run reads M1's common-gate transfer with X loaded otherwise than in"
                    " the amplifier: 5.35 dB and 367 K against 4.40 dB and 171 K here")
 def test_disabled_run_keeps_x_as_the_amplifier_loads_it(tmp_path):
-    # a coupling capacitor and gate of the LNA's size: Cc = 5 pF into 0.86 pF (M2's Cgg)
-    fill = dict(cc="5p", cgate="0.86p")
-    en = _cancel_run(tmp_path, "en", gm2=0.06, disable="", **fill)
-    held = _cancel_run(tmp_path, "held", gm2=0.06, disable="cdis g2 0 1", **fill)
-    # second simulation: the common-source path disabled at its transconductance, X intact
-    cut = _cancel_run(tmp_path, "cut", gm2=0, disable="", **fill)
-    plan = nz.cancellation(en, held, ["onoise_rm1"])
-    ref = nz.cancellation(en, cut, ["onoise_rm1"])
+    # g2 alone held at AC ground, against the transconductance cut
+    plan, ref = _against_the_cut(tmp_path, "cdis g2 0 1")
     print(f"loaded_x_nf_1g_nocancel_db = {plan.nf_nocancel_db:.4f} (gm2 cut {ref.nf_nocancel_db:.4f})")
     print(f"loaded_x_cancel_k = {plan.cancel_k:.1f} (gm2 cut {ref.cancel_k:.1f})")
     assert abs(plan.nf_nocancel_db - ref.nf_nocancel_db) < 0.1
@@ -155,13 +160,8 @@ def test_the_dummy_m2_disabled_run_keeps_x_as_the_amplifier_loads_it(tmp_path):
     # M2's capacitance (its transconductance drives a held node, so nothing here), M2's own
     # gate held at AC ground.  X then sees Cc in series with Cg as in the amplifier, and the
     # figures are the transconductance cut's: 4.40 dB and 171 K in this model
-    fill = dict(cc="5p", cgate="0.86p")
-    en = _cancel_run(tmp_path, "en", gm2=0.06, disable="", **fill)
-    dummy = _cancel_run(tmp_path, "dummy", cc_to="g2d", gm2=0.06,
-                        disable="cdis g2 0 1\ncgd g2d 0 0.86p\nrgd g2d 0 1e12 noisy=0", **fill)
-    cut = _cancel_run(tmp_path, "cut", gm2=0, disable="", **fill)
-    plan = nz.cancellation(en, dummy, ["onoise_rm1"])
-    ref = nz.cancellation(en, cut, ["onoise_rm1"])
+    plan, ref = _against_the_cut(tmp_path, "cdis g2 0 1\ncgd g2d 0 0.86p\nrgd g2d 0 1e12 noisy=0",
+                                 cc_to="g2d")
     print(f"dummy_nf_1g_nocancel_db = {plan.nf_nocancel_db:.4f} (gm2 cut {ref.nf_nocancel_db:.4f})")
     print(f"dummy_cancel_k = {plan.cancel_k:.1f} (gm2 cut {ref.cancel_k:.1f})")
     assert abs(plan.nf_nocancel_db - ref.nf_nocancel_db) < 0.01
@@ -188,13 +188,7 @@ def test_a_negative_bench_capacitor_at_x_restores_its_loading(tmp_path):
     # off what holding g2 added, and the figures agree with the transconductance cut
     cc, cg = 5e-12, 0.86e-12
     neg = -(cc - cc * cg / (cc + cg))
-    fill = dict(cc="5p", cgate="0.86p")
-    en = _cancel_run(tmp_path, "en", gm2=0.06, disable="", **fill)
-    held = _cancel_run(tmp_path, "held", gm2=0.06, disable=f"cdis g2 0 1\ncneg x 0 {neg:.9e}",
-                       **fill)
-    cut = _cancel_run(tmp_path, "cut", gm2=0, disable="", **fill)
-    plan = nz.cancellation(en, held, ["onoise_rm1"])
-    ref = nz.cancellation(en, cut, ["onoise_rm1"])
+    plan, ref = _against_the_cut(tmp_path, f"cdis g2 0 1\ncneg x 0 {neg:.9e}")
     assert abs(plan.nf_nocancel_db - ref.nf_nocancel_db) < 0.01
     assert plan.cancel_k == pytest.approx(ref.cancel_k, rel=1e-3)
 
