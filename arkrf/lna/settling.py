@@ -21,7 +21,6 @@ import argparse
 import math
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -343,19 +342,6 @@ def _timed(args):
     return name, timed(deck, rundir)
 
 
-def git_commit() -> str:
-    try:
-        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                             capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "arkrf", "xschem"], cwd=ROOT,
-                               check=True, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as e:
-        raise MeasureError(f"cannot name the commit the figures come from: {e}") from None
-    if not rev:
-        raise MeasureError("git rev-parse gave no commit")
-    return rev + (" with uncommitted changes in arkrf/ or xschem/" if dirty else "")
-
-
 @dataclass(frozen=True)
 class Study:
     results: list[PointSettle]
@@ -396,7 +382,7 @@ def why_figures(tran: Path) -> dict:
 
 
 def run_study(points: list[Point], build: Path = BUILD, jobs: int = 1) -> Study:
-    commit = git_commit()
+    commit = sizing._commit(("arkrf", "xschem"), "in arkrf/ or xschem/")
     build = Path(build)
     t27 = corners.typical()
     pr = project(netlist_size(LNA_NETLIST, "lna"),

@@ -660,17 +660,20 @@ def sweep(ch: Choices, build: Path = BUILD) -> list[tuple]:
     return out
 
 
-def _commit() -> str:
+def _commit(paths: tuple[str, ...] = ("arkrf", "signoff/lna.limits.toml"),
+            what: str = "under arkrf/ or to the limits") -> str:
+    """The commit a study's figures come from, and whether `paths` (what the figures follow
+    from: by default the code and the locked table, not signoff/pending) hold changes."""
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                              capture_output=True, text=True).stdout.strip()
-        # what the figures follow from: the code and the locked table (not signoff/pending)
-        dirty = subprocess.run(["git", "status", "--porcelain", "arkrf",
-                                "signoff/lna.limits.toml"], cwd=ROOT, check=True,
+        dirty = subprocess.run(["git", "status", "--porcelain", *paths], cwd=ROOT, check=True,
                                capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as e:
         raise RuntimeError(f"cannot name the commit the figures come from: {e}") from None
-    return rev + (" with uncommitted changes under arkrf/ or to the limits" if dirty else "")
+    if not rev:
+        raise RuntimeError("git rev-parse gave no commit")
+    return rev + (f" with uncommitted changes {what}" if dirty else "")
 
 
 def doc(d: Design, parts: Parts, figs: dict, refs: dict, sw: list, commit: str) -> str:
