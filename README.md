@@ -219,7 +219,8 @@ M4 0.095, M1 0.005, M3 0.006, bias and loop 0.034, the inductor's loss 0.009); c
 3.4's budget line by line: `docs/studies/noise.md` (`make noise-study`) and
 `docs/studies/settling.md`.
 
-Beside second computations, at tt 27 C:
+Beside second computations, at tt 27 C (the tests' printed figures, `python3 -m pytest -s
+tests/test_cancel.py tests/test_noise_bench.py tests/test_transient.py` at commit f4e6190):
 - NF against the sizing's prediction (`make sizing`, the core's nodal network with ideal
   bias): 2.369 against 2.400 dB, and M2's, R1's and M4's lines 0.370, 0.206, 0.095 against
   0.374, 0.204, 0.094; at all 15 points the prediction lies within 0.23 dB of the bench
@@ -246,10 +247,10 @@ deliberate test bug), run by signoff's faults check on a copy:
   (`m2_half_width_cancel`).
 - `cancel_unbalanced` (R1 at 0.7 of its value, 2.85 x 1.815 um against 3.13 um: 0.7003 of it
   at tt 27 C) fails the cancel check; at tt 27 C cancel_db reads -7.13 dB against -7.36 dB
-  by hand, 20 log10(0.3/0.7) (`tests/test_cancel.py`).
+  by hand, 20 log10(0.3/0.7) (`tests/test_cancel.py` at commit f4e6190).
 - `tests/cases/faults/p1db_short_settle.patch` (the p1db bench's settling cut to 20 periods),
   a test's patch rather than signoff's: the drift check fails it at tt 27 C, OUT's mean moving
-  15.90 mV between the windows of the -17 dBm level (`tests/test_transient.py`).
+  15.90 mV between the windows of the -17 dBm level (`tests/test_transient.py` at commit f4e6190).
 
 Time on this machine (AMD EPYC, 8 cores):
 

@@ -29,7 +29,7 @@ the revised section 3), each with the test or run that answers it here.
 | id | finding | answered by | status |
 |---|---|---|---|
 | DR-17 | Gain and P1dB had almost no common window at ss/85 C. | The sizing code's window at each of the 15 points; the p1db and gain rows at schematic level at all 15 points. | gain half: open with its figure. On the schematic (`signoff run signoff/lna.toml`, docs/studies/bias.md, commit b9db79d) the band minimum holds 15 dB at 14 of 15 points and is 14.76 dB at ff_rh/-40 C; the spread, highest 1 GHz gain 17.05 dB (ss_rh/85 C) less that minimum, is 2.29 dB against 1.3 dB (architecture 3.4) and DR-17's 1 dB, before extraction (`lna:spec:gain/schematic`, `open:gain_spread`, `open:gain_window`). The sizing predicted the same spread within 0.38 dB at each point. P1dB half: the p1db bench is not built (`lna:spec:p1db`, `open:out_swing`) |
-| DR-18 | The p1db bench read OUT before its DC level settled. | The step bench's settling figure in the README; a deliberately short count that the drift check must fail. | answered at schematic level: the settle bench (xschem/benches/settle.sch, the tone stepped from -40 to -6 dBm) gives OUT's mean one time constant of 60.7 to 111.9 ns over the 15 points, 84.6 ns at tt 27 C with 10 mV reached 167 ns after the step, slowest ss_rh/85 C (`make settling`, docs/studies/settling.md, commit f4e6190). The p1db bench's counts follow (settle 560 periods, compared windows 112 apart); it prints OUT's mean in each window and IDD at each level and fails a drift above 10 mV; the short-settle patch (tests/cases/faults/p1db_short_settle.patch, 20 periods) fails that check at tt 27 C with 15.90 mV (`tests/test_transient.py`). The p1db row itself is unmet (DR-2) |
+| DR-18 | The p1db bench read OUT before its DC level settled. | The step bench's settling figure in the README; a deliberately short count that the drift check must fail. | answered at schematic level: the settle bench (xschem/benches/settle.sch, the tone stepped from -40 to -6 dBm) gives OUT's mean one time constant of 60.7 to 111.9 ns over the 15 points, 84.6 ns at tt 27 C with 10 mV reached 167 ns after the step, slowest ss_rh/85 C (`make settling`, docs/studies/settling.md, commit f4e6190). The p1db bench's counts follow (settle 560 periods, compared windows 112 apart); it prints OUT's mean in each window and IDD at each level and fails a drift above 10 mV; the short-settle patch (tests/cases/faults/p1db_short_settle.patch, 20 periods) fails that check at tt 27 C with 15.90 mV (`tests/test_transient.py`, run at commit f4e6190). The p1db row itself is unmet (DR-2) |
 | DR-19 | Nothing checked the DC loop's stability or start-up. | The loop row at all 15 points; a patch that reverses the loop's sign, which the loop row must fail. | loop half answered at schematic level: the loop bench (a Tian probe at Rf, `arkrf/measure/loop.py`) gives a phase margin of 49.1 deg (ss_rh/-40 C) to 114.6 deg over the 15 points, the loop_pm row (>= 45 deg) is met, and the planted patch `tests/cases/faults/loop_sign_reversed.patch` makes it fail (signoff's faults check, `loop_sign_reversed`). The margin was checked at tt 27 C against a hand model of the loop, 62.2 against 60.2 deg (tests/test_lna_schematic.py); a step's overshoot did not agree (a listed miss, `open:loop_step_overshoot`). A railed loop keeps a good margin, so a second project row holds the loop's gain: it misses at ss_rl/27 and 85 C and ff_rl/85 C, where the loop's output is at the bottom of its range and OUT sags to 0.67 V (`lna:spec:loop_gain/schematic`). Start-up half: OUT's level and the main branch in `iref_ratio` come with the startup bench (`lna:spec:startup`) |
 | DR-20 | NF had no margin at ss/85 C, and the margin sat at the wrong corner. | The noise bench's per-device shares beside the sizing code's lines at tt 27, ss_rl/85 and ss_rh/85 C. | answered at schematic level, unmet at one point: the noise bench's shares beside the sizing's lines at tt 27, ss_rl/85, ff_rl/85 and ss_rh/85 C (docs/studies/noise.md, `signoff run signoff/lna.toml` at commit f4e6190): NF 2.87 dB at ss_rl/85 C and 2.61 dB at ss_rh/85 C hold the 3.0 dB budget, ff_rl/85 C (3.47 dB, M4's line 0.39) does not (`open:dr20_nf_hot_points`, `open:noise_budget`) |
 
@@ -58,7 +58,7 @@ DR-22 to DR-26 of the shared review, each with the test or run that answers it h
 | DR-22 | One flat extraction allowance, used two ways, left gain and P1dB no common window. | The estimate's two numbers in the p1db study, and the same two measured after layout. | not built: the extraction allowance is estimated first in the p1db closure (the next issue) |
 | DR-23 | Noise at the hot points was already over budget, and the P1dB levers spend more. | Each attempt's NF at the three hot points in the p1db study, beside its lever's predicted cost. | the starting point is measured: NF 2.87, 3.47 and 2.61 dB at ss_rl, ff_rl and ss_rh at 85 C on the schematic (docs/studies/noise.md, `signoff run signoff/lna.toml` at commit f4e6190); the attempts come with the p1db closure |
 | DR-24 | The p1db bench's settling re-opened the CI budget, and its drift check passed an unsettled level. | The settling bench's tau at tt 27 C and at the slowest point; a deliberately short settle that the drift check must fail; the timed runs in the README. | answered at schematic level, the budget open: tau 84.6 ns at tt 27 C and 111.9 ns at ss_rh/85 C, the slowest of the 15 points (docs/studies/settling.md, commit f4e6190); each level settles 560 periods (5 tau) and the compared windows start 112 periods apart (1 tau); the short settle fails the drift check (DR-18). One p1db run takes 36.3 s on the schematic; an extracted run is projected at 627 or 641 s, 15 points 157 or 160 core-minutes of the 180 (same study; `open:p1db_ci_budget`) |
-| DR-25 | The cancel row could not gate after layout, and no planted case tripped it. | The check at 15 points; the planted case failing it. | answered, the figure open: the cancel check (`make cancel`, run by `make test`) holds cancel_db <= -12 dB at the 15 points on the schematic and reads pending rows as signoff does; it misses at 6 points, -8.32 dB at worst (ff_rl/85 C), each an `open:cancel:POINT` row with its figure (`signoff run signoff/lna.toml` at commit f4e6190). The planted case `cancel_unbalanced` (R1 at 0.7) fails it in signoff's faults check, -7.13 dB at tt 27 C against -7.36 dB by hand; `m2_half_width` fails it too (`m2_half_width_cancel`) |
+| DR-25 | The cancel row could not gate after layout, and no planted case tripped it. | The check at 15 points; the planted case failing it. | answered, the figure open: the cancel check (`make cancel`, run by `make test`) holds cancel_db <= -12 dB at the 15 points on the schematic and reads pending rows as signoff does; it misses at 6 points, -8.32 dB at worst (ff_rl/85 C), each an `open:cancel:POINT` row with its figure (`signoff run signoff/lna.toml` at commit f4e6190). The planted case `cancel_unbalanced` (R1 at 0.7) fails it in signoff's faults check, -7.13 dB at tt 27 C against -7.36 dB by hand (`tests/test_cancel.py`, run at commit f4e6190); `m2_half_width` fails it too (`m2_half_width_cancel`) |
 | DR-26 | The plan's text let a railed DC loop pass. | The loop rows over the 30 samples. | half answered: the loop_gain row is the project's and catches the railed loop at ss_rl/27, ss_rl/85 and ff_rl/85 C (`lna:spec:loop_gain/schematic`); the loop rows under mismatch come with the next issues |
 
 ## Second review
