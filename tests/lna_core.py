@@ -18,6 +18,8 @@ def fields(d: sizing.Design, p: Point) -> dict[str, str]:
           (("m1", d.m1), ("m2", d.m2), ("m3", d.m3), ("m4", d.m4))}
     if not d.r_shunt:
         shunt = ("* no shunt at OUT", "")
+    elif d.ch.pull_up:
+        shunt = ("* the shunt from VDD (pull_up)", d.r_shunt.instance("xrsh", "vdd", "out", "0"))
     else:
         shunt = (d.c_shunt.instance("xcsh", "out", "shn"), d.r_shunt.instance("xrsh", "shn", "0", "0"))
     return {

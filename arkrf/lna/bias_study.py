@@ -147,7 +147,8 @@ def loop_hand(op: dict, rf: float, r_sense: float, r_sense_low: float, cc4: floa
               r_shunt: float, c_shunt: float, bench: sizing.Bench = sizing.Bench()) -> LoopHand:
     """The DC loop by hand: T(s) = k A gm4 Z_out(s) / (1 + s (r_lp + Rf)(Cc4 + Cgg4)), with
     k = Rsn2/(Rsn + Rsn2), A = gm_MLB r_lp, r_lp = 1/(gds_MLB + gds_MNB), and OUT's
-    impedance Z_out = ro4 || (Rsn + Rsn2) || (50 + 1/(s 33 pF)) || (r_shunt + 1/(s c_shunt)):
+    impedance Z_out = ro4 || (Rsn + Rsn2) || (50 + 1/(s 33 pF)) || (r_shunt + 1/(s c_shunt))
+    (c_shunt = 0 with r_shunt: a pull-up from VDD, r_shunt at DC too):
     the cascode's resistance is left out (gm3 ro3 ro2 >> ro4), as are the pair's own poles and
     OUT's device capacitance (a few tens of fF against 33 pF).  Y is AC ground below 10 MHz
     (R1 = 250 ohm against Cc4's 5 kohm there).  The margin is read from this T at |T| = 1."""
@@ -155,13 +156,15 @@ def loop_hand(op: dict, rf: float, r_sense: float, r_sense_low: float, cc4: floa
     r_lp = 1 / (op["mlb_gds"] + op["mnb_gds"])
     a = op["mlb_gm"] * r_lp
     ro4 = 1 / op["m4_gds"]
-    r_out = 1 / (1 / ro4 + 1 / (r_sense + r_sense_low))
+    r_out = 1 / (1 / ro4 + 1 / (r_sense + r_sense_low)
+                 + (1 / r_shunt if r_shunt and not c_shunt else 0))
     t0 = k * a * op["m4_gm"] * r_out
     p1 = 1 / (2 * math.pi * (r_lp + rf) * (cc4 + op["m4_cgg"]))
     f = np.logspace(2, 10, 40001)
     s = 2j * math.pi * f
     z = 1 / (1 / ro4 + 1 / (r_sense + r_sense_low) + 1 / (bench.r_load + 1 / (s * bench.c_out))
-             + (1 / (r_shunt + 1 / (s * c_shunt)) if r_shunt else 0))
+             + (1 / (r_shunt + 1 / (s * c_shunt)) if r_shunt and c_shunt
+                else 1 / r_shunt if r_shunt else 0))
     t = t0 / (1 + 1j * f / p1) * z / r_out
     mag = np.abs(t)
     if not (mag[0] > 1 > mag[-1]):
@@ -192,12 +195,12 @@ def hand(d: sizing.Design, bc: block.BiasChoices, build: Path = BUILD) -> Hand:
     op = op_data(insts, p, build / "op")
     res = measure(Requests(res=[block.REF_R, bc.rvc, bc.sense_low, bc.vref_top, bc.vref_low,
                                 d.rf, d.r_sense] + ([d.r_shunt] if d.r_shunt else []),
-                           mims=[d.cc4] + ([d.c_shunt] if d.r_shunt else [])),
+                           mims=[d.cc4] + ([d.c_shunt] if d.c_shunt else [])),
                   p, build / "passives")
     rref, rvc, rsl, rvt, rvl, rf, rsn = (r.r for r in res.res[:7])
     rsh = res.res[7].r if d.r_shunt else 0.0
     cc4 = res.mims[0].c
-    csh = res.mims[1].c if d.r_shunt else 0.0
+    csh = res.mims[1].c if d.c_shunt else 0.0
     iref = op["mn2_id"]
     unit = iref / block.REF_K
     i2 = d.ch.m2.m / bc.m2r_fingers * bc.m2_units * unit

@@ -105,7 +105,10 @@ def instances(d: Design, b: BiasChoices = BiasChoices()) -> list[Inst]:
         Inst("RF", d.rf, ("lp", "g4", "VSS"), "the DC loop's feedback resistor"),
         Inst("M4", d.m4, ("OUT", "g4", "VDD", "VDD"), "the second stage"),
     ]
-    if d.r_shunt:
+    if d.r_shunt and d.ch.pull_up:
+        core += [Inst("RSH", d.r_shunt, ("VDD", "OUT", "VSS"),
+                      "shunt at OUT from VDD: carries part of M4's DC current")]
+    elif d.r_shunt:
         core += [Inst("CSH", d.c_shunt, ("OUT", "sh"), "AC shunt at OUT"),
                  Inst("RSH", d.r_shunt, ("sh", "VSS", "VSS"), "AC shunt at OUT")]
     ref = [

@@ -87,6 +87,7 @@ class Choices:
     r1_bars: int = 2
     m4_fingers: int = 16
     m4_l: float = 0.15
+    m4_grid_ua_per_um: float = 140.0   # the densest width of M4's grid (below)
     cc2: float = 10e-12          # F, X to g2 (MIM)
     cc4: float = 3e-12           # F, Y to g4 (MIM)
     rb2: float = 10e3            # ohm, M2's gate bias resistor (res_high_po 0.35 um)
@@ -94,6 +95,9 @@ class Choices:
     r_sense: float = 50e3        # ohm, the DC loop's sense resistor at OUT
     r_shunt: float = 200.0       # ohm, an AC shunt at OUT through c_shunt (0: none); it trims
     c_shunt: float = 10e-12      # the gain without touching gm2, at little noise (3.1)
+    pull_up: bool = False        # r_shunt from VDD to OUT instead (no c_shunt): the same AC
+                                 # load, and its DC current, (VDD - OUT)/r_shunt, is taken off
+                                 # M4's, which then runs at less overdrive (architecture 3.3a)
     ref_m1: str = "beta"         # the reference of each branch (arkrf.lna.reference)
     ref_m2: str = "beta"
     ref_bias: str = "beta"
@@ -192,6 +196,7 @@ class Parts:
     c_shunt: float
     rg: dict
     bench: Bench = Bench()
+    pull_up: bool = False   # r_shunt from OUT to VDD (AC ground), no c_shunt
 
 
 def _fet(net: Network, name: str, op: Op, d: str, g: str, s: str, b: str, rg: float,
@@ -234,7 +239,9 @@ def network(pt: Parts, g2_ground: bool = False, cgonly: bool = False) -> Network
     n.r("g4", "0", pt.rf, t, "rf")
     _fet(n, "m4", pt.m4, "out", "g4", "0", "0", pt.rg["m4"], t)
     n.r("out", "0", pt.r_sense, t, "r_sense")
-    if pt.r_shunt:
+    if pt.r_shunt and pt.pull_up:
+        n.r("out", "0", pt.r_shunt, t, "r_shunt")
+    elif pt.r_shunt:
         n.c("out", "sh", pt.c_shunt)
         n.r("sh", "0", pt.r_shunt, t, "r_shunt")
     n.c("out", "ld", b.c_out)
@@ -366,21 +373,38 @@ def _parts(d: Design, data: Data, pt: Point, bench: Bench = Bench()) -> Parts:
     r1, rb2, rf, rsen = data.res[:4]
     cc2, cc4 = data.mims[:2]
     rsh = data.res[4].r if d.r_shunt else 0.0
-    csh = data.mims[2].c if d.r_shunt else 0.0
+    csh = data.mims[2].c if d.c_shunt else 0.0
     rg = {k: gate_resistance(f, d.ch.straps) for k, f in
           (("m1", d.m1), ("m2", d.m2), ("m3", d.m3), ("m4", d.m4))}
     return Parts(pt, m1, m2, m3, m4, r1.r, r1.c, rb2.r, rf.r, rsen.r, cc2.c, cc4.c, rsh, csh,
-                 rg, bench)
+                 rg, bench, d.ch.pull_up)
 
 
-def requests(d: Design, i1: float, i2: float, vy: float, m4: Fet | None = None) -> Requests:
+def m4_current(i2: float, vout: float, r_pull: float | None, vdd: float = VDD) -> float:
+    """M4's drain current: the branch's, less what a pull-up from VDD to OUT carries."""
+    i4 = i2 - ((vdd - vout) / r_pull if r_pull else 0.0)
+    if not i4 > 0:
+        raise ValueError(f"r_shunt = {r_pull:.4g} ohm from VDD carries {(vdd - vout) / r_pull:.4g}"
+                         f" A at OUT = {vout} V: more than the branch's {i2:.4g} A, so M4 "
+                         "would carry none")
+    return i4
+
+
+def requests(d: Design, i1: float, i2: float, vy: float, m4: Fet | None = None,
+             r_pull: float | None = None) -> Requests:
+    """The core's devices at their currents; r_pull, the pull-up's value at the point (ohm),
+    is what a pull_up design's M4 current is worked from."""
     ch = d.ch
+    if ch.pull_up and not r_pull:
+        raise ValueError("pull_up: the pull-up's value at the point (r_pull) is needed for "
+                         "M4's current")
+    i4 = m4_current(i2, d.vout, r_pull if ch.pull_up else None)
     return Requests(
         fets=[(d.m1, FetBias(i1, vy)), (d.m2, FetBias(i2, ch.vc)),
               (d.m3, FetBias(i2, d.vout - ch.vc, ch.vc)),
-              (m4 or d.m4, FetBias(i2, VDD - d.vout))],
+              (m4 or d.m4, FetBias(i4, VDD - d.vout))],
         res=[d.r1, d.rb2, d.rf, d.r_sense] + ([d.r_shunt] if d.r_shunt else []),
-        mims=[d.cc2, d.cc4] + ([d.c_shunt] if d.r_shunt else []))
+        mims=[d.cc2, d.cc4] + ([d.c_shunt] if d.c_shunt else []))
 
 
 def size(ch: Choices = Choices(), build: Path = BUILD) -> tuple[Design, Parts]:
@@ -396,7 +420,8 @@ def size(ch: Choices = Choices(), build: Path = BUILD) -> tuple[Design, Parts]:
     cc2 = _mim_side(ch.cc2, pt, build / "cc2")
     cc4 = _mim_side(ch.cc4, pt, build / "cc4")
     rsh = _res_length(ch.r_shunt, 2.85, 2, pt, build / "rshunt") if ch.r_shunt else None
-    csh = _mim_side(ch.c_shunt, pt, build / "cshunt") if ch.r_shunt else None
+    csh = (_mim_side(ch.c_shunt, pt, build / "cshunt") if ch.r_shunt and not ch.pull_up
+           else None)
     r1_val = r1_target
     # M1: at its density, the current whose input conductance is 1/Rs; fingers whole
     i1 = 1.0 / rs / 8.0
@@ -413,28 +438,32 @@ def size(ch: Choices = Choices(), build: Path = BUILD) -> tuple[Design, Parts]:
         op = measure(Requests(fets=[(m1, FetBias(i1, vy))]), pt, build / f"m1_f{it}").fets[0]
         i1 *= (1 / rs) / input_conductance(op, r1_val)
     vy = pt.vdd - i1 * r1_val
-    # M4: a grid of finger widths at the branch current, from 140 uA/um (about all a pfet
-    # carries with its gate near VSS) to 4.5 times wider; OUT first at mid-rail
-    w_lo = ch.i2 / 140e-6 / ch.m4_fingers
-    ws = np.geomspace(w_lo, 4.5 * w_lo, 9)
+    # M4: a grid of finger widths at its current, from m4_grid_ua_per_um (140 uA/um is about
+    # all a pfet carries with its gate near VSS) to 4.5 times wider; OUT first at mid-rail
     vout = 0.9
+    r_pull = (measure(Requests(res=[rsh]), pt, build / "rpull").res[0].r if ch.pull_up
+              else None)
+    w_lo = m4_current(ch.i2, vout, r_pull) / (ch.m4_grid_ua_per_um * 1e-6) / ch.m4_fingers
+    ws = np.geomspace(w_lo, 4.5 * w_lo, 9)
     d = Design(ch, m1, i1, Fet("pfet_01v8", _snap(ws[4]), ch.m4_l, ch.m4_fingers), r1, rb2,
                rf, rsen, cc2, cc4, rsh, csh, vout, vy)
     for rnd in range(2):
         grid = [Fet("pfet_01v8", _snap(w), ch.m4_l, ch.m4_fingers) for w in ws]
-        req = Requests(fets=[(f, FetBias(ch.i2, pt.vdd - vout)) for f in grid])
+        req = Requests(fets=[(f, FetBias(m4_current(ch.i2, vout, r_pull), pt.vdd - vout))
+                             for f in grid])
         ops4 = measure(req, pt, build / f"m4grid_{rnd}").fets
-        base = measure(requests(d, i1, ch.i2, vy), pt, build / f"core_{rnd}")
+        base = measure(requests(d, i1, ch.i2, vy, r_pull=r_pull), pt, build / f"core_{rnd}")
         parts = _parts(d, base, pt)
         w4 = _cancel_width(parts, grid, ops4)
         m4 = Fet("pfet_01v8", _snap(w4), ch.m4_l, ch.m4_fingers)
         d = replace(d, m4=m4)
-        data = measure(requests(d, i1, ch.i2, vy), pt, build / f"final_{rnd}")
+        data = measure(requests(d, i1, ch.i2, vy, r_pull=r_pull), pt,
+                       build / f"final_{rnd}")
         m3op, m4op = data.fets[2], data.fets[3]
         # OUT in the middle of what M3 (over the cascode node) and M4 leave
         vout = round(((ch.vc + m3op.vdsat) + (pt.vdd - m4op.vdsat)) / 2, 3)
         d = replace(d, vout=vout)
-    data = measure(requests(d, i1, ch.i2, vy), pt, build / "final")
+    data = measure(requests(d, i1, ch.i2, vy, r_pull=r_pull), pt, build / "final")
     parts = _parts(d, data, pt)
     vgs = {"m1": data.fets[0].vgs, "m2": data.fets[1].vgs, "m3": data.fets[2].vgs,
            "m4": data.fets[3].vgs}
@@ -515,11 +544,12 @@ def predict(d: Design, refs: dict, build: Path = BUILD, jobs: int = 1) -> dict[P
         kb = cur.of(ch.ref_bias) / typ.of(ch.ref_bias)
         plan[p] = (d.i1 * k1, ch.i2 * k2, ch.bias_ma * 1e-3 * kb)
     # R1 at each point first, for Y's level (M1's Vds)
-    rdata = measure_points({p: Requests(res=[d.r1]) for p in plan}, build / "r1pts", jobs)
+    rdata = measure_points({p: Requests(res=[d.r1] + ([d.r_shunt] if ch.pull_up else []))
+                            for p in plan}, build / "r1pts", jobs)
     reqs = {}
     for p, (i1, i2, _) in plan.items():
         vy = p.vdd - i1 * rdata[p].res[0].r
-        reqs[p] = requests(d, i1, i2, vy)
+        reqs[p] = requests(d, i1, i2, vy, r_pull=rdata[p].res[1].r if ch.pull_up else None)
     data = measure_points(reqs, build / "points", jobs)
     return {p: figures(_parts(d, data[p], p), i1, i2, ib, ch.vc)
             for p, (i1, i2, ib) in plan.items()}
