@@ -1,0 +1,136 @@
+"""The p1db closure of the LNA (architecture 3.3a, section 8 step 5b): the block as it was, the
+bias attempt of studies/bias and the three attempts of studies/p1db, side by side at the 15
+points (docs/studies/p1db.md).
+
+    python3 -m arkrf.lna.p1db_study expect       # the hand OP1dB of the tree's design, by point
+    python3 -m arkrf.lna.p1db_study compress RUN POINT   # what leaves saturation first there
+    python3 -m arkrf.lna.p1db_study doc          # writes docs/studies/p1db.md from the runs
+
+The hand OP1dB: OUT swings between the least level that keeps M3 saturated over the cascode
+node, VC + Vdsat3, and the greatest that keeps M4 saturated, VDD - Vdsat4 (the sizing's
+window, from device data at the point's bias), about the level the DC loop holds, vref / k.
+A hard clip at h = the nearer edge's distance compresses the fundamental by 1 dB at a peak of
+CLIP_1DB x h (CLIP_1DB = 1.26, from the clipped sine's fundamental), so
+OP1dB = 10 log10((CLIP_1DB h)^2 / (2 RL) / 1 mW) into the 50 ohm load, and IP1dB = OP1dB - G + 1.
+
+Read (doc): each design's run folder in build/p1db/runs/NAME, a copy of what
+`signoff run signoff/lna.toml` left in build/signoff/lna on a copy of the project with the
+design's patch applied (spec/values.csv; each bench's post.log), and `make cancel`'s output
+there (cancel.txt).  A figure missing, doubled or garbled raises; none is given a default.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from arkrf.lna import block, corners, sizing
+from arkrf.lna.corners import Point
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "p1db"
+RUNS = BUILD / "runs"
+DOC = ROOT / "docs" / "studies" / "p1db.md"
+R_LOAD = 50.0
+ROW_IP1DB = -10.0            # the locked p1db row, dBm at the input
+
+
+def _clip_gain(x: float) -> float:
+    """The fundamental's gain of a sine of peak x (in units of the clip level) through a
+    symmetric hard clip."""
+    if x <= 1.0:
+        return 1.0
+    u = 1.0 / x
+    return (2 / math.pi) * (math.asin(u) + u * math.sqrt(1 - u * u))
+
+
+def clip_1db() -> float:
+    """The peak, in units of the clip level, at which a hard clip takes 1 dB off the
+    fundamental (bisection on _clip_gain, which falls with x)."""
+    target = 10 ** (-1 / 20)
+    a, b = 1.0, 3.0
+    for _ in range(80):
+        m = (a + b) / 2
+        if _clip_gain(m) > target:
+            a = m
+        else:
+            b = m
+    return (a + b) / 2
+
+
+CLIP_1DB = clip_1db()
+
+
+def op1db_hand(lo: float, hi: float, vout: float, r_load: float = R_LOAD) -> float:
+    """OP1dB (dBm) of a stage whose output clips at lo and hi (V), biased at vout (V)."""
+    for k, v in (("lo", lo), ("hi", hi), ("vout", vout), ("r_load", r_load)):
+        if not math.isfinite(v):
+            raise ValueError(f"{k} = {v}: not a number")
+    if not lo < vout < hi:
+        raise ValueError(f"vout = {vout:.4g} V outside the window {lo:.4g} to {hi:.4g} V: "
+                         "the stage has no swing")
+    if not r_load > 0:
+        raise ValueError(f"r_load = {r_load}: must be positive")
+    h = min(vout - lo, hi - vout)
+    a = CLIP_1DB * h
+    return 10 * math.log10(a * a / (2 * r_load) / 1e-3)
+
+
+@dataclass(frozen=True)
+class Expect:
+    point: Point
+    gain_1g_db: float
+    gain_min_db: float
+    nf_1g_db: float
+    f_minus_1: float
+    lo: float
+    hi: float
+    vout: float
+    op1db_dbm: float
+
+    @property
+    def ip1db_dbm(self) -> float:
+        return self.op1db_dbm - self.gain_1g_db + 1.0
+
+
+def expect(jobs: int = 4, build: Path = BUILD / "expect") -> dict[Point, Expect]:
+    """The tree's design (arkrf.lna.sizing's choices, arkrf.lna.block's bias) by hand at the
+    15 points: the sizing's predictions, its window, OUT at the loop's target."""
+    from arkrf.lna import bias_study
+    d, _ = sizing.size(build=build / "sizing")
+    refs = sizing.rises(build / "sizing", jobs)
+    figs = sizing.predict(d, refs, build / "sizing", jobs)
+    vout = bias_study.hand(d, block.BiasChoices(), build / "hand").vout_hand
+    out = {}
+    for p, f in figs.items():
+        lo, hi = f.out_window
+        out[p] = Expect(p, f.gain_1g_db, f.gain_min_db, f.nf_1g_db, f.f_minus_1(), lo, hi,
+                        vout, op1db_hand(lo, hi, vout))
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    e = sub.add_parser("expect", help="the hand OP1dB of the tree's design at the 15 points")
+    e.add_argument("--jobs", type=int, default=4)
+    a = ap.parse_args(argv)
+    if a.cmd == "expect":
+        ex = expect(a.jobs)
+        print(f"clip_1db = {CLIP_1DB:.4f}")
+        print("| point | gain 1 GHz (dB) | band min (dB) | NF 1 GHz (dB) | F - 1 | window (V) "
+              "| OUT (V) | OP1dB (dBm) | IP1dB (dBm) |")
+        print("|---|---|---|---|---|---|---|---|---|")
+        for p, x in ex.items():
+            print(f"| {p.key} | {x.gain_1g_db:.2f} | {x.gain_min_db:.2f} | {x.nf_1g_db:.2f} | "
+                  f"{x.f_minus_1:.3f} | {x.lo:.3f} to {x.hi:.3f} | {x.vout:.3f} | "
+                  f"{x.op1db_dbm:.2f} | {x.ip1db_dbm:.2f} |")
+        worst = min(ex.values(), key=lambda x: x.ip1db_dbm)
+        print(f"ip1db_hand_worst_dbm = {worst.ip1db_dbm:.2f} ({worst.point.key})")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
