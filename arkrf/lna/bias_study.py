@@ -121,6 +121,7 @@ def op_data(insts: list[block.Inst], p: Point, rundir: Path) -> dict[str, float]
         lets += [f"let q{k} = @m.xdut.x{dev}.{model}[{par}]", f'echo "{name} = $&q{k}"']
     for k, (name, node) in enumerate(OP_NODES):
         lets += [f"let n{k} = v({node})", f'echo "{name} = $&n{k}"']
+    lets += ["let q_idd = -i(vdd)", 'echo "idd_a = $&q_idd"']      # A, into the block
     deck = OP_DECK.format(name=p.name, header=corners.header(p).rstrip(),
                           subckt=block.subckt(insts).rstrip(), environment=environment(),
                           lets="\n".join(lets))
@@ -128,7 +129,8 @@ def op_data(insts: list[block.Inst], p: Point, rundir: Path) -> dict[str, float]
         out = ngspice(deck, rundir)
     except SpiceError as e:
         raise MeasureError(str(e)) from None
-    return read_figures(out, [q[0] for q in OP_QUERIES] + [n[0] for n in OP_NODES])
+    return read_figures(out, [q[0] for q in OP_QUERIES] + [n[0] for n in OP_NODES]
+                        + ["idd_a"])
 
 
 @dataclass(frozen=True)

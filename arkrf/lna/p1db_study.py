@@ -95,19 +95,41 @@ class Expect:
         return self.op1db_dbm - self.gain_1g_db + 1.0
 
 
+def block_plan(d: sizing.Design, bc: block.BiasChoices, jobs: int,
+               build: Path) -> dict[Point, sizing.At]:
+    """The drawn block's own currents and levels at each point (one operating point each):
+    M1's and M2's drain currents, the rest of IDD, OUT and the cascode node."""
+    from concurrent.futures import ProcessPoolExecutor
+    from arkrf.lna import bias_study
+    insts = block.instances(d, bc)
+    pts = corners.points()
+    args = ([insts] * len(pts), pts, [build / p.key for p in pts])
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        ops = list(pool.map(bias_study.op_data, *args))
+    out = {}
+    for p, op in zip(pts, ops):
+        i1, i2 = op["m1_id"], op["m2_id"]
+        if not (i1 > 0 and i2 > 0 and op["idd_a"] > i1 + i2):
+            raise ValueError(f"{p.key}: M1 {i1:.4g} A, M2 {i2:.4g} A, IDD {op['idd_a']:.4g} A: "
+                             "the block's operating point is not a live one")
+        out[p] = sizing.At(i1, i2, op["idd_a"] - i1 - i2, op["v_out"], op["v_cas"])
+    return out
+
+
 def expect(jobs: int = 4, build: Path = BUILD / "expect") -> dict[Point, Expect]:
     """The tree's design (arkrf.lna.sizing's choices, arkrf.lna.block's bias) by hand at the
-    15 points: the sizing's predictions, its window, OUT at the loop's target."""
-    from arkrf.lna import bias_study
+    15 points: the sizing's network and window at the drawn block's own currents and levels
+    (its operating point at each point), OUT where the DC loop holds it."""
+    bc = block.BiasChoices()
     d, _ = sizing.size(build=build / "sizing")
-    refs = sizing.rises(build / "sizing", jobs)
-    figs = sizing.predict(d, refs, build / "sizing", jobs)
-    vout = bias_study.hand(d, block.BiasChoices(), build / "hand").vout_hand
+    plan = block_plan(d, bc, jobs, build / "op")
+    figs = sizing.predict_at(d, plan, build / "sizing", jobs)
     out = {}
     for p, f in figs.items():
         lo, hi = f.out_window
+        v = plan[p].vout
         out[p] = Expect(p, f.gain_1g_db, f.gain_min_db, f.nf_1g_db, f.f_minus_1(), lo, hi,
-                        vout, op1db_hand(lo, hi, vout))
+                        v, op1db_hand(lo, hi, v))
     return out
 
 

@@ -542,17 +542,39 @@ def predict(d: Design, refs: dict, build: Path = BUILD, jobs: int = 1) -> dict[P
         k1 = cur.of(ch.ref_m1) / typ.of(ch.ref_m1)
         k2 = cur.of(ch.ref_m2) / typ.of(ch.ref_m2)
         kb = cur.of(ch.ref_bias) / typ.of(ch.ref_bias)
-        plan[p] = (d.i1 * k1, ch.i2 * k2, ch.bias_ma * 1e-3 * kb)
+        plan[p] = At(d.i1 * k1, ch.i2 * k2, ch.bias_ma * 1e-3 * kb, d.vout, ch.vc)
+    return predict_at(d, plan, build, jobs)
+
+
+@dataclass(frozen=True)
+class At:
+    """The core's currents (A) and levels (V) at one point: M1's, the branch's (M2's), the
+    bias's; OUT and the cascode node."""
+    i1: float
+    i2: float
+    ib: float
+    vout: float
+    vc: float
+
+
+def predict_at(d: Design, plan: dict[Point, At], build: Path = BUILD,
+               jobs: int = 1) -> dict[Point, Figures]:
+    """The figures at each point from the currents and levels given there (predict's from
+    the references' rises; or a drawn block's own operating point, for a bias the
+    references do not model)."""
+    ch = d.ch
     # R1 at each point first, for Y's level (M1's Vds)
     rdata = measure_points({p: Requests(res=[d.r1] + ([d.r_shunt] if ch.pull_up else []))
                             for p in plan}, build / "r1pts", jobs)
-    reqs = {}
-    for p, (i1, i2, _) in plan.items():
-        vy = p.vdd - i1 * rdata[p].res[0].r
-        reqs[p] = requests(d, i1, i2, vy, r_pull=rdata[p].res[1].r if ch.pull_up else None)
+    reqs, dd = {}, {}
+    for p, a in plan.items():
+        dd[p] = replace(d, vout=a.vout, ch=replace(ch, vc=a.vc))
+        vy = p.vdd - a.i1 * rdata[p].res[0].r
+        reqs[p] = requests(dd[p], a.i1, a.i2, vy,
+                           r_pull=rdata[p].res[1].r if ch.pull_up else None)
     data = measure_points(reqs, build / "points", jobs)
-    return {p: figures(_parts(d, data[p], p), i1, i2, ib, ch.vc)
-            for p, (i1, i2, ib) in plan.items()}
+    return {p: figures(_parts(dd[p], data[p], p), a.i1, a.i2, a.ib, a.vc)
+            for p, a in plan.items()}
 
 
 def budget_back(figs: dict[Point, Figures], limit_ma: float = 25.0) -> dict:
