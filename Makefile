@@ -27,6 +27,7 @@
 #   make settling the settling study: OUT's mean after a step of the tone's level at the 15
 #                 points, whose time constant sets the p1db bench's counts; writes
 #                 docs/studies/settling.md
+#   make allowance  L(1 GHz) and L(1.7 GHz), extraction's gain loss, from bench-only capacitors
 
 # The Python the project runs: a virtual environment of its own (.venv), made from the python3
 # on PATH and filled from the project's extras (numpy, pytest, klayout) by `make venv`, which
@@ -91,6 +92,9 @@ noise-study: venv
 
 settling: netlist
 	$(PYTHON) -m arkrf.lna.settling --jobs $(JOBS)
+
+allowance: netlist
+	$(PYTHON) -m arkrf.lna.allowance --jobs $(JOBS)
 
 # Every verdict must be SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way.
 signoff: layout netlist
