@@ -133,12 +133,74 @@ def expect(jobs: int = 4, build: Path = BUILD / "expect") -> dict[Point, Expect]
     return out
 
 
+# ---- the extraction allowance of the tree's design, and its noise (DR-22, DR-23) -------------
+
+HOT = ("ss_rl_85", "ff_rl_85", "ss_rh_85")       # architecture 3.4's noise points (DR-20)
+
+
+def _nf_1g(rundir: Path) -> float:
+    from arkrf.measure import read_wrdata
+    from arkrf.measure import noise as nz
+    from arkrf.measure import sparams as sp
+    from arkrf.measure.__main__ import F_SPOT
+    en = nz.noise_run(read_wrdata(rundir / "noise.txt"))
+    return float(nz.nf_db(sp.at(en.f, en.inoise, F_SPOT), sizing.Bench().rs))
+
+
+def _noise_job(args) -> float:
+    from arkrf.lna import benchrun
+    from arkrf.spice import ngspice
+    deck, rundir = args
+    rundir.mkdir(parents=True, exist_ok=True)
+    (rundir / "run.log").write_text(ngspice(deck, rundir, benchrun.KIT_INIT))
+    return _nf_1g(rundir)
+
+
+def allowance_figures(jobs: int = 4, build: Path = BUILD / "allowance") -> dict:
+    """The tree's design: L(1 GHz) and L(1.7 GHz) at the 15 points (arkrf.lna.allowance), and
+    the noise bench's NF at 1 GHz plain and with the same capacitors at the hot points."""
+    from concurrent.futures import ProcessPoolExecutor
+    from arkrf.lna import allowance, benchrun
+    d, _ = sizing.size(build=build / "sizing")
+    e = allowance.estimate(d, jobs, build=build / "sp", by_net=False)
+    out = {"l_1g_db": {r.point.key: r.l_1g_db for r in e.points},
+           "l_1g7_db": {r.point.key: r.l_1g7_db for r in e.points},
+           "worst_1g": [e.worst_1g.point.key, e.worst_1g.l_1g_db],
+           "worst_1g7": [e.worst_1g7.point.key, e.worst_1g7.l_1g7_db]}
+    items = []
+    for key in HOT:
+        p = corners.point(key)
+        plain = benchrun.deck("noise", p)
+        loaded = allowance.insert(plain, allowance.cap_lines(e.caps[p.cap], p.cap), "noise")
+        items += [(plain, build / "noise" / key / "plain"),
+                  (loaded, build / "noise" / key / "loaded")]
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        nfs = list(pool.map(_noise_job, items))
+    out["nf_hot"] = {key: [nfs[2 * k], nfs[2 * k + 1]] for k, key in enumerate(HOT)}
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
     e = sub.add_parser("expect", help="the hand OP1dB of the tree's design at the 15 points")
     e.add_argument("--jobs", type=int, default=4)
+    al = sub.add_parser("allowance", help="the tree's design: L at the 15 points, NF with it "
+                        "at the hot points; writes a JSON file")
+    al.add_argument("--jobs", type=int, default=4)
+    al.add_argument("--out", type=Path, default=BUILD / "allowance.json")
     a = ap.parse_args(argv)
+    if a.cmd == "allowance":
+        import json
+        f = allowance_figures(a.jobs)
+        a.out.parent.mkdir(parents=True, exist_ok=True)
+        a.out.write_text(json.dumps(f, indent=1) + "\n")
+        print(f"l_1g_db = {f['worst_1g'][1]:.3f} ({f['worst_1g'][0]})")
+        print(f"l_1g7_db = {f['worst_1g7'][1]:.3f} ({f['worst_1g7'][0]})")
+        for k, (pl, ld) in f["nf_hot"].items():
+            print(f"nf_1g_db[{k}] = {pl:.3f} plain, {ld:.3f} with the allowance's capacitors")
+        print(f"wrote {a.out}")
+        return 0
     if a.cmd == "expect":
         ex = expect(a.jobs)
         print(f"clip_1db = {CLIP_1DB:.4f}")
