@@ -1,11 +1,15 @@
 """Write xschem schematics (.sch) and box symbols (.sym) from Python, and netlist them with
 xschem in batch mode.
 
-The writer does no wire routing: every pin of an instance gets a short wire and a
-`devices/lab_pin.sym` label carrying its net, and xschem joins the nets of equal label.
-Pin names and places come from the .sym files themselves, found through the same library
-path the kit's xschemrc gives xschem (plus the project's xschem/ folder and any folders the
-caller adds), so a sheet that writes is a sheet xschem can read.
+The writer does no wire routing.  By default every pin of an instance gets a short wire
+and a `devices/lab_pin.sym` label carrying its net, and xschem joins the nets of equal label
+(the auto grid).  A drawn sheet instead places its instances by hand (x, y, rot, flip) with
+stubs=False and gives its own wires (polylines) and labels; write() then traces the sheet as
+xschem does and refuses a pin that touches nothing, two nets that touch, a drawn net no label
+names and a wire end that touches nothing.  Pin names and places come from the .sym files
+themselves, found through the same library path the kit's xschemrc gives xschem (plus the
+project's xschem/ folder and any folders the caller adds), so a sheet that writes is a sheet
+xschem can read.
 
 The netlister is strict: xschem often exits 0 after a missing symbol or a floating pin, so
 its output, its ERC report (`xschem netlist -erc`) and the netlist are read, and anything
@@ -39,6 +43,10 @@ PORT_PITCH = 40
 PORT_SYMBOLS = {"in": "devices/ipin.sym", "out": "devices/opin.sym",
                 "inout": "devices/iopin.sym"}
 LABEL = "devices/lab_pin.sym"
+WIRE_LABEL = "devices/lab_wire.sym"
+# the kit's devices/vdd.sym and gnd.sym are global=true: xschem adds .GLOBAL to the netlist,
+# so a drawn sheet names its rails with lab_pin labels instead
+LABEL_SYMBOLS = {"pin": LABEL, "wire": WIRE_LABEL}
 CODE = "devices/code_shown.sym"
 
 _NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
@@ -323,6 +331,7 @@ class _Instance:
     nets: dict[str, str]
     props: dict
     at: tuple[float, float, int, int] | None
+    stubs: bool = True            # False: the sheet's own wires and labels meet its pins
 
 
 @dataclass
@@ -346,8 +355,10 @@ class Schematic:
     _instances: list = field(default_factory=list, repr=False)
     _ports: list = field(default_factory=list, repr=False)
     _code: list = field(default_factory=list, repr=False)
-    _texts: list = field(default_factory=list, repr=False)
+    _texts: list = field(default_factory=list, repr=False)     # (text, at or None, size)
     _symbols: dict = field(default_factory=dict, repr=False)
+    _wires: list = field(default_factory=list, repr=False)     # (net, ((x, y), ...))
+    _labels: list = field(default_factory=list, repr=False)    # (net, x, y, rot, flip, sym)
 
     def _check_name(self, name: str, what: str) -> None:
         if not _NAME.match(name):
@@ -363,9 +374,11 @@ class Schematic:
                              f"case)")
 
     def component(self, symbol: str, name: str, pins: dict[str, str], props: dict | None = None,
-                  at=None) -> None:
+                  at=None, stubs: bool = True) -> None:
         """Place one instance of `symbol`; `pins` maps every pin of the symbol to a net.
-        `at` is (x, y) or (x, y, rot, flip) in xschem's units; None puts it on the grid."""
+        `at` is (x, y) or (x, y, rot, flip) in xschem's units; None puts it on the grid.
+        stubs=False (with `at`): no stub and label on its pins; the sheet's wire() and
+        label() calls must meet every one of them."""
         self._check_name(name, f"instance ({symbol})")
         if symbol not in self._symbols:
             self._symbols[symbol] = read_symbol(symbol, self.libs, instance=name)
@@ -388,18 +401,69 @@ class Schematic:
                              f"not as a property")
         _props(props, f"instance {name} ({symbol})")        # fail here, not at write()
         if at is not None:
-            at = tuple(at)
-            if len(at) == 2:
-                at = (at[0], at[1], 0, 0)
-            if len(at) != 4 or at[2] not in (0, 1, 2, 3) or at[3] not in (0, 1):
-                raise ValueError(f"instance {name} ({symbol}): at={at!r}: give (x, y) or "
-                                 f"(x, y, rot 0..3, flip 0/1)")
-        self._instances.append(_Instance(sym, name, dict(pins), props, at))
+            at = _placement(at, f"instance {name} ({symbol})")
+        elif not stubs:
+            raise ValueError(f"instance {name} ({symbol}): stubs=False needs a place, at=(x, y, "
+                             f"rot, flip): the auto grid labels every pin")
+        self._instances.append(_Instance(sym, name, dict(pins), props, at, bool(stubs)))
 
-    def port(self, net: str, direction: str) -> None:
+    def pin(self, name: str, pin: str) -> tuple[float, float]:
+        """Where pin `pin` of the placed instance `name` sits on the sheet."""
+        inst = next((i for i in self._instances if i.name == name), None)
+        if inst is None:
+            raise ValueError(f"no instance {name} on the sheet")
+        if inst.at is None:
+            raise ValueError(f"instance {name} is on the auto grid: its pins have no place "
+                             f"until write()")
+        p = next((q for q in inst.symbol.pins if q.name == pin), None)
+        if p is None:
+            raise ValueError(f"instance {name} ({inst.symbol.ref}) has no pin {pin}; its pins "
+                             f"are {', '.join(q.name for q in inst.symbol.pins)}")
+        x, y, rot, flip = inst.at
+        rx, ry = _rotate(rot, flip, p.x, p.y)
+        return x + rx, y + ry
+
+    def wire(self, net: str, points) -> None:
+        """A wire through `points` ((x, y), two or more), carrying `net`.  xschem joins a wire
+        to every pin, label and wire end that lies on it, and to wires whose end lies on it;
+        two wires that only cross are not joined."""
+        if not isinstance(net, str) or not _NET.match(net):
+            raise ValueError(f"wire {net!r}: not a plain net name (letters, digits, _ . + -)")
+        pts = []
+        for k, pt in enumerate(points):
+            try:
+                x, y = pt
+            except (TypeError, ValueError):
+                raise ValueError(f"wire {net}: point {k} {pt!r} is not (x, y)") from None
+            for v in (x, y):
+                if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                    raise ValueError(f"wire {net}: point {k} {pt!r}: coordinates must be "
+                                     f"finite numbers")
+            if pts and (x, y) == pts[-1]:
+                raise ValueError(f"wire {net}: point {k} ({x}, {y}) repeats the one before")
+            pts.append((x, y))
+        if len(pts) < 2:
+            raise ValueError(f"wire {net}: give two points or more")
+        self._wires.append((net, tuple(pts)))
+
+    def label(self, net: str, x: float, y: float, rot: int = 0, flip: int = 0,
+              kind: str = "pin") -> None:
+        """A net label whose pin is at (x, y): kind "pin" (devices/lab_pin.sym, its text left
+        of the point at rot 0, flip 0) or "wire" (devices/lab_wire.sym, text along a wire).
+        Labels of one name join their nets."""
+        if not isinstance(net, str) or not _NET.match(net):
+            raise ValueError(f"label {net!r}: not a plain net name (letters, digits, _ . + -)")
+        if kind not in LABEL_SYMBOLS:
+            raise ValueError(f"label {net}: kind {kind!r} is not one of "
+                             f"{', '.join(LABEL_SYMBOLS)}")
+        x, y, rot, flip = _placement((x, y, rot, flip), f"label {net}")
+        self._labels.append((net, x, y, rot, flip, LABEL_SYMBOLS[kind]))
+
+    def port(self, net: str, direction: str, at=None) -> None:
         """A port of the cell.  The .subckt's ports come in the order of these calls, unless a
         symbol of the same name sits beside the sheet: then xschem takes the symbol's pin
-        order, so give symbol() the same order."""
+        order, so give symbol() the same order.  `at`, (x, y) or (x, y, rot, flip), puts its
+        pin on a drawn wire; None puts it in a column left of the instances."""
         if direction not in PORT_SYMBOLS:
             raise ValueError(f"port {net}: direction {direction!r} is not one of "
                              f"{', '.join(PORT_SYMBOLS)}")
@@ -407,7 +471,9 @@ class Schematic:
             raise ValueError(f"port {net!r}: not a plain net name (letters, digits, _ . + -)")
         if net in (p[0] for p in self._ports):
             raise ValueError(f"port {net} is given twice")
-        self._ports.append((net, direction))
+        if at is not None:
+            at = _placement(at, f"port {net}")
+        self._ports.append((net, direction, at))
 
     def code(self, name: str, text: str, *, only_toplevel: bool = False) -> None:
         """A code_shown block: `text` goes into the netlist as it is (SPICE lines, a
@@ -417,9 +483,12 @@ class Schematic:
             raise ValueError(f"code block {name}: text must be a str")
         self._code.append((name, text, only_toplevel))
 
-    def text(self, s: str) -> None:
-        """A comment on the sheet."""
-        self._texts.append(str(s))
+    def text(self, s: str, at=None, size: float = 0.4) -> None:
+        """A comment on the sheet: above the instances, or with its top left corner at `at`,
+        (x, y)."""
+        if at is not None:
+            at = _placement(at, f"text {str(s)[:30]!r}")[:2]
+        self._texts.append((str(s), at, size))
 
     # ---- layout -------------------------------------------------------------------------
 
@@ -432,7 +501,8 @@ class Schematic:
         cx, cy, row_h = 0.0, (explicit_y2 + MARGIN if explicit_y2 is not None else 0.0), 0.0
         for p in placed:
             if p.inst.at:
-                _stubs(p)
+                if p.inst.stubs:
+                    _stubs(p)
                 continue
             x1, y1, x2, y2 = _extent(p)          # about the origin: p is still at (0, 0)
             w, h = x2 - x1 + MARGIN, y2 - y1 + MARGIN
@@ -450,18 +520,32 @@ class Schematic:
         """Write the .sch; the same calls give the same bytes."""
         path = Path(path)
         placed = self._place()
+        _check_wiring(placed, self._wires, self._labels, self._ports)
         ext = [_extent(p) for p in placed] or [(0.0, 0.0, 0.0, 0.0)]
+        drawn = [pt for _n, pts in self._wires for pt in pts]
+        drawn += [(lb[1], lb[2]) for lb in self._labels]
+        drawn += [at[:2] for _n, _d, at in self._ports if at]
+        drawn += [at for _s, at, _z in self._texts if at]
+        ext += [(x, y, x, y) for x, y in drawn]
         x1 = _snap_down(min(e[0] for e in ext))
         y1 = _snap_down(min(e[1] for e in ext))
         y2 = _snap(max(e[3] for e in ext))
         lines = [HEADER, "G {}", "K {}", "V {}", "S {}", "E {}"]
-        ty = y1 - 40 - 30 * sum(s.count("\n") + 1 for s in self._texts)
-        for s in self._texts:
-            lines.append(f"T {{{_esc(s)}}} {_num(x1)} {_num(ty)} 0 0 0.4 0.4 {{}}")
-            ty += 30 * (s.count("\n") + 1)
+        above = [s for s, at, _size in self._texts if at is None]
+        ty = y1 - 40 - 30 * sum(s.count("\n") + 1 for s in above)
+        for s, at, size in self._texts:
+            z = _num(size)
+            if at is None:
+                lines.append(f"T {{{_esc(s)}}} {_num(x1)} {_num(ty)} 0 0 {z} {z} {{}}")
+                ty += 30 * (s.count("\n") + 1)
+            else:
+                lines.append(f"T {{{_esc(s)}}} {_num(at[0])} {_num(at[1])} 0 0 {z} {z} {{}}")
         for p in placed:
             for net, _pin, (px, py), (qx, qy), _o in p.stubs:
                 lines.append(f"N {_num(px)} {_num(py)} {_num(qx)} {_num(qy)} {{lab={_esc(net)}}}")
+        for net, pts in self._wires:
+            for (ax, ay), (bx, by) in zip(pts, pts[1:]):
+                lines.append(f"N {_num(ax)} {_num(ay)} {_num(bx)} {_num(by)} {{lab={_esc(net)}}}")
         for p in placed:
             i = p.inst
             props = _props({"name": i.name, **i.props}, f"instance {i.name}")
@@ -473,14 +557,21 @@ class Schematic:
                 n += 1
                 props = _props({"name": f"lab{n}", "lab": net}, "label")
                 lines.append(f"C {{{LABEL}}} {_num(qx)} {_num(qy)} {lrot} {lflip} {{{props}}}")
-        # ports in a column left of the instances, in the order given
-        px = x1 - 200
-        for k, (net, direction) in enumerate(self._ports):
+        for net, x, y, rot, flip, sym in self._labels:
+            n += 1
+            props = _props({"name": f"lab{n}", "lab": net}, "label")
+            lines.append(f"C {{{sym}}} {_num(x)} {_num(y)} {rot} {flip} {{{props}}}")
+        # ports without a place in a column left of the instances, in the order given
+        px, k_auto = x1 - 200, 0
+        for k, (net, direction, at) in enumerate(self._ports):
             props = _props({"name": f"port{k + 1}", "lab": net}, f"port {net}")
-            lines.append(f"C {{{PORT_SYMBOLS[direction]}}} {_num(px)} "
-                         f"{_num(y1 + PORT_PITCH * k)} 0 0 {{{props}}}")
+            if at is None:
+                at = (px, y1 + PORT_PITCH * k_auto, 0, 0)
+                k_auto += 1
+            lines.append(f"C {{{PORT_SYMBOLS[direction]}}} {_num(at[0])} {_num(at[1])} "
+                         f"{at[2]} {at[3]} {{{props}}}")
         # code blocks in a row under the instances
-        cx, cy = x1, max(y2, y1 + PORT_PITCH * len(self._ports)) + 80
+        cx, cy = x1, max(y2, y1 + PORT_PITCH * k_auto) + 80
         for name, text, top in self._code:
             props = _props({"name": name, "only_toplevel": "true" if top else "false",
                             "value": text}, f"code block {name}")
@@ -490,6 +581,28 @@ class Schematic:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
         return path
+
+
+def _placement(at, owner: str) -> tuple:
+    """(x, y) or (x, y, rot, flip) checked: finite numbers, rot 0..3, flip 0 or 1."""
+    try:
+        at = tuple(at)
+    except TypeError:
+        raise ValueError(f"{owner}: at={at!r}: give (x, y) or (x, y, rot, flip)") from None
+    if len(at) == 2:
+        at = (at[0], at[1], 0, 0)
+    if len(at) != 4:
+        raise ValueError(f"{owner}: at={at!r}: give (x, y) or (x, y, rot, flip)")
+    x, y, rot, flip = at
+    for what, v in (("x", x), ("y", y)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"{owner}: at={at!r}: {what} = {v!r} is not a finite number")
+    if isinstance(rot, bool) or rot not in (0, 1, 2, 3):
+        raise ValueError(f"{owner}: at={at!r}: rotation {rot!r} is not 0, 1, 2 or 3 (quarter "
+                         f"turns)")
+    if isinstance(flip, bool) or flip not in (0, 1):
+        raise ValueError(f"{owner}: at={at!r}: flip {flip!r} is not 0 or 1")
+    return (x, y, int(rot), int(flip))
 
 
 def _snap(v: float, grid: float = 10) -> float:
@@ -511,6 +624,8 @@ def _extent(p: _Placed) -> tuple[float, float, float, float]:
     corners = [_rotate(p.rot, p.flip, x, y) for x in (bx1, bx2) for y in (by1, by2)]
     xs = [p.x + c[0] for c in corners]
     ys = [p.y + c[1] for c in corners]
+    if not p.inst.stubs:
+        return min(xs), min(ys), max(xs), max(ys)
     for pin in sym.pins:
         (qx, qy), (dx, dy) = _stub_end(p, pin)
         reach = _label_len(p.inst.nets[pin.name])
@@ -566,6 +681,89 @@ def _check_contacts(placed: list[_Placed]) -> None:
             if _on(seg, seg2[0]) or _on(seg, seg2[1]) or _on(seg2, seg[0]) or _on(seg2, seg[1]):
                 raise ValueError(f"the wire and label of {who} (net {net}) touch those of "
                                  f"{who2} (net {net2}): place the instances further apart")
+
+
+def _at(pt) -> str:
+    return f"({_num(pt[0])}, {_num(pt[1])})"
+
+
+def _check_wiring(placed: list[_Placed], wires: list, labels: list, ports: list) -> None:
+    """Trace the sheet as xschem's netlister does and refuse what would make its netlist
+    differ from the instances' nets.  xschem joins every pin, label, port and wire end to a
+    wire it lies on (a T needs no dot), and points that coincide; wires that only cross are
+    not joined.  A net takes its name from a label or port: a drawn net without one would be
+    called net<n>."""
+    objs = []          # (kind, who, net, points or segment)
+    for p in placed:
+        for pin in p.inst.symbol.pins:
+            rx, ry = _rotate(p.rot, p.flip, pin.x, pin.y)
+            objs.append(("pin", f"pin {p.inst.name}.{pin.name}", p.inst.nets[pin.name],
+                         (p.x + rx, p.y + ry)))
+        for net, pin, a, b, _o in p.stubs:
+            objs.append(("wire", f"the stub of {p.inst.name}.{pin}", net, (a, b)))
+            objs.append(("label", f"the label of {p.inst.name}.{pin}", net, b))
+    ends = []          # (object index, end point) of each drawn wire's first and last point
+    for net, pts in wires:
+        k0 = len(objs)
+        for a, b in zip(pts, pts[1:]):
+            objs.append(("wire", f"the wire from {_at(pts[0])}", net, (a, b)))
+        ends += [(k0, pts[0]), (len(objs) - 1, pts[-1])]
+    for net, x, y, _r, _f, _s in labels:
+        objs.append(("label", f"label {net} at {_at((x, y))}", net, (x, y)))
+    for net, _d, at in ports:
+        if at:
+            objs.append(("port", f"port {net}", net, at[:2]))
+
+    def key(pt):
+        return (round(pt[0], 6), round(pt[1], 6))
+
+    # every point of the sheet and what touches it there
+    touch: dict = {}
+    for k, (kind, _w, _n, g) in enumerate(objs):
+        if kind == "wire":
+            touch.setdefault(key(g[0]), set())
+            touch.setdefault(key(g[1]), set())
+        else:
+            touch.setdefault(key(g), set()).add(k)
+    segs = [k for k, o in enumerate(objs) if o[0] == "wire"]
+    for pt, who in touch.items():
+        for k in segs:
+            if _on(objs[k][3], pt):
+                who.add(k)
+    parent = list(range(len(objs)))
+
+    def root(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    for pt, who in touch.items():
+        who = sorted(who)
+        for k in who[1:]:
+            a, b = objs[who[0]], objs[k]
+            if a[2] != b[2]:
+                raise ValueError(f"{a[1]} (net {a[2]}) touches {b[1]} (net {b[2]}) at {_at(pt)}: "
+                                 f"xschem would join the two nets")
+            parent[root(k)] = root(who[0])
+    groups: dict = {}
+    for k in range(len(objs)):
+        groups.setdefault(root(k), []).append(k)
+    for members in groups.values():
+        kinds = {objs[k][0] for k in members}
+        first = objs[members[0]]
+        if kinds == {"pin"} and len(members) == 1:
+            raise ValueError(f"{first[1]} (net {first[2]}) touches no wire, label or port: "
+                             f"xschem would leave it unconnected")
+        if not kinds & {"label", "port"}:
+            pins = [objs[k][1][4:] for k in members if objs[k][0] == "pin"]
+            raise ValueError(f"net {first[2]}: {first[1]} and what it joins "
+                             f"({', '.join(pins) or 'no pin'}) carry no label or port: xschem "
+                             f"would name the net net<n>")
+    for k, pt in ends:
+        if not touch[key(pt)] - {k}:
+            raise ValueError(f"net {objs[k][2]}: {objs[k][1]} ends at {_at(pt)} on nothing (no "
+                             f"pin, label, port or other wire there)")
 
 
 # --------------------------------------------------------------------------------------------

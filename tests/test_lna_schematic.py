@@ -3,6 +3,9 @@
 - The committed sheets are what the generator writes now from the sizing's output.
 - xschem's netlist of xschem/lna.sch holds the block's instances with the sizing's values:
   every device, its nets and its numbers, read back from the netlist xschem writes.
+- The sheet's table (arkrf/lna/sheet.py) is held to the block: an instance it does not place,
+  a place the block lacks and a wire to a device that is gone are errors naming them, and a
+  sheet drawn without one device netlists unlike the block.
 - The bias at tt 27 C puts M1, the branch, OUT and the cascode node where the sizing put them.
 - The planted fault (tests/cases/faults/loop_sign_reversed.patch) applies to the sheet as it
   is and swaps the loop pair's inputs, and nothing else.
@@ -13,6 +16,7 @@
 - The bias study's reading of the run folders: a figure missing, doubled or garbled fails;
   the spread takes the highest and least in either order.
 """
+import dataclasses
 import re
 import shutil
 import subprocess
@@ -22,7 +26,7 @@ import numpy as np
 import pytest
 
 from arkrf import xschem
-from arkrf.lna import bias_study, block, corners, schematic, sizing
+from arkrf.lna import bias_study, block, corners, schematic, sheet, sizing
 from arkrf.lna.devices import Fet, Requests, Res, measure
 from arkrf.measure import MeasureError, read_wrdata
 from arkrf.measure import loop as lp
@@ -120,6 +124,50 @@ def test_a_device_the_block_lacks_would_be_seen(design, netlist):
     # the comparison is not blind: drop one instance and it fails
     insts = block.instances(design)[:-1]
     assert sorted(_devices(netlist)) != sorted("X" + i.name for i in insts)
+
+
+def _without(drawing: sheet.Drawing, name: str, wires: bool = True) -> sheet.Drawing:
+    """The drawing with `name`'s place gone, and (wires=True) every wire and label on one of its
+    pins: what an edit of the table removing the instance leaves."""
+    def off(spec):
+        return isinstance(spec, str) and spec.split(".")[0] == name
+    out = dataclasses.replace(drawing, places={k: v for k, v in drawing.places.items()
+                                               if k != name})
+    if wires:
+        out = dataclasses.replace(
+            out, wires={n: [w for w in ws if not any(off(p) for p in w)]
+                        for n, ws in drawing.wires.items()},
+            labels=[lb for lb in drawing.labels if not off(lb[1])])
+    return out
+
+
+def test_an_instance_the_table_does_not_place_is_named(design):
+    with pytest.raises(ValueError, match=r"instance MLB of the block has no place on the sheet"):
+        schematic.cell(block.instances(design), drawing=_without(sheet.CELL, "MLB"))
+
+
+def test_a_stale_place_is_named(design):
+    # the table still places a device the block no longer has
+    insts = [i for i in block.instances(design) if i.name != "CVR"]
+    with pytest.raises(ValueError, match=r"arkrf/lna/sheet.py places CVR, which the block "
+                                         r"lacks"):
+        schematic.cell(insts, drawing=sheet.CELL)
+
+
+def test_a_stale_wire_is_named(design):
+    # the place removed with the device, its wires left behind
+    insts = [i for i in block.instances(design) if i.name != "CVR"]
+    with pytest.raises(ValueError, match=r"a wire of net \w+: no instance CVR on the sheet"):
+        schematic.cell(insts, drawing=_without(sheet.CELL, "CVR", wires=False))
+
+
+def test_a_sheet_without_a_device_netlists_unlike_the_block(design, tmp_path):
+    # drawn and netlisted without CVR: the comparison of the netlist with the block sees it
+    insts = [i for i in block.instances(design) if i.name != "CVR"]
+    sch = schematic.cell(insts, drawing=_without(sheet.CELL, "CVR")).write(tmp_path / "lna.sch")
+    got = _devices(xschem.netlist(sch, tmp_path / "net", top_subckt=True).read_text())
+    assert sorted(got) == sorted("X" + i.name for i in insts)
+    assert sorted(got) != sorted("X" + i.name for i in block.instances(design))
 
 
 def test_the_bias_puts_the_core_where_the_sizing_did(design, tmp_path):

@@ -195,6 +195,113 @@ def test_writer_is_deterministic(tmp_path):
     assert (tmp_path / "a" / "tiny.sym").read_bytes() == (tmp_path / "b" / "tiny.sym").read_bytes()
 
 
+def drawn(wires, labels, pins2=None) -> X.Schematic:
+    """Two res.sym placed by hand, R1 at (0, 0) and R2 at (200, 100), no stubs: R1.P (0, -30),
+    R1.M (0, 30), R2.P (200, 70), R2.M (200, 130)."""
+    s = X.Schematic()
+    s.component("devices/res.sym", "R1", {"P": "a", "M": "mid"}, {"value": "1k"},
+                at=(0, 0, 0, 0), stubs=False)
+    s.component("devices/res.sym", "R2", pins2 or {"P": "mid", "M": "b"}, {"value": "1k"},
+                at=(200, 100, 0, 0), stubs=False)
+    for net, pts in wires:
+        s.wire(net, pts)
+    for net, x, y in labels:
+        s.label(net, x, y)
+    return s
+
+
+ENDS = [("a", 0, -30), ("b", 200, 130)]      # labels on the two outer pins
+
+
+def test_a_wire_between_two_pins_joins_them(tmp_path):
+    # R1.M down, across and down to R2.P; the net's name from one label on the wire
+    s = drawn([("mid", [(0, 30), (0, 60), (200, 60), (200, 70)])], ENDS + [("mid", 100, 60)])
+    assert s.pin("R2", "P") == (200, 70)
+    dev = device_lines(X.netlist(s.write(tmp_path / "w.sch"), tmp_path, False).read_text())
+    assert dev["R1"][:2] == ["a", "mid"] and dev["R2"][:2] == ["mid", "b"]
+    text = (tmp_path / "w.sch").read_text()
+    assert "N 0 60 200 60 {lab=mid}" in text and "lab_pin" in text
+
+
+def test_a_t_joins_and_a_crossing_does_not(tmp_path):
+    # R3's wire ends on the middle of R1-R2's wire (a T, joined); R4's wire crosses it from
+    # R5 above to R6 below without an end on it (not joined)
+    s = drawn([("mid", [(0, 30), (0, 60), (200, 60), (200, 70)]),
+               ("mid", [(100, 60), (100, 100)]),
+               ("x", [(150, 20), (150, 100)])], ENDS + [("mid", 100, 60)])
+    s.component("devices/res.sym", "R3", {"P": "mid", "M": "c"}, {"value": "1k"},
+                at=(100, 130, 0, 0), stubs=False)
+    s.component("devices/res.sym", "R5", {"P": "d", "M": "x"}, {"value": "1k"},
+                at=(150, -10, 0, 0), stubs=False)
+    s.component("devices/res.sym", "R6", {"P": "x", "M": "e"}, {"value": "1k"},
+                at=(150, 130, 0, 0), stubs=False)
+    for net, x, y in [("c", 100, 160), ("d", 150, -40), ("e", 150, 160), ("x", 150, 40)]:
+        s.label(net, x, y)
+    dev = device_lines(X.netlist(s.write(tmp_path / "t.sch"), tmp_path, False).read_text())
+    assert dev["R3"][:2] == ["mid", "c"]
+    assert dev["R5"][:2] == ["d", "x"] and dev["R6"][:2] == ["x", "e"]
+
+
+def test_a_pin_touching_nothing_is_refused(tmp_path):
+    s = drawn([("mid", [(0, 30), (0, 60), (200, 60), (200, 70)])], [("a", 0, -30),
+                                                                    ("mid", 100, 60)])
+    with pytest.raises(ValueError, match=r"pin R2\.M \(net b\) touches no wire, label or port"):
+        s.write(tmp_path / "open.sch")
+
+
+def test_two_nets_that_touch_are_refused(tmp_path):
+    # R2 is asked for P on "other", but the wire of mid reaches it
+    s = drawn([("mid", [(0, 30), (0, 60), (200, 60), (200, 70)])], ENDS + [("mid", 100, 60)],
+              pins2={"P": "other", "M": "b"})
+    with pytest.raises(ValueError, match=r"pin R2\.P \(net other\) touches the wire from "
+                                         r"\(0, 30\) \(net mid\) at \(200, 70\): xschem would "
+                                         r"join the two nets"):
+        s.write(tmp_path / "short.sch")
+
+
+def test_a_drawn_net_without_a_label_is_refused(tmp_path):
+    s = drawn([("mid", [(0, 30), (0, 60), (200, 60), (200, 70)])], ENDS)
+    with pytest.raises(ValueError, match=r"net mid: .* \(R1\.M, R2\.P\) carry no label or "
+                                         r"port: xschem would name the net net<n>"):
+        s.write(tmp_path / "unnamed.sch")
+
+
+def test_a_wire_end_on_nothing_is_refused(tmp_path):
+    s = drawn([("mid", [(0, 30), (0, 60), (200, 60), (200, 70)]), ("mid", [(100, 60),
+                                                                          (100, 90)])],
+              ENDS + [("mid", 100, 60)])
+    with pytest.raises(ValueError, match=r"net mid: the wire from \(100, 60\) ends at "
+                                         r"\(100, 90\) on nothing"):
+        s.write(tmp_path / "dangling.sch")
+
+
+@pytest.mark.parametrize("at, words", [
+    ((0, 0, 5, 0), r"rotation 5 is not 0, 1, 2 or 3"),
+    ((0, 0, "1", 0), r"rotation '1' is not 0, 1, 2 or 3"),
+    ((0, 0, 1.5, 0), r"rotation 1.5 is not 0, 1, 2 or 3"),
+    ((0, 0, 0, 2), r"flip 2 is not 0 or 1"),
+    ((0, float("nan"), 0, 0), r"y = nan is not a finite number"),
+    ((0, 0, 0), r"give \(x, y\) or \(x, y, rot, flip\)"),
+])
+def test_a_garbled_place_is_refused_naming_it(at, words):
+    s = X.Schematic()
+    with pytest.raises(ValueError, match=r"instance R1 \(devices/res.sym\): at=.*: " + words):
+        s.component("devices/res.sym", "R1", {"P": "a", "M": "b"}, {"value": "1k"}, at=at,
+                    stubs=False)
+    if len(at) == 4:
+        with pytest.raises(ValueError, match=r"label a: at=.*: " + words):
+            s.label("a", *at)
+    with pytest.raises(ValueError, match=r"port a: at=.*: " + words):
+        s.port("a", "in", at=at)
+
+
+def test_no_stubs_needs_a_place():
+    s = X.Schematic()
+    with pytest.raises(ValueError, match=r"instance R1 \(devices/res.sym\): stubs=False needs "
+                                         r"a place"):
+        s.component("devices/res.sym", "R1", {"P": "a", "M": "b"}, {"value": "1k"}, stubs=False)
+
+
 # ---- the writer refuses ------------------------------------------------------------------
 
 def test_pin_the_symbol_lacks():

@@ -7,17 +7,19 @@ arkrf.lna.block.cgonly) in its bench noise_cgonly.
     python3 -m arkrf.lna.schematic            # write the files
     python3 -m arkrf.lna.schematic --check    # exit 1 if a committed file differs
 
-The files are generated: edit this module, arkrf/lna/block.py or the sizing, never the sheets.
+The files are generated: edit this module, arkrf/lna/block.py, the sizing or the cell's drawing
+(arkrf/lna/sheet.py: each instance's place and the wires), never the sheets.
 `make netlist` turns them into SPICE with xschem (build/xschem/).
 """
 from __future__ import annotations
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 from arkrf import xschem
-from arkrf.lna import block, sizing, transient
+from arkrf.lna import block, sheet, sizing, transient
 from arkrf.lna.devices import Fet, Mim, Res
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -75,15 +77,54 @@ CGONLY_TEXT = ("The noise bench's disabled copy of the LNA (architecture 2.4, DR
                "noise_cgonly, holds g2 at AC ground and dd2 at cas's operating-point level.")
 
 
-def cell(insts: list[block.Inst], text: str = CELL_TEXT) -> xschem.Schematic:
+def cell(insts: list[block.Inst], text: str = CELL_TEXT,
+         drawing: sheet.Drawing = sheet.CELL) -> xschem.Schematic:
+    """The cell's sheet: each instance of `insts` where `drawing` (arkrf/lna/sheet.py) places
+    it, joined by the drawing's wires and labels.  An instance with no place, a place with no
+    instance, a pin that nothing meets and a wire end on nothing are errors that name them."""
     s = xschem.Schematic()
     s.text(GENERATED)
-    s.text(text)
+    s.text(textwrap.fill(text, 150))
     for net, direction in zip(block.PORTS, ("in", "out", "inout", "inout")):
-        s.port(net, direction)
+        if net not in drawing.ports:
+            raise ValueError(f"port {net} has no place on the sheet (arkrf/lna/sheet.py PORTS)")
+        pt, rot, flip = drawing.ports[net]
+        s.port(net, direction, at=(*pt, rot, flip))
+    where = sheet.places(drawing, [i.name for i in insts])
     for i in insts:
-        s.component(SYMBOLS[i.kind], i.name, dict(zip(PINS[i.kind], i.pins)), props(i))
+        p = where[i.name]
+        s.component(SYMBOLS[i.kind], i.name, dict(zip(PINS[i.kind], i.pins)), props(i),
+                    at=(p.x, p.y, p.rot, p.flip), stubs=False)
+    for net, polylines in drawing.wires.items():
+        for specs in polylines:
+            s.wire(net, sheet.path(s, net, specs))
+    for net, spec, side in drawing.labels + _body_labels(s, insts, where):
+        if side not in sheet.SIDES:
+            raise ValueError(f"label {net} at {spec!r}: side {side!r} is not one of "
+                             f"{', '.join(sheet.SIDES)}")
+        x, y = sheet.point(s, spec)
+        s.label(net, x, y, *sheet.SIDES[side])
+    for net, spec, along in drawing.tags:
+        if along not in sheet.TAG_ROT:
+            raise ValueError(f"tag {net} at {spec!r}: {along!r} is not one of "
+                             f"{', '.join(sheet.TAG_ROT)}")
+        x, y = sheet.point(s, spec)
+        s.label(net, x, y, sheet.TAG_ROT[along], 0, kind="wire")
+    for words, at in drawing.texts:
+        s.text(words, at=at, size=0.5)
     return s
+
+
+def _body_labels(s: xschem.Schematic, insts: list[block.Inst], where: dict) -> list:
+    """A rail label at each MOS bulk and resistor body (pin B), its text away from the
+    symbol: all of them are on VDD or VSS, where a wire would only run across the drawing."""
+    out = []
+    for i in insts:
+        nets = dict(zip(PINS[i.kind], i.pins))
+        if "B" in nets:
+            x, y = s.pin(i.name, "B")
+            out.append((nets["B"], (x, y), "right" if x > where[i.name].x else "left"))
+    return out
 
 
 def write_symbol(path: Path = SYMBOL, name: str = "lna") -> Path:
@@ -331,7 +372,8 @@ def benches(d: sizing.Design) -> dict[str, xschem.Schematic]:
 def views(d: sizing.Design, bc: block.BiasChoices = block.BiasChoices()) -> dict:
     """Path -> Schematic for the cell, its disabled copy and the benches."""
     insts = block.instances(d, bc)
-    out = {CELL: cell(insts), CGONLY: cell(block.cgonly(insts), CGONLY_TEXT)}
+    out = {CELL: cell(insts),
+           CGONLY: cell(block.cgonly(insts), CGONLY_TEXT, sheet.CGONLY)}
     out.update({BENCHES / f"{name}.sch": sch for name, sch in benches(d).items()})
     return out
 
