@@ -180,16 +180,383 @@ def allowance_figures(jobs: int = 4, build: Path = BUILD / "allowance") -> dict:
     return out
 
 
+# ---- reading the runs -----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Design:
+    name: str          # its run folder: RUNS / name
+    title: str
+    patch: str         # the patch that makes it from the block, "" for the block itself
+
+
+DESIGNS = (
+    Design("block", "the block as it was", ""),
+    Design("bias2", "bias attempt 2 (studies/bias)", "studies/bias/attempt2.patch"),
+    Design("attempt1", "attempt 1: the pull-up at OUT", "studies/p1db/attempt1.patch"),
+    Design("attempt2", "attempt 2: attempt 1, the branch fed flat",
+           "studies/p1db/attempt2.patch"),
+    Design("attempt3", "attempt 3: attempt 2, the window's bottom lowered and held",
+           "studies/p1db/attempt3.patch"),
+)
+SP = ("gain_min_db", "gain_1g_db", "s11_max_db", "idd_ma")
+ROWS = {  # the built rows a design is judged on at every point: (figure, least, greatest)
+    "gain": ("gain_min_db", 15.0, None), "nf": ("nf_1g_db", None, 3.5),
+    "s11": ("s11_max_db", None, -10.0), "p1db": ("ip1db_dbm", ROW_IP1DB, None),
+    "idd": ("idd_ma", None, 25.0), "loop_pm": ("loop_pm_deg", 45.0, None),
+    "loop_gain": ("loop_dc_gain_db", 20.0, None), "cancel": ("cancel_db", None, -12.0),
+}
+MC_ROWS = (("gain_mc", min), ("nf_mc", max), ("s11_mc", max), ("idd_mc", max))
+
+
+def read_cancel(path: Path) -> dict[str, float]:
+    """cancel_db at each point from `make cancel`'s output (arkrf.lna.cancel)."""
+    import re
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no output of `make cancel` for this design")
+    out = {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        m = re.match(r"(\w+): cancel_db = (\S+) dB", line)
+        if not m:
+            continue
+        if m[1] in out:
+            raise ValueError(f"{path}:{n}: cancel_db of {m[1]} printed twice")
+        v = float(m[2])
+        if not math.isfinite(v):
+            raise ValueError(f"{path}:{n}: cancel_db of {m[1]} is {m[2]}")
+        out[m[1]] = v
+    missing = [p.key for p in corners.points() if p.key not in out]
+    if missing:
+        raise ValueError(f"{path}: no cancel_db at {', '.join(missing)}")
+    return out
+
+
+def read_values(path: Path) -> dict[str, list[float]]:
+    """signoff's values.csv: each row's values, in its order."""
+    import csv
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no values.csv (signoff's spec check did not run)")
+    out: dict[str, list[float]] = {}
+    with path.open() as f:
+        for n, r in enumerate(csv.DictReader(f), 2):
+            try:
+                v = float(r["value"])
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"{path}:{n}: no number in {r}") from None
+            out.setdefault(r["row"], []).append(v)
+    return out
+
+
+def read_design(folder: Path) -> dict:
+    """One design's figures: {point key: {figure: value}}, its mismatch rows, its allowance and
+    its hand figures, from its run folder."""
+    import json
+    from arkrf.lna import bias_study
+    spec = folder / "spec"
+    pts = {}
+    for p in corners.points():
+        f = dict(bias_study.read_run("sp", p, SP, spec))
+        f.update(bias_study.read_run("noise", p, ("nf_1g_db",), spec))
+        f.update(bias_study.read_run("p1db", p, ("ip1db_dbm", "p1db_gain_db"), spec))
+        f.update(bias_study.read_run("loop", p, ("loop_pm_deg", "loop_dc_gain_db"), spec))
+        f["op1db_dbm"] = f["ip1db_dbm"] + f["p1db_gain_db"] - 1.0
+        pts[p.key] = f
+    for k, v in read_cancel(folder / "cancel.txt").items():
+        pts[k]["cancel_db"] = v
+    vals = read_values(spec / "values.csv")
+    mc = {}
+    for row, pick in MC_ROWS:
+        if not vals.get(row):
+            raise ValueError(f"{spec / 'values.csv'}: no values of row {row}")
+        mc[row] = (pick(vals[row]), len(vals[row]))
+    out = {"points": pts, "mc": mc}
+    for name in ("allowance", "expect"):
+        f = folder / f"{name}.json"
+        if not f.is_file():
+            raise FileNotFoundError(f"{f}: missing (the run's `p1db_study {name}`)")
+        out[name] = json.loads(f.read_text())
+    c = folder / "COMMIT"
+    if not c.is_file():
+        raise FileNotFoundError(f"{c}: missing (the commit and patches the run was made from)")
+    out["commit"] = c.read_text().split()[0][:7]
+    return out
+
+
+def extreme(points: dict[str, dict], figure: str, pick) -> tuple[str, float]:
+    """The point and value of the least (pick=min) or greatest (pick=max) `figure`."""
+    if not points:
+        raise ValueError("no point to judge")
+    k = pick(points, key=lambda q: points[q][figure])
+    return k, points[k][figure]
+
+
+def misses(points: dict[str, dict], row: str) -> list[str]:
+    """The points where a built row fails."""
+    fig, lo, hi = ROWS[row]
+    return [k for k, f in points.items()
+            if (lo is not None and f[fig] < lo) or (hi is not None and f[fig] > hi)]
+
+
+def window(points: dict[str, dict], l_1g: float, l_1g7: float) -> list[str]:
+    """The points outside architecture 3.4's window: band minimum >= 15 dB + L(1.7 GHz) and
+    gain at 1 GHz <= OP1dB + 10 dB + L(1 GHz)."""
+    return [k for k, f in points.items()
+            if f["gain_min_db"] < 15.0 + l_1g7
+            or f["gain_1g_db"] > f["op1db_dbm"] + 10.0 + l_1g]
+
+
+# ---- what leaves saturation first --------------------------------------------------------
+
+# The devices of the output stack: (instance, inner model name, how its saturation margin is
+# taken: Vds - Vdsat from its drain and source nodes, |Vds| for the pfet)
+STACK = (("M2", "msky130_fd_pr__nfet_01v8", "xdut.cas", "0"),
+         ("M3", "msky130_fd_pr__nfet_01v8", "out", "xdut.cas"),
+         ("M4", "msky130_fd_pr__pfet_01v8", "vdd", "out"))
+PROBE_NS = 700            # one level held from the operating point: 6 of OUT's slowest settling
+                          # time constants (112 ns, docs/studies/settling.md)
+PROBE_PERIODS = 20        # the last periods read
+
+
+def probe_deck(run_sp: str, level_dbm: float, rs: float = 50.0) -> str:
+    """The p1db bench's deck of one point (signoff's run.sp) with one level held and the stack's
+    nodes and Vdsat saved."""
+    import re
+    amp = math.sqrt(8 * rs * 10 ** (level_dbm / 10) * 1e-3)   # the source's open-circuit peak
+    text, n = re.subn(r"(?m)^vstim_level .*$", f"vstim_level stim_level 0 dc {amp:.6g}", run_sp)
+    if n != 1:
+        raise ValueError(f"the p1db deck has {n} vstim_level lines, not one")
+    vecs = ["v(out)", "v(xdut.cas)", "v(vdd)"] + [f"@m.xdut.x{d.lower()}.{m}[vdsat]"
+                                                   for d, m, _, _ in STACK]
+    vec = " ".join(vecs)
+    step = 1.5625e-11
+    ctrl = (".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+            f"save {vec}\ntran {step:g} {PROBE_NS}n 0 {step:g}\nlinearize\n"
+            f"wrdata probe.txt {vec}\n.endc")
+    text, n = re.subn(r"(?s)\.control.*?\.endc", lambda m: ctrl, text)
+    if n != 1:
+        raise ValueError(f"the p1db deck has {n} control blocks, not one")
+    return text
+
+
+def margins(t, f0: float = 1e9) -> dict[str, float]:
+    """Each stack device's least saturation margin (V) over the last PROBE_PERIODS periods, and
+    OUT's least and greatest level there."""
+    import numpy as np
+    x = t.x
+    sel = x >= x[-1] - PROBE_PERIODS / f0 * (1 - 1e-9)
+    if sel.sum() < 10 * PROBE_PERIODS:
+        raise ValueError(f"{t.source}: {int(sel.sum())} samples in the last {PROBE_PERIODS} "
+                         "periods: too few to read")
+    v = {"out": t["v(out)"][sel], "xdut.cas": t["v(xdut.cas)"][sel], "vdd": t["v(vdd)"][sel],
+         "0": np.zeros(int(sel.sum()))}
+    out = {}
+    for dev, model, d, s_ in STACK:
+        vdsat = np.abs(t[f"@m.xdut.x{dev.lower()}.{model}[vdsat]"][sel])
+        out[dev] = float(np.min(v[d] - v[s_] - vdsat))
+    out["out_min"], out["out_max"] = float(v["out"].min()), float(v["out"].max())
+    return out
+
+
+def first_out(m: dict[str, float]) -> str:
+    """The stack device with the least saturation margin."""
+    devs = [d for d, *_ in STACK]
+    missing = [d for d in devs if d not in m]
+    if missing:
+        raise ValueError(f"no margin of {', '.join(missing)}")
+    return min(devs, key=lambda d: m[d])
+
+
+def compression(folder: Path, key: str, levels: tuple[float, ...], build: Path) -> dict:
+    """The stack's margins at point `key` of a design's run, each level held in turn."""
+    from arkrf.lna import benchrun
+    from arkrf.measure import read_wrdata
+    from arkrf.spice import ngspice
+    p = corners.point(key)
+    src = folder / "spec" / "p1db" / f"{p.corner}_temp_{p.temp:g}"
+    for f in ("run.sp", "cells.spice"):
+        if not (src / f).is_file():
+            raise FileNotFoundError(f"{src / f}: missing (the p1db bench's run at {key})")
+    out = {}
+    for lv in levels:
+        rundir = build / f"{key}_{lv:+.1f}dBm"
+        rundir.mkdir(parents=True, exist_ok=True)
+        (rundir / "cells.spice").write_text((src / "cells.spice").read_text())
+        ngspice(probe_deck((src / "run.sp").read_text(), lv), rundir, benchrun.KIT_INIT)
+        out[lv] = margins(read_wrdata(rundir / "probe.txt"))
+    return out
+
+
+# ---- the document -------------------------------------------------------------------------
+
+COMMAND = "python3 -m arkrf.lna.p1db_study doc"
+GATED = ("gain", "nf", "s11", "p1db", "idd", "loop_pm", "loop_gain")   # signoff's rows
+HOT_NF_DB = 3.0          # architecture 3.4 (DR-20): NF on the schematic at the hot points
+
+
+def _f(x: float, n: int = 2) -> str:
+    return f"{x:.{n}f}"
+
+
+def choose(designs: dict[str, dict]) -> tuple[str, str]:
+    """The design to adopt, and why: of the designs that meet every built row but p1db at every
+    point and hold the hot points' NF budget with the allowance's noise, the one whose least
+    IP1dB is greatest; the cancel check's misses count next.  Every design is named in the
+    reason with what kept it out."""
+    ok, out = [], []
+    for name, d in designs.items():
+        pts = d["points"]
+        bad = [r for r in GATED if r != "p1db" and misses(pts, r)]
+        hot = [k for k, (_, ld) in d["allowance"]["nf_hot"].items() if ld > HOT_NF_DB]
+        if bad or hot:
+            why = "; ".join([f"misses {', '.join(bad)}"] * bool(bad)
+                            + [f"NF with the allowance over {HOT_NF_DB} dB at "
+                               f"{', '.join(hot)}"] * bool(hot))
+            out.append(f"{name} ({why})")
+            continue
+        ok.append((extreme(pts, "ip1db_dbm", min)[1], -len(misses(pts, "cancel")), name))
+    if not ok:
+        raise ValueError("no design meets every built row but p1db: "
+                         + ", ".join(out))
+    ok.sort(reverse=True)
+    best = ok[0][2]
+    rest = [f"{n} (least IP1dB {v:.2f} dBm, cancel met at {15 + c} of 15)" for v, c, n in ok[1:]]
+    return best, (f"{best}: least IP1dB {ok[0][0]:.2f} dBm, cancel met at {15 + ok[0][1]} of "
+                  f"15; beside it " + "; ".join(rest + out) + ".")
+
+
+def design_table(d: dict) -> list[str]:
+    pts = d["points"]
+    l1, l7 = d["allowance"]["worst_1g"][1], d["allowance"]["worst_1g7"][1]
+    out = ["| point | band min (dB) | gain 1 GHz (dB) | NF 1 GHz (dB) | IP1dB (dBm) | "
+           "IP1dB hand (dBm) | OP1dB (dBm) | IDD (mA) | loop PM (deg) | loop gain (dB) | "
+           "cancel_db (dB) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for k, f in pts.items():
+        out.append(f"| {k} | {_f(f['gain_min_db'])} | {_f(f['gain_1g_db'])} | "
+                   f"{_f(f['nf_1g_db'])} | {_f(f['ip1db_dbm'])} | "
+                   f"{_f(d['expect'][k]['ip1db_dbm'])} | {_f(f['op1db_dbm'])} | "
+                   f"{_f(f['idd_ma'])} | {_f(f['loop_pm_deg'], 1)} | "
+                   f"{_f(f['loop_dc_gain_db'], 1)} | {_f(f['cancel_db'])} |")
+    w = {fig: extreme(pts, fig, pick) for fig, pick in (
+        ("gain_min_db", min), ("gain_1g_db", max), ("nf_1g_db", max), ("ip1db_dbm", min),
+        ("op1db_dbm", min), ("idd_ma", max), ("loop_pm_deg", min), ("loop_dc_gain_db", min),
+        ("cancel_db", max))}
+    he = min(d["expect"].items(), key=lambda kv: kv[1]["ip1db_dbm"])
+    out.append("| worst | " + " | ".join(
+        [f"{_f(w[f][1], 1 if f.startswith('loop') else 2)} ({w[f][0]})" for f in
+         ("gain_min_db", "gain_1g_db", "nf_1g_db", "ip1db_dbm")]
+        + [f"{_f(he[1]['ip1db_dbm'])} ({he[0]})"]
+        + [f"{_f(w[f][1], 1 if f.startswith('loop') else 2)} ({w[f][0]})" for f in
+           ("op1db_dbm", "idd_ma", "loop_pm_deg", "loop_dc_gain_db", "cancel_db")]) + " |")
+    met = {r: 15 - len(misses(pts, r)) for r in ROWS}
+    win = window(pts, l1, l7)
+    mc = d["mc"]
+    out += ["", "Points met: " + ", ".join(f"{r} {n} of 15" for r, n in met.items())
+            + f"; architecture 3.4's window (band minimum >= 15 + {l7:.2f} dB, gain at 1 GHz <= "
+            f"OP1dB + 10 + {l1:.2f} dB) {15 - len(win)} of 15.",
+            "Mismatch rows (signoff's samples at tt 27 C): " + ", ".join(
+                f"{r} {'least' if pick is min else 'greatest'} {mc[r][0]:.2f} over {mc[r][1]}"
+                for r, pick in MC_ROWS) + ".",
+            "NF at 1 GHz at the hot points, plain and with the allowance's capacitors: "
+            + ", ".join(f"{k} {pl:.2f} / {ld:.2f} dB" for k, (pl, ld)
+                        in d["allowance"]["nf_hot"].items()) + "."]
+    return out
+
+
+def doc(designs: dict[str, dict], comp: dict[str, tuple[str, dict]], best: str, why: str,
+        commit: str) -> str:
+    names = {x.name: x for x in DESIGNS}
+    lines = [f"# The p1db closure: three attempts beside the block as it was",
+             "",
+             f"Generated by `{COMMAND}` (arkrf/lna/p1db_study.py) at commit {commit}, from the "
+             "runs below; do not edit by hand.",
+             "",
+             "Each design was made on a copy of the project (its commit and patch named below): "
+             "`make schematic netlist`, `signoff run signoff/lna.toml` (sp, noise, p1db and loop "
+             "at the 15 points, the mismatch rows over signoff's samples), `make cancel` (the "
+             "project's cancel check) and this module's `allowance` and `expect` there.  "
+             "IP1dB hand is `expect`'s: the sizing's window at the block's own operating "
+             "point, OUT where the loop holds it, a hard clip (the module's docstring); "
+             "OP1dB = IP1dB + the gain at the bench's lowest level - 1 dB.",
+             "",
+             "## The extraction allowance (DR-22)",
+             "",
+             "L(1 GHz) and L(1.7 GHz), the gain extraction takes, from bench-only capacitors on "
+             "each design's schematic (arkrf/lna/allowance.py: M2's extracted wiring from the "
+             "primitive's signoff run, the MIMs' bottom plates, a floorplan sketch's routes at "
+             "X, Y, g2, g4, cas and OUT; the largest over the 15 points). M1's, M3's and M4's "
+             "own cell wiring is not in it (they are not drawn yet), nor pads:",
+             "",
+             "| design | L(1 GHz) (dB) | L(1.7 GHz) (dB) |", "|---|---|---|"]
+    for n, d in designs.items():
+        a = d["allowance"]
+        lines.append(f"| {n} | {a['worst_1g'][1]:.3f} ({a['worst_1g'][0]}) | "
+                     f"{a['worst_1g7'][1]:.3f} ({a['worst_1g7'][0]}) |")
+    lines += ["", "## Side by side: the worst of each design over the 15 points", "",
+              "| design | run | band min (dB) | gain 1 GHz max (dB) | NF max (dB) | IP1dB least "
+              "(dBm) | p1db met | OP1dB least (dBm) | IDD max (mA) | loop PM least (deg) | "
+              "loop gain least (dB) | cancel met |", "|---|---|---|---|---|---|---|---|---|---|"
+              "---|---|"]
+    for n, d in designs.items():
+        pts = d["points"]
+        e = lambda f, pick: extreme(pts, f, pick)        # noqa: E731
+        lines.append(
+            f"| {n} | {d['commit']}{' + ' + names[n].patch if names[n].patch else ''} | "
+            f"{_f(e('gain_min_db', min)[1])} | {_f(e('gain_1g_db', max)[1])} | "
+            f"{_f(e('nf_1g_db', max)[1])} | {_f(e('ip1db_dbm', min)[1])} "
+            f"({e('ip1db_dbm', min)[0]}) | {15 - len(misses(pts, 'p1db'))} of 15 | "
+            f"{_f(e('op1db_dbm', min)[1])} | {_f(e('idd_ma', max)[1])} | "
+            f"{_f(e('loop_pm_deg', min)[1], 1)} | {_f(e('loop_dc_gain_db', min)[1], 1)} | "
+            f"{15 - len(misses(pts, 'cancel'))} of 15 |")
+    lines += ["", f"Adopted: {why}", ""]
+    for n, d in designs.items():
+        key, levels = comp[n]
+        lo, hi = sorted(levels)
+        first = first_out(levels[lo])
+        lines += [f"## {names[n].title}", "",
+                  f"Run: commit {d['commit']}" + (f" with `{names[n].patch}`" if names[n].patch
+                                                  else "") + ".", ""]
+        lines += design_table(d)
+        lines += ["", f"What compresses first at its worst point, {key}: the p1db bench's deck "
+                  f"there with one level held {PROBE_NS} ns, read over the last "
+                  f"{PROBE_PERIODS} periods; each device's least Vds - Vdsat (V):", "",
+                  "| input (dBm) | M2 | M3 | M4 | OUT least (V) | OUT greatest (V) |",
+                  "|---|---|---|---|---|---|"]
+        for lv in (lo, hi):
+            m = levels[lv]
+            lines.append(f"| {lv:+.1f} | {m['M2']:+.3f} | {m['M3']:+.3f} | {m['M4']:+.3f} | "
+                         f"{m['out_min']:.3f} | {m['out_max']:.3f} |")
+        side = {"M2": "the cascode node at OUT's trough", "M3": "OUT's trough",
+                "M4": "OUT's crest"}[first]
+        lines += ["", f"{first} has the least margin at {lo:+.1f} dBm: it leaves saturation "
+                  f"first, at {side}.", ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
     e = sub.add_parser("expect", help="the hand OP1dB of the tree's design at the 15 points")
     e.add_argument("--jobs", type=int, default=4)
+    e.add_argument("--out", type=Path, help="also write the figures as JSON")
     al = sub.add_parser("allowance", help="the tree's design: L at the 15 points, NF with it "
                         "at the hot points; writes a JSON file")
     al.add_argument("--jobs", type=int, default=4)
     al.add_argument("--out", type=Path, default=BUILD / "allowance.json")
+    dc = sub.add_parser("doc", help="write docs/studies/p1db.md from the runs")
+    dc.add_argument("--runs", type=Path, default=RUNS)
     a = ap.parse_args(argv)
+    if a.cmd == "doc":
+        designs = {x.name: read_design(a.runs / x.name) for x in DESIGNS}
+        comp = {}
+        for n, d in designs.items():
+            key, v = extreme(d["points"], "ip1db_dbm", min)
+            comp[n] = (key, compression(a.runs / n, key, (v - 4.0, v),
+                                        BUILD / "compress" / n))
+        best, why = choose(designs)
+        commit = sizing._commit(("arkrf", "studies", "signoff/lna.limits.toml"), "p1db study")
+        DOC.write_text(doc(designs, comp, best, why, commit))
+        print(f"adopted = {best}")
+        print(f"wrote {DOC.relative_to(ROOT)}")
+        return 0
     if a.cmd == "allowance":
         import json
         f = allowance_figures(a.jobs)
@@ -213,6 +580,14 @@ def main(argv=None) -> int:
                   f"{x.op1db_dbm:.2f} | {x.ip1db_dbm:.2f} |")
         worst = min(ex.values(), key=lambda x: x.ip1db_dbm)
         print(f"ip1db_hand_worst_dbm = {worst.ip1db_dbm:.2f} ({worst.point.key})")
+        if a.out:
+            import json
+            a.out.parent.mkdir(parents=True, exist_ok=True)
+            a.out.write_text(json.dumps({p.key: {"op1db_dbm": x.op1db_dbm,
+                                                 "ip1db_dbm": x.ip1db_dbm,
+                                                 "f_minus_1": x.f_minus_1, "lo": x.lo,
+                                                 "hi": x.hi, "vout": x.vout}
+                                         for p, x in ex.items()}, indent=1) + "\n")
     return 0
 
 
