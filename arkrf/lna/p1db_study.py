@@ -10,8 +10,9 @@ The hand OP1dB: OUT swings between the least level that keeps M3 saturated over 
 node, VC + Vdsat3, and the greatest that keeps M4 saturated, VDD - Vdsat4 (the sizing's
 window, from device data at the point's bias), about the level the DC loop holds, vref / k.
 A hard clip at h = the nearer edge's distance compresses the fundamental by 1 dB at a peak of
-CLIP_1DB x h (CLIP_1DB = 1.26, from the clipped sine's fundamental), so
-OP1dB = 10 log10((CLIP_1DB h)^2 / (2 RL) / 1 mW) into the 50 ohm load, and IP1dB = OP1dB - G + 1.
+CLIP_1DB x h (CLIP_1DB = 1.26, from the clipped sine's fundamental), where the fundamental's
+peak is 10^(-1/20) of that, so OP1dB = 10 log10((10^(-1/20) CLIP_1DB h)^2 / (2 RL) / 1 mW)
+into the 50 ohm load, and IP1dB = OP1dB - G + 1.
 
 Read (doc): each design's run folder in build/p1db/runs/NAME, a copy of what
 `signoff run signoff/lna.toml` left in build/signoff/lna on a copy of the project with the
@@ -74,7 +75,7 @@ def op1db_hand(lo: float, hi: float, vout: float, r_load: float = R_LOAD) -> flo
     if not r_load > 0:
         raise ValueError(f"r_load = {r_load}: must be positive")
     h = min(vout - lo, hi - vout)
-    a = CLIP_1DB * h
+    a = CLIP_1DB * h * 10 ** (-1 / 20)      # the fundamental's peak there, 1 dB compressed
     return 10 * math.log10(a * a / (2 * r_load) / 1e-3)
 
 
@@ -242,6 +243,8 @@ def read_values(path: Path) -> dict[str, list[float]]:
                 v = float(r["value"])
             except (KeyError, TypeError, ValueError):
                 raise ValueError(f"{path}:{n}: no number in {r}") from None
+            if not math.isfinite(v):
+                raise ValueError(f"{path}:{n}: row {r.get('row')} is {r['value']}")
             out.setdefault(r["row"], []).append(v)
     return out
 
@@ -405,6 +408,9 @@ def choose(designs: dict[str, dict]) -> tuple[str, str]:
     for name, d in designs.items():
         pts = d["points"]
         bad = [r for r in GATED if r != "p1db" and misses(pts, r)]
+        for k, nfs in d["allowance"]["nf_hot"].items():
+            if not all(math.isfinite(x) for x in nfs):
+                raise ValueError(f"{name}: the hot point {k}'s NF is {nfs}, not a number")
         hot = [k for k, (_, ld) in d["allowance"]["nf_hot"].items() if ld > HOT_NF_DB]
         if bad or hot:
             why = "; ".join([f"misses {', '.join(bad)}"] * bool(bad)

@@ -42,6 +42,11 @@ By hand: halving the tail halves the pair's gm, 6 dB less loop gain, so the cros
 1.6 to 2 times and the margin should reach 57 to 60 deg; the loop bench gave 8.6 MHz and
 50.1 deg (the pair's output pole falls with its current too).
 
+The patch was first written on commit 2f2774a. It has since been carried onto the block as
+it stands (the cancel check's disabled copy, the drawn sheet: its new instances' places in
+arkrf/lna/sheet.py), its block description unchanged, for the p1db study
+(docs/studies/p1db.md), whose run of it reproduced the gain figures below within 0.01 dB.
+
 Run here: `git apply studies/bias/attempt2.patch` on a copy of commit 2f2774a, `make netlist`,
 `signoff run signoff/lna.toml -j 8` (the copy had no `../shared`, so its lock check was not
 run; every other check ran):
