@@ -42,3 +42,12 @@ What it risks: the pull-up's current is fixed by R while the branch follows the 
 reference, so M4's current moves more over the points: 2.08 mA at ff_rh/-40 C (the branch
 5.96 mA), where gm4 falls to 14.6 mS and the predicted band minimum to 13.56 dB (the gain
 row, 15 dB, fails there; it was 14.82 dB).
+
+## Correction, after the run
+
+`expect`'s hand OP1dB was the output level a hard clip would give uncompressed at its 1 dB
+point, 1 dB above the compressed output that OP1dB names (IP1dB = OP1dB - G + 1 then added
+the 1 dB a second time); the module's tests found it and commit fc3a199 mends it. Every hand
+OP1dB and IP1dB figure written above, before the run, is 1 dB too high. The study's table
+(docs/studies/p1db.md, column IP1dB hand) carries the mended figures from `expect` re-run on
+each design's copy.

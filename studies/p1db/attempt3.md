@@ -35,3 +35,12 @@ OUT at the loop's target 0.88 V. The gain rises 0.1 to 0.6 dB against attempt 2'
 
 The sizing's F - 1 at 1 GHz (the same expect; the block as it was -> attempt 2 -> this
 attempt): ff_rl/85 C 1.247 -> 1.025 -> 1.039, ss_rl/85 C 0.977 -> 0.987 -> 0.993.
+
+## Correction, after the run
+
+`expect`'s hand OP1dB was the output level a hard clip would give uncompressed at its 1 dB
+point, 1 dB above the compressed output that OP1dB names (IP1dB = OP1dB - G + 1 then added
+the 1 dB a second time); the module's tests found it and commit fc3a199 mends it. Every hand
+OP1dB and IP1dB figure written above, before the run, is 1 dB too high. The study's table
+(docs/studies/p1db.md, column IP1dB hand) carries the mended figures from `expect` re-run on
+each design's copy.
