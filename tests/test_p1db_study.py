@@ -240,7 +240,7 @@ def test_choose_takes_the_greatest_least_ip1db_of_the_eligible(order):
     ds = [("a", design(-11.0)), ("b", design(-9.5)), ("c", design(-8.0, gain_min_db=14.9))]
     if order:
         ds.reverse()
-    best, why = ps.choose(dict(ds))
+    best, why = ps.choose(dict(ds), "a")
     assert best == "b"
     assert why.startswith("b: least IP1dB -9.50 dBm")
     assert "a (least IP1dB -11.00 dBm, cancel met at 15 of 15)" in why
@@ -252,25 +252,37 @@ def test_choose_at_equal_ip1db_takes_fewer_cancel_misses(order):
     ds = [("a", design(-9.5, cancel_misses=2)), ("b", design(-9.5, cancel_misses=1))]
     if order:
         ds.reverse()
-    best, why = ps.choose(dict(ds))
+    best, why = ps.choose(dict(ds), "a")
     assert best == "b" and "cancel met at 14 of 15" in why and "at 13 of 15" in why
 
 
-def test_choose_keeps_out_the_hot_nf_and_names_it():
-    best, why = ps.choose({"a": design(-11.0), "d": design(-8.0, nf_hot=3.01)})
+@pytest.mark.parametrize("hot", [2.91, 3.2])
+def test_choose_keeps_out_a_design_that_spends_the_nf_margin_and_names_it(hot):
+    # "a", the reference, reads 2.90 dB at its hot points: 0.01 dB above it is kept out
+    best, why = ps.choose({"a": design(-11.0), "d": design(-8.0, nf_hot=hot)}, "a")
     assert best == "a"
-    assert "d (NF with the allowance over 3.0 dB at ss_rl_85, ff_rl_85, ss_rh_85)" in why
+    assert f"d (NF with the allowance {hot:.2f} dB at ss_rl_85, above a's 2.90 dB)" in why
+
+
+def test_choose_takes_a_design_whose_hot_nf_is_the_reference_s():
+    best, _ = ps.choose({"a": design(-11.0), "d": design(-8.0, nf_hot=2.9)}, "a")
+    assert best == "d"
+
+
+def test_choose_needs_its_reference():
+    with pytest.raises(ValueError, match="ref = 'x'"):
+        ps.choose({"a": design(-11.0)}, "x")
 
 
 def test_choose_with_none_eligible_raises():
     with pytest.raises(ValueError, match=r"c \(misses gain, nf\)"):
-        ps.choose({"c": design(-8.0, gain_min_db=14.9, nf_1g_db=3.6)})
+        ps.choose({"c": design(-8.0, gain_min_db=14.9, nf_1g_db=3.6)}, "c")
 
 
 def test_choose_does_not_take_a_design_with_a_garbled_hot_nf():
     ds = {"a": design(-11.0), "b": design(-9.5, nf_hot=math.nan)}
     try:
-        best, _ = ps.choose(ds)
+        best, _ = ps.choose(ds, "a")
     except ValueError:
         return
     assert best != "b"

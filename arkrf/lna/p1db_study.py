@@ -198,6 +198,8 @@ DESIGNS = (
            "studies/p1db/attempt2.patch"),
     Design("attempt3", "attempt 3: attempt 2, the window's bottom lowered and held",
            "studies/p1db/attempt3.patch"),
+    Design("attempt4", "attempt 4: attempt 3, OUT's level where the stack's margins meet",
+           "studies/p1db/attempt4.patch"),
 )
 SP = ("gain_min_db", "gain_1g_db", "s11_max_db", "idd_ma")
 ROWS = {  # the built rows a design is judged on at every point: (figure, least, greatest)
@@ -399,23 +401,34 @@ def _f(x: float, n: int = 2) -> str:
     return f"{x:.{n}f}"
 
 
-def choose(designs: dict[str, dict]) -> tuple[str, str]:
+def _hot_worst(d: dict, name: str) -> tuple[str, float]:
+    """The hot point of the greatest NF with the allowance's capacitors, and that NF."""
+    for k, nfs in d["allowance"]["nf_hot"].items():
+        if not all(math.isfinite(x) for x in nfs):
+            raise ValueError(f"{name}: the hot point {k}'s NF is {nfs}, not a number")
+    return max(((k, ld) for k, (_, ld) in d["allowance"]["nf_hot"].items()),
+               key=lambda kv: kv[1])
+
+
+def choose(designs: dict[str, dict], ref: str) -> tuple[str, str]:
     """The design to adopt, and why: of the designs that meet every built row but p1db at every
-    point and hold the hot points' NF budget with the allowance's noise, the one whose least
-    IP1dB is greatest; the cancel check's misses count next.  Every design is named in the
-    reason with what kept it out."""
+    point and do not spend the nf row's margin at the hot points (their greatest NF there with
+    the allowance's capacitors no higher than the reference design's, `ref`, the block as it
+    was: DR-23), the one whose least IP1dB is greatest; the cancel check's misses count next.
+    Every design is named in the reason with what kept it out."""
+    if ref not in designs:
+        raise ValueError(f"ref = {ref!r}: not one of the designs ({', '.join(designs)})")
+    ref_key, ref_nf = _hot_worst(designs[ref], ref)
     ok, out = [], []
     for name, d in designs.items():
         pts = d["points"]
         bad = [r for r in GATED if r != "p1db" and misses(pts, r)]
-        for k, nfs in d["allowance"]["nf_hot"].items():
-            if not all(math.isfinite(x) for x in nfs):
-                raise ValueError(f"{name}: the hot point {k}'s NF is {nfs}, not a number")
-        hot = [k for k, (_, ld) in d["allowance"]["nf_hot"].items() if ld > HOT_NF_DB]
+        hk, hv = _hot_worst(d, name)
+        hot = hv > ref_nf
         if bad or hot:
             why = "; ".join([f"misses {', '.join(bad)}"] * bool(bad)
-                            + [f"NF with the allowance over {HOT_NF_DB} dB at "
-                               f"{', '.join(hot)}"] * bool(hot))
+                            + [f"NF with the allowance {hv:.2f} dB at {hk}, above {ref}'s "
+                               f"{ref_nf:.2f} dB"] * hot)
             out.append(f"{name} ({why})")
             continue
         ok.append((extreme(pts, "ip1db_dbm", min)[1], -len(misses(pts, "cancel")), name))
@@ -557,7 +570,7 @@ def main(argv=None) -> int:
             key, v = extreme(d["points"], "ip1db_dbm", min)
             comp[n] = (key, compression(a.runs / n, key, (v - 4.0, v),
                                         BUILD / "compress" / n))
-        best, why = choose(designs)
+        best, why = choose(designs, DESIGNS[0].name)
         commit = sizing._commit(("arkrf", "studies", "signoff/lna.limits.toml"), "p1db study")
         DOC.write_text(doc(designs, comp, best, why, commit))
         print(f"adopted = {best}")
