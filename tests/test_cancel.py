@@ -209,9 +209,14 @@ def test_the_planted_case_fails_the_check(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("# no listed miss\n")
     r = cancel.measure_point(T27, tmp_path / "run", netlists=copy / "build" / "xschem")
-    hand = 20 * math.log10(0.3 / 0.7)
-    print(f"planted_cancel_db = {r.cancel_db:.2f} (hand {hand:.2f})")
-    # the hand value holds the two paths' gains alone; R1's Y level and M1's Vds move too
-    assert r.cancel_db == pytest.approx(hand, abs=1.5)
+    clean = cancel.measure_point(T27, tmp_path / "clean")
+    # by hand the fault leaves 0.3/0.7 of the common-gate path's M1 noise uncancelled; the
+    # clean block's own residual r0 adds to it at some phase, so the planted residual lies
+    # between |0.3/0.7 - r0| and 0.3/0.7 + r0 (R1's Y level and M1's Vds move too: 0.5 dB)
+    r0 = 10 ** (clean.cancel_db / 20)
+    lo, hi = (20 * math.log10(abs(0.3 / 0.7 - r0)), 20 * math.log10(0.3 / 0.7 + r0))
+    print(f"planted_cancel_db = {r.cancel_db:.2f} (hand {lo:.2f} to {hi:.2f}, the clean block "
+          f"{clean.cancel_db:.2f})")
+    assert lo - 0.5 <= r.cancel_db <= hi + 0.5
     v = cancel.judge([r], {}, keys=KEYS)
     assert v.status == "FAIL"

@@ -264,10 +264,11 @@ def test_loop_step_settles_at_t0_over_1_plus_t0(loop_runs):
     assert final * 1e3 == pytest.approx(t0 / (1 + t0), rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss open:loop_step_overshoot: the break at Rf "
-                   "is loaded from both sides, so a series voltage step reads the voltage-"
-                   "injection loop gain, and the loop is not two-pole; 72 deg against 62")
 def test_loop_margin_by_a_step_s_overshoot(loop_runs):
+    # With the pull-up at OUT the loop's margin is near 80 deg and the step does not overshoot:
+    # the two-pole relation then reads its ceiling (75.5 deg at no overshoot), so this case
+    # holds the margin above that, not to 6 deg.  (On the block before the pull-up it read 72
+    # deg against the bench's 62: a listed miss, open:loop_step_overshoot, now closed.)
     m, t, y = loop_runs
     keep = t >= 10e-9
     os_ = lp.overshoot(t[keep] - t[keep][0], y[keep])
@@ -295,11 +296,14 @@ def test_loop_margin_against_the_hand_model(design, loop_runs, tmp_path):
 
 
 def h_args(design, tmp_path):
-    """The passives of loop_hand at tt 27 C: Rf, Rsn, Rsn2, Cc4, the shunt."""
+    """The passives of loop_hand at tt 27 C: Rf, Rsn, Rsn2, Cc4, the shunt (its capacitor 0
+    for a pull-up from VDD, which is the shunt at DC too)."""
     bc = block.BiasChoices()
     res = measure(Requests(res=[design.rf, design.r_sense, bc.sense_low, design.r_shunt],
-                           mims=[design.cc4, design.c_shunt]), T27, tmp_path / "passives")
-    return ([r.r for r in res.res[:3]] + [res.mims[0].c, res.res[3].r, res.mims[1].c])
+                           mims=[design.cc4] + ([design.c_shunt] if design.c_shunt else [])),
+                  T27, tmp_path / "passives")
+    c_shunt = res.mims[1].c if design.c_shunt else 0.0
+    return ([r.r for r in res.res[:3]] + [res.mims[0].c, res.res[3].r, c_shunt])
 
 
 def test_the_loop_hand_model_refuses_a_loop_without_a_crossing():

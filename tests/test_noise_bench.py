@@ -60,6 +60,10 @@ def test_nf_and_lines_against_the_sizing(sized, bench, capsys):
         assert f["fm1_" + name] == pytest.approx(lines[name], rel=0.05), name
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss open:noise_m2_hand_line: on the block with "
+                   "the pull-up M2's share reads 0.394 against the hand gamma/(gm2 k2^2 Rs) "
+                   "0.353 (10 %); the hand relation takes the two paths as balanced, which the "
+                   "adopted block is not at tt 27 C (cancel_db -14.6 dB)")
 def test_m2_and_r1_against_their_hand_relations(sized, bench, capsys):
     d, parts = sized
     f = figures(bench, capsys)

@@ -110,6 +110,7 @@ OP_QUERIES = (  # (figure, device, model, parameter)
     ("m1_gds", "m1", N, "gds"), ("mlb_gm", "mlb", P, "gm"), ("mlb_gds", "mlb", P, "gds"),
     ("mnb_gds", "mnb", N, "gds"), ("m4_gm", "m4", P, "gm"), ("m4_gds", "m4", P, "gds"),
     ("m4_cgg", "m4", P, "cgg"), ("mlb_id", "mlb", P, "id"), ("mla_id", "mla", P, "id"))
+FEED_NODES = ("vb2", "vc", "pd2")     # the resistor feeds' far ends, where the block has them
 OP_NODES = (("v_out", "out"), ("v_y", "xdut.y"), ("v_vb1", "xdut.vb1"),
             ("v_rref", "xdut.rref"), ("v_cas", "xdut.cas"), ("v_cvc", "xdut.cvc"),
             ("v_vref", "xdut.vref"), ("v_sen", "xdut.sen"))
@@ -119,7 +120,9 @@ def op_data(insts: list[block.Inst], p: Point, rundir: Path) -> dict[str, float]
     lets = []
     for k, (name, dev, model, par) in enumerate(OP_QUERIES):
         lets += [f"let q{k} = @m.xdut.x{dev}.{model}[{par}]", f'echo "{name} = $&q{k}"']
-    for k, (name, node) in enumerate(OP_NODES):
+    nets = {n for i in insts for n in i.pins}
+    nodes = OP_NODES + tuple((f"v_{n}", f"xdut.{n}") for n in FEED_NODES if n in nets)
+    for k, (name, node) in enumerate(nodes):
         lets += [f"let n{k} = v({node})", f'echo "{name} = $&n{k}"']
     lets += ["let q_idd = -i(vdd)", 'echo "idd_a = $&q_idd"']      # A, into the block
     deck = OP_DECK.format(name=p.name, header=corners.header(p).rstrip(),
@@ -129,7 +132,7 @@ def op_data(insts: list[block.Inst], p: Point, rundir: Path) -> dict[str, float]
         out = ngspice(deck, rundir)
     except SpiceError as e:
         raise MeasureError(str(e)) from None
-    return read_figures(out, [q[0] for q in OP_QUERIES] + [n[0] for n in OP_NODES]
+    return read_figures(out, [q[0] for q in OP_QUERIES] + [n[0] for n in nodes]
                         + ["idd_a"])
 
 
@@ -177,6 +180,20 @@ def loop_hand(op: dict, rf: float, r_sense: float, r_sense_low: float, cc4: floa
 
 
 @dataclass(frozen=True)
+class Feeds:
+    """The bias's feeds at tt 27 C by hand from the operating point's node levels: each
+    resistor's current, (V across it)/R, and each mirror's, its units times the reference's
+    unit (A)."""
+    m1_units: float
+    m1_res: float           # RB1V: (VDD - VB1)/R
+    b2_units: float
+    b2_res: float           # RB2V: (VDD - VB2)/R
+    b2_pres: float          # RB2P: (V(pd2) - VB2)/R, under MB2P (a finger of M4 as a diode)
+    vc_units: float
+    vc_res: float           # RBCV: (VDD - VC)/R
+
+
+@dataclass(frozen=True)
 class Hand:
     iref_a: float
     rref: float
@@ -189,12 +206,17 @@ class Hand:
     vout_hand: float
     op: dict
     loop: LoopHand
+    feeds: Feeds
 
 
 def hand(d: sizing.Design, bc: block.BiasChoices, build: Path = BUILD) -> Hand:
     p = corners.typical()
     insts = block.instances(d, bc)
     op = op_data(insts, p, build / "op")
+    feeds = [r for r in (bc.vb1_res, bc.vb2_res, bc.vb2_pres, bc.vc_res) if r]
+    fr = measure(Requests(res=feeds), p, build / "feeds").res if feeds else []
+    rv = dict(zip([k for k in ("vb1_res", "vb2_res", "vb2_pres", "vc_res")
+                   if getattr(bc, k)], [r.r for r in fr]))
     res = measure(Requests(res=[block.REF_R, bc.rvc, bc.sense_low, bc.vref_top, bc.vref_low,
                                 d.rf, d.r_sense] + ([d.r_shunt] if d.r_shunt else []),
                            mims=[d.cc4] + ([d.c_shunt] if d.c_shunt else [])),
@@ -205,15 +227,21 @@ def hand(d: sizing.Design, bc: block.BiasChoices, build: Path = BUILD) -> Hand:
     csh = res.mims[1].c if d.c_shunt else 0.0
     iref = op["mn2_id"]
     unit = iref / block.REF_K
-    i2 = d.ch.m2.m / bc.m2r_fingers * bc.m2_units * unit
-    i1 = d.m1.m / bc.m1r_fingers * bc.m1_units * unit
+    vdd = p.vdd
+    fd = Feeds(bc.m1_units * unit, (vdd - op["v_vb1"]) / rv["vb1_res"] if bc.vb1_res else 0.0,
+               bc.m2_units * unit,
+               (vdd - op["v_vb2"]) / rv["vb2_res"] if bc.vb2_res else 0.0,
+               (op["v_pd2"] - op["v_vb2"]) / rv["vb2_pres"] if bc.vb2_pres else 0.0,
+               bc.vc_units * unit, (vdd - op["v_vc"]) / rv["vc_res"] if bc.vc_res else 0.0)
+    i2 = d.ch.m2.m / bc.m2r_fingers * (fd.b2_units + fd.b2_res + fd.b2_pres)
+    i1 = d.m1.m / bc.m1r_fingers * (fd.m1_units + fd.m1_res)
     # M1 sits at Vds = Y, its replica at Vds = Vgs = VB1: the difference times gds/Id
     i1_clm = i1 * (1 + op["m1_gds"] / op["m1_id"] * (op["v_y"] - op["v_vb1"]))
     k = rsl / (rsn + rsl)
     vref = 1.8 * rvl / (rvt + rvl)
     return Hand(iref, rref, op["mn1_gm"] * rref, (op["mn1_vgs"] - op["mn2_vgs"]) / rref, i2,
-                i1, i1_clm, bc.vc_units * unit * rvc, vref / k, op,
-                loop_hand(op, rf, rsn, rsl, cc4, rsh, csh))
+                i1, i1_clm, (fd.vc_units + fd.vc_res) * rvc, vref / k, op,
+                loop_hand(op, rf, rsn, rsl, cc4, rsh, csh), fd)
 
 
 # ---- a first look at start-up ---------------------------------------------------------
@@ -312,11 +340,51 @@ def _f(x: float, n: int = 2) -> str:
     return f"{x:.{n}f}"
 
 
+def _feed_rows(d: sizing.Design, bc: block.BiasChoices, h: Hand) -> list[str]:
+    """The bias table's rows: each branch, what feeds it, the hand current, the simulated."""
+    fd, op = h.feeds, h.op
+    unit = h.iref_a / block.REF_K
+
+    def parts(units: int, name: str, i_units: float, res: list[tuple[str, float]]) -> str:
+        out = [f"{name}, {units} units: {i_units * 1e6:.1f} uA"] if units else []
+        return "; ".join(out + [f"{n}: {i * 1e6:.1f} uA" for n, i in res if i])
+
+    b2 = parts(bc.m2_units, "MB2", fd.b2_units,
+               [("RB2V, (VDD - VB2)/R", fd.b2_res), ("RB2P under MB2P, (V(pd2) - VB2)/R",
+                                                     fd.b2_pres)])
+    b1 = parts(bc.m1_units, "MB1", fd.m1_units, [("RB1V, (VDD - VB1)/R", fd.m1_res)])
+    vc = parts(bc.vc_units, "MBC", fd.vc_units, [("RBCV, (VDD - VC)/R", fd.vc_res)])
+    return [
+        f"| reference | itself | | gm(MN1) R = 2 (1 - 1/sqrt K) = "
+        f"{2 * (1 - 1 / math.sqrt(block.REF_K)):.2f} in strong inversion; I = (Vgs1 - Vgs2)/R = "
+        f"{h.dvgs_over_r * 1e6:.1f} uA, a unit I/K = {unit * 1e6:.1f} uA | gm(MN1) R = "
+        f"{h.gm_r:.3f}; I = {h.iref_a * 1e6:.1f} uA |",
+        f"| M2, M3, M4 (the branch) | {b2} | M2R, {bc.m2r_fingers} of M2's {d.ch.m2.m} fingers, "
+        f"under M3R (one of M3's fingers) at VC: M2R's Vds is M2's | {d.ch.m2.m}/"
+        f"{bc.m2r_fingers} x the feeds = {h.i2_hand * 1e3:.3f} mA | {op['m2_id'] * 1e3:.3f} mA "
+        f"(sizing: {d.ch.i2 * 1e3:.3f} mA) |",
+        f"| M1 | {b1} | M1R, {bc.m1r_fingers} of M1's {d.m1.m} fingers, diode-connected | "
+        f"{d.m1.m}/{bc.m1r_fingers} x the feeds = {h.i1_hand * 1e3:.3f} mA; with M1's Vds (Y, "
+        f"{op['v_y']:.3f} V) against M1R's ({op['v_vb1']:.3f} V) by gds/Id: "
+        f"{h.i1_clm * 1e3:.3f} mA | {op['m1_id'] * 1e3:.3f} mA (sizing: {d.i1 * 1e3:.3f} mA) |",
+        f"| VC (M3's gate) | {vc} | M3C, one of M3's fingers, over RVC | M3C's source = I_VC "
+        f"RVC = {h.vcas_hand:.3f} V, the cascode node with it if M3C's Vgs is M3's | M3C's "
+        f"source {op['v_cvc']:.3f} V; cascode node {op['v_cas']:.3f} V (sizing: {d.ch.vc} V) |",
+        f"| the DC loop's pair | MBT, {bc.ota_tail.w:g}/{bc.ota_tail.l:g} um (a unit is "
+        f"{block.P_UNIT.w:g}/{block.P_UNIT.l:g}) | | | MLA {op['mla_id'] * 1e6:.1f} uA, "
+        f"MLB {op['mlb_id'] * 1e6:.1f} uA |",
+        f"| OUT's target | RVR1/RVR2 from VDD, sensed through RSN/RSN2 | | vref / (Rsn2/(Rsn + "
+        f"Rsn2)) = {h.vout_hand:.3f} V | {op['v_out']:.3f} V (sizing: {d.vout} V), sen "
+        f"{op['v_sen']:.3f} V against vref {op['v_vref']:.3f} V: the pair's offset from its "
+        "mirror's unequal Vds |"]
+
+
 def doc(d: sizing.Design, bc: block.BiasChoices, pts: dict, h: Hand, preds: dict,
-        su: dict, commit: str) -> str:
+        at_op: dict, su: dict, commit: str) -> str:
     chosen = (d.ch.ref_m1, d.ch.ref_m2)
-    pred = preds[chosen]
     hi, hi_p, lo, lo_p = spread(pts)
+    shunt = ("a pull-up from VDD (r_shunt, no capacitor)" if d.ch.pull_up else
+             "an AC shunt (r_shunt through c_shunt)")
     w = ["# Bias study of the LNA", "",
          f"Generated by `{COMMAND}` (arkrf/lna/bias_study.py); do not edit. Run at commit "
          f"{commit}. The 15-point figures are read from the run folders that `signoff run "
@@ -324,74 +392,60 @@ def doc(d: sizing.Design, bc: block.BiasChoices, pts: dict, h: Hand, preds: dict
          "netlisted by `make netlist`; no layout yet), run at this commit before the study; the "
          "study does not itself check which commit made them. The predictions are the "
          "sizing's (arkrf/lna/sizing.py); the hand relations use one operating point of the "
-         "block at tt 27 C and the passives' values from the kit's models there. The noise, "
-         "p1db, twotone and startup benches are not built yet: no NF, compression or start-up "
-         "figure here is from the block.", "",
-         "## Which reference feeds which branch, and why", "",
+         "block at tt 27 C and the passives' values from the kit's models there. NF and "
+         "compression at the 15 points are the noise and p1db studies' (docs/studies/noise.md, "
+         "docs/studies/p1db.md); the startup bench is not built yet.", "",
+         "## What feeds each branch", "",
          "One reference, a constant-gm beta multiplier on res_high_po (MP1, MP2, MN1, MN2 with "
          f"K = {block.REF_K}, RREF res_high_po {block.REF_R.w} x {block.REF_R.l} um), with a "
          "start-up (MS1 a weak pull-up of st, MS2 pulls st low once nref is live, MS3 lifts "
-         "nref while st is high), feeds every branch through whole units of its pfet mirror. "
-         "Each replica is whole fingers of its branch device, so the same model bin and the "
-         "same drift with temperature; the branch's current is the replica's times the "
-         "finger ratio.", "",
-         "| branch | fed from | replica | hand | simulated, tt 27 C |", "|---|---|---|---|---|",
-         f"| reference | itself | | gm(MN1) R = 2 (1 - 1/sqrt K) = {2 * (1 - 1 / math.sqrt(block.REF_K)):.2f}"
-         f" in strong inversion; I = (Vgs1 - Vgs2)/R = {h.dvgs_over_r * 1e6:.1f} uA | gm(MN1) R = "
-         f"{h.gm_r:.3f}; I = {h.iref_a * 1e6:.1f} uA |",
-         f"| M2, M3, M4 (the branch) | MB2, {bc.m2_units} units | M2R, {bc.m2r_fingers} of M2's "
-         f"{d.ch.m2.m} fingers, under M3R (one of M3's fingers) at VC: M2R's Vds is M2's | "
-         f"{d.ch.m2.m}/{bc.m2r_fingers} x {bc.m2_units} x I/{block.REF_K} = {h.i2_hand * 1e3:.3f} mA "
-         f"| {h.op['m2_id'] * 1e3:.3f} mA |",
-         f"| M1 | MB1, {bc.m1_units} units | M1R, {bc.m1r_fingers} of M1's {d.m1.m} fingers, "
-         f"diode-connected | {d.m1.m}/{bc.m1r_fingers} x {bc.m1_units} x I/{block.REF_K} = "
-         f"{h.i1_hand * 1e3:.3f} mA; with M1's Vds (Y, {h.op['v_y']:.3f} V) against M1R's "
-         f"({h.op['v_vb1']:.3f} V) by gds/Id: {h.i1_clm * 1e3:.3f} mA | "
-         f"{h.op['m1_id'] * 1e3:.3f} mA (sizing: {d.i1 * 1e3:.3f} mA) |",
-         f"| VC (M3's gate) | MBC, {bc.vc_units} units | M3C, one of M3's fingers at M3's "
-         f"density, over RVC | M3C's source = I_VC RVC = {h.vcas_hand:.3f} V, the cascode "
-         f"node with it if M3C's Vgs is M3's | M3C's source {h.op['v_cvc']:.3f} V; cascode node "
-         f"{h.op['v_cas']:.3f} V (sizing: {d.ch.vc} V): M3C, diode-connected, sits at a larger "
-         "Vds than M3 |",
-         f"| the DC loop's pair | MBT, {bc.ota_units} unit | | | MLA {h.op['mla_id'] * 1e6:.1f} uA, "
-         f"MLB {h.op['mlb_id'] * 1e6:.1f} uA |",
-         f"| OUT's target | RVR1/RVR2 from VDD, sensed through RSN/RSN2 | | vref / (Rsn2/(Rsn + "
-         f"Rsn2)) = {h.vout_hand:.3f} V | {h.op['v_out']:.3f} V (sizing: {d.vout} V), sen "
-         f"{h.op['v_sen']:.3f} V against vref {h.op['v_vref']:.3f} V: the pair's offset from "
-         "its mirror's unequal Vds |", "",
-         why(preds, chosen), "",
-         "| references (M1, branch) | highest 1 GHz gain | lowest band minimum | spread | "
-         "highest IDD |", "|---|---|---|---|---|"]
+         "nref while st is high), feeds whole units of its pfet mirror; resistors from VDD "
+         "feed the replicas beside or in place of them (arkrf.lna.block.BiasChoices, "
+         "chosen by the p1db study's attempts 2 to 4: docs/studies/p1db.md). Each replica is "
+         "whole fingers of its branch device, so the same model bin and the same drift with "
+         "temperature; the branch's current is the replica's times the finger ratio. The "
+         "hand currents are each feed's voltage at the operating point over its resistance "
+         "(the kit's model at tt 27 C), or its units times the reference's unit.", "",
+         "| branch | fed from | replica | hand | simulated, tt 27 C |", "|---|---|---|---|---|"]
+    w += _feed_rows(d, bc, h)
+    w += ["", f"OUT's shunt: {shunt}, {d.r_shunt.w:g} x {d.r_shunt.l:g} um x {d.r_shunt.n}.", "",
+          "## The references' first-order predictions", "",
+          "The sizing's own model of the bias (arkrf.lna.sizing.predict: each branch's current "
+          "scaled by a reference's rise over tt 27 C, arkrf.lna.reference's beta multiplier or "
+          "a resistor into a diode, vr), for M1 and the branch; the block's feeds are drawn "
+          f"as above, and its choices name ({chosen[0]}, {chosen[1]}) as the nearest.", "",
+          why(preds, chosen), "",
+          "| references (M1, branch) | highest 1 GHz gain | lowest band minimum | spread | "
+          "highest IDD |", "|---|---|---|---|---|"]
     for ch, figs in preds.items():
         g1 = max(figs.values(), key=lambda f: f.gain_1g_db)
         gm = min(figs.values(), key=lambda f: f.gain_min_db)
         ii = max(figs.values(), key=lambda f: f.idd_ma)
-        w.append(f"| {ch[0]}, {ch[1]}{' (chosen)' if ch == chosen else ''} | "
+        w.append(f"| {ch[0]}, {ch[1]}{' (the nearest)' if ch == chosen else ''} | "
                  f"{_f(g1.gain_1g_db)} dB ({g1.point.key}) | {_f(gm.gain_min_db)} dB "
                  f"({gm.point.key}) | {_f(g1.gain_1g_db - gm.gain_min_db)} dB | "
                  f"{_f(ii.idd_ma)} mA ({ii.point.key}) |")
-    w += ["", "## The 15 points: the schematic beside the sizing's predictions", "",
+    w += ["", "## The 15 points: the schematic beside the sizing's network", "",
           "Schematic: the sp bench (IDD, the reference's current, OUT's level, the gain's band "
-          "minimum and 1 GHz value, S11) and the loop bench. Predicted: the sizing's first-order "
-          "model with each branch's current scaled by its reference's rise (DR-1, DR-14, "
-          "DR-15); it holds OUT and the cascode node where the loop and VC hold them.", "",
-          "| point | iref (uA) | IDD (mA) | IDD predicted | gain min (dB) | predicted | gain 1 GHz "
-          "(dB) | predicted | S11 max (dB) | OUT (V) | cascode node (V) | lp (V) | loop PM (deg) "
-          "| loop UGF (MHz) | loop gain (dB) |", "|" + "---|" * 15]
-    worst_idd = 0.0
+          "minimum and 1 GHz value, S11) and the loop bench. Predicted: the sizing's nodal "
+          "network (arkrf.lna.sizing.predict_at) at the block's own currents and levels, from "
+          "one operating point of the drawn block at each point (arkrf.lna.p1db_study."
+          "block_plan): the bias's currents are simulated, not modelled, so the columns check "
+          "the network against the bench.", "",
+          "| point | iref (uA) | IDD (mA) | gain min (dB) | predicted | gain 1 GHz (dB) | "
+          "predicted | S11 max (dB) | OUT (V) | cascode node (V) | lp (V) | loop PM (deg) "
+          "| loop UGF (MHz) | loop gain (dB) |", "|" + "---|" * 14]
     for p, f in pts.items():
-        q = pred[p]
-        worst_idd = max(worst_idd, abs(f["idd_ma"] / q.idd_ma - 1))
-        w.append(f"| {p.key} | {f['iref_ua']:.1f} | {_f(f['idd_ma'])} | {_f(q.idd_ma)} | "
+        q = at_op[p]
+        w.append(f"| {p.key} | {f['iref_ua']:.1f} | {_f(f['idd_ma'])} | "
                  f"{_f(f['gain_min_db'])} | {_f(q.gain_min_db)} | {_f(f['gain_1g_db'])} | "
                  f"{_f(q.gain_1g_db)} | {_f(f['s11_max_db'])} | {f['vout_v']:.3f} | "
                  f"{f['vcas_v']:.3f} | {f['vlp_v']:.3f} | {f['loop_pm_deg']:.1f} | "
                  f"{f['loop_ugf_hz'] / 1e6:.2f} | {f['loop_dc_gain_db']:.1f} |")
-    gerr = max(abs(f["gain_min_db"] - pred[p].gain_min_db) for p, f in pts.items())
-    g1err = max(abs(f["gain_1g_db"] - pred[p].gain_1g_db) for p, f in pts.items())
-    w += ["", f"IDD: the schematic against the prediction differs by at most "
-          f"{worst_idd * 100:.1f} % (DR-1's test asks 10 %). Gain: at most {gerr:.2f} dB "
-          f"(band minimum) and {g1err:.2f} dB (1 GHz).", "",
+    gerr = max(abs(f["gain_min_db"] - at_op[p].gain_min_db) for p, f in pts.items())
+    g1err = max(abs(f["gain_1g_db"] - at_op[p].gain_1g_db) for p, f in pts.items())
+    w += ["", f"Gain: the network against the bench differs by at most {gerr:.2f} dB (band "
+          f"minimum) and {g1err:.2f} dB (1 GHz).", "",
           "## The gain's spread", "",
           f"Highest 1 GHz gain {_f(hi)} dB ({hi_p.key}) less lowest band minimum {_f(lo)} dB "
           f"({lo_p.key}): {_f(hi - lo)} dB, against architecture 3.4's {SPREAD_BUDGET_DB} dB "
@@ -401,7 +455,7 @@ def doc(d: sizing.Design, bc: block.BiasChoices, pts: dict, h: Hand, preds: dict
           "## The DC loop by hand, tt 27 C", "",
           "T(s) = k A gm4 Z_out(s) / (1 + s (r_lp + Rf)(Cc4 + Cgg4)) (arkrf.lna.bias_study."
           "loop_hand: the pair's gain into lp's resistance, M4, OUT's impedance with the bench's "
-          "33 pF into 50 ohm and the AC shunt; the pole is lp's resistance and Rf into M4's "
+          f"33 pF into 50 ohm and {shunt}; the pole is lp's resistance and Rf into M4's "
           "gate).", "",
           "| quantity | hand | loop bench |", "|---|---|---|",
           f"| k = sen/OUT | {h.loop.k_sense:.3f} | |",
@@ -413,10 +467,6 @@ def doc(d: sizing.Design, bc: block.BiasChoices, pts: dict, h: Hand, preds: dict
           f"{pts[corners.typical()]['loop_ugf_hz'] / 1e6:.2f} MHz |",
           f"| phase margin | {h.loop.pm_deg:.1f} deg | "
           f"{pts[corners.typical()]['loop_pm_deg']:.1f} deg |", "",
-          "Where the loop's gain falls below the project's 20 dB row, the pair's output lp has "
-          "reached the bottom of its range (lp near 0.12 V): M4 cannot carry the branch's "
-          "current at OUT's target there, so OUT sags; the margin is then large because the "
-          "gain is small. That is a figure to close, not a limit to change.", "",
           "## A first look at start-up", "",
           "Not the startup bench (the next issue), which owns the startup row: one transient "
           "a point from every node at 0 V, VDD ramped from 0 to 1.8 V in 10 ns and in 10 us, "
@@ -429,9 +479,9 @@ def doc(d: sizing.Design, bc: block.BiasChoices, pts: dict, h: Hand, preds: dict
                  f"{f['su_out'] / f['op_out']:.4f} |")
     w += ["",
           "## Not run here", "",
-          "The noise, p1db, twotone and startup benches (the next issues): NF, compression and "
-          "the startup row at the 15 points are not known for the block yet. Mismatch: the "
-          "signoff run's 30 samples at tt 27 C are in its report, not in this study.", ""]
+          "The twotone and startup benches (the next issue). Mismatch: the signoff run's "
+          "samples at tt 27 C are in its report and in docs/studies/p1db.md, not in this "
+          "study.", ""]
     return "\n".join(w)
 
 
@@ -444,8 +494,11 @@ def main(argv=None) -> int:
     pts = read_points()
     h = hand(d, bc)
     preds = predictions(d, a.jobs)
+    from arkrf.lna import p1db_study
+    at_op = sizing.predict_at(d, p1db_study.block_plan(d, bc, a.jobs, BUILD / "block_op"),
+                              BUILD / "at_op", a.jobs)
     su = startup_table(block.instances(d, bc), a.jobs)
-    DOC.write_text(doc(d, bc, pts, h, preds, su, sizing._commit()))
+    DOC.write_text(doc(d, bc, pts, h, preds, at_op, su, sizing._commit()))
     print(f"wrote {DOC.relative_to(ROOT)}")
     return 0
 

@@ -13,6 +13,8 @@ Nets (the labelled inner nets are the ones the benches probe):
   g4, lp              M4's gate, and the DC loop's output that feeds it through Rf
   sen, vref           the loop's sensed copy of OUT and its target
   vb1, vb2, vc        M1's gate, M2's gate bias (through Rb2), M3's gate
+  pd2                 the diode of VB2's second feed (a finger of M4)
+  pd2                 the diode of VB2's third feed (M4's finger)
   pref, nref          the beta-multiplier reference's pfet and nfet gate nets
   st                  the reference's start-up detector
 """
@@ -39,24 +41,52 @@ REF_R = Res(reference.BETA_R_W, reference.BETA_L_UM)
 
 @dataclass(frozen=True)
 class BiasChoices:
-    """The bias block's sizes.  Currents are whole multiples of the reference's pfet unit
-    (about 27.5 uA at tt 27 C); each replica is whole fingers of its branch device (the same
-    finger width and length, so the same model bin and the same temperature drift), at its
-    branch's current density."""
+    """The bias block's sizes.  Mirror currents are whole multiples of the reference's pfet
+    unit (about 27.5 uA at tt 27 C); each replica is whole fingers of its branch device (the
+    same finger width and length, so the same model bin and the same temperature drift), at
+    its branch's current density.
+
+    VB2 (the branch: M2, M3, M4) and VB1 may also be fed by resistors from VDD into their
+    replicas.  The beta reference's current rises 1.7 times from -40 to 85 C and is highest
+    at ss for a given resistor, while the gain at a fixed branch current falls hot, at ff (the
+    short devices' output conductance) and at low resistors (R1, the shunt).  The two feeds
+    below move the other way over temperature and process:
+      vb2_res         (VDD - Vgs2)/R: Vgs2's fall hot offsets R's rise, flat within 2 %
+      vb2_p_fingers   a diode of M4's finger, then vb2_pres into vb2:
+                      (VDD - Vsg4 - Vgs2)/R, about 0.2 V across R at tt 27 C: it rises
+                      3 times from -40 to 85 C and 1.9 times from ss to ff, where M4's
+                      threshold is low and its output conductance high
+    VC's diode (one finger of M3) is fed by a resistor from VDD too, vc_res: (VDD - VC)/R,
+    flat over temperature, so the cascode node (I RVC) holds its level where beta units
+    would lift it hot.
+    No feed has a second operating point, so none needs a start-up.  All follow VDD:
+    the branch moves about 3 % per 1 % of VDD (the beta's units, 1 % per 1 %); the
+    specification's points are all at 1.8 V."""
     m1r_fingers: int = 5         # M1's replica: 5 of M1's 25 fingers ...
-    m1_units: int = 11           # ... fed 11 units (25/5 x 11 x 27.5 uA = 1.51 mA; M1's Vds,
-                                 # 1.34 V against its replica's 0.80 V, adds about 20 %:
-                                 # docs/studies/bias.md)
-    m2r_fingers: int = 2         # M2's replica: 2 of 200 fingers, with one of M3's 100 over it
-    m2_units: int = 4            # 100 x 4 x 27.5 uA = 11.0 mA in the branch
-    vc_units: int = 4            # VC's diode, one of M3's fingers at M3's density
-    ota_units: int = 1           # the DC loop's amplifier tail
-    rvc: Res = Res(1.41, 13.8)    # under VC's diode: the cascode node's level
+    m1_units: int = 9            # ... fed 9 units and vb1_res: M1 at 1.77 mA at tt 27 C (the
+                                 # block's op; the sizing's match wants 1.73 mA)
+    vb1_res: Res | None = Res(0.35, 23.0)    # about 41 uA, flat over temperature: less of
+                                             # M1's current rises with the beta's when hot
+    m2r_fingers: int = 2         # M2's replica: 2 of 200 fingers, with one of M3's over it
+    m2_units: int = 0            # no beta units: the branch is 100 x (vb2_res's + vb2_pres's)
+                                 # = 11.0 mA at tt 27 C (the block's op), the sizing's branch
+    vb2_res: Res | None = Res(0.35, 12.45)   # about 13 k: 66 uA at tt 27 C
+    vb2_p_fingers: int = 1                   # M4's finger as the diode ...
+    vb2_pres: Res | None = Res(0.35, 3.7)    # ... about 4.4 k: 42 uA at tt 27 C
+    vc_units: int = 0            # VC's diode, one of M3's fingers at M3's density, fed by
+    vc_res: Res | None = Res(0.35, 7.5)      # a resistor from VDD (about 8.6 k): flat over
+                                             # temperature, where 4 beta units rose 1.7 times
+                                             # from -40 to 85 C and lifted the cascode node
+                                             # (0.18 V at ff_rh/-40 C, 0.40 V at tt 85 C)
+    # the DC loop's amplifier tail: a whole unit; the pull-up at OUT (the sizing's pull_up)
+    # lowers OUT's DC resistance and the loop's gain with it
+    ota_tail: Fet = Fet("pfet_01v8", 8.0, 1.0, 1)
+    rvc: Res = Res(1.41, 17.5)    # under VC's diode: the cascode node's level, 0.30 V
     ota_pair: Fet = Fet("pfet_01v8", 8.0, 1.0, 2)
     ota_load: Fet = Fet("nfet_01v8", 2.0, 1.0, 1)
     sense_low: Res = Res(0.35, 24.4)     # with r_sense: sen = OUT x low / (r_sense + low)
     vref_top: Res = Res(0.35, 89.2)
-    vref_low: Res = Res(0.35, 16.9)
+    vref_low: Res = Res(0.35, 15.3)      # OUT held at 0.81 V (the sizing's vout)
     decap_vb1: Mim = Mim(50.0, 50.0)
     decap_vc: Mim = Mim(50.0, 50.0)
     decap_vb2: Mim = Mim(31.6, 31.6)
@@ -64,6 +94,25 @@ class BiasChoices:
     start_pull: Fet = Fet("pfet_01v8", 0.42, 8.0, 1)
     start_sense: Fet = Fet("nfet_01v8", 1.0, 1.0, 1)
     start_kick: Fet = Fet("nfet_01v8", 1.0, 0.5, 1)
+    # The shunt at OUT in place of the sizing's (None: the sizing's, here its 200 ohm
+    # pull-up)
+    r_shunt: Res | None = None
+
+    def __post_init__(self):
+        for k in ("m1_units", "m2_units", "vb2_p_fingers", "vc_units"):
+            if getattr(self, k) < 0:
+                raise ValueError(f"{k} = {getattr(self, k)}: a count, at least 0")
+        if self.ota_tail.nmos or self.ota_tail.l != P_UNIT.l:
+            raise ValueError(f"ota_tail = {self.ota_tail}: a pfet of the unit's length "
+                             f"({P_UNIT.l} um), mirrored from pref")
+        if self.m1_units == 0:
+            raise ValueError("m1_units = 0: VB1 keeps beta units, its only feed that tracks "
+                             "gm1 against the beta's resistor")
+        if (self.vb2_p_fingers > 0) != (self.vb2_pres is not None):
+            raise ValueError(f"vb2_p_fingers = {self.vb2_p_fingers}, vb2_pres = "
+                             f"{self.vb2_pres}: the pfet diode's feed needs both or neither")
+        if self.m2_units == 0 and self.vb2_res is None and self.vb2_pres is None:
+            raise ValueError("m2_units = 0 with neither vb2_res nor vb2_pres: VB2 has no feed")
 
 
 @dataclass(frozen=True)
@@ -105,12 +154,13 @@ def instances(d: Design, b: BiasChoices = BiasChoices()) -> list[Inst]:
         Inst("RF", d.rf, ("lp", "g4", "VSS"), "the DC loop's feedback resistor"),
         Inst("M4", d.m4, ("OUT", "g4", "VDD", "VDD"), "the second stage"),
     ]
-    if d.r_shunt and d.ch.pull_up:
-        core += [Inst("RSH", d.r_shunt, ("VDD", "OUT", "VSS"),
+    rsh = b.r_shunt or d.r_shunt
+    if rsh and d.ch.pull_up:
+        core += [Inst("RSH", rsh, ("VDD", "OUT", "VSS"),
                       "shunt at OUT from VDD: carries part of M4's DC current")]
-    elif d.r_shunt:
+    elif rsh:
         core += [Inst("CSH", d.c_shunt, ("OUT", "sh"), "AC shunt at OUT"),
-                 Inst("RSH", d.r_shunt, ("sh", "VSS", "VSS"), "AC shunt at OUT")]
+                 Inst("RSH", rsh, ("sh", "VSS", "VSS"), "AC shunt at OUT")]
     ref = [
         Inst("MP1", pu(REF_K), ("pref", "pref", "VDD", "VDD"), "reference: pfet mirror"),
         Inst("MP2", pu(REF_K), ("nref", "pref", "VDD", "VDD"), "reference: pfet mirror"),
@@ -123,13 +173,26 @@ def instances(d: Design, b: BiasChoices = BiasChoices()) -> list[Inst]:
     ]
     bias = [
         Inst("MB1", pu(b.m1_units), ("vb1", "pref", "VDD", "VDD"), "VB1's current"),
+        *([Inst("RB1V", b.vb1_res, ("VDD", "vb1", "VSS"), "VB1's current: (VDD - Vgs1)/R")]
+          if b.vb1_res else []),
         Inst("M1R", m1r, ("vb1", "vb1", "VSS", "VSS"), "M1's replica"),
         Inst("CB1", b.decap_vb1, ("vb1", "VSS"), "M1's gate at AC ground"),
-        Inst("MB2", pu(b.m2_units), ("vb2", "pref", "VDD", "VDD"), "VB2's current"),
+        *([Inst("MB2", pu(b.m2_units), ("vb2", "pref", "VDD", "VDD"), "VB2's current")]
+          if b.m2_units else []),
+        *([Inst("RB2V", b.vb2_res, ("VDD", "vb2", "VSS"), "VB2's current: (VDD - Vgs2)/R")]
+          if b.vb2_res else []),
+        *([Inst("MB2P", _fingers(d.m4, b.vb2_p_fingers), ("pd2", "pd2", "VDD", "VDD"),
+                "VB2's feed: M4's finger as a diode"),
+           Inst("RB2P", b.vb2_pres, ("pd2", "vb2", "VSS"),
+                "VB2's current: (VDD - Vsg4 - Vgs2)/R")]
+          if b.vb2_pres else []),
         Inst("M3R", m3r, ("vb2", "vc", "c2r", "VSS"), "M3's replica: M2R at M2's Vds"),
         Inst("M2R", m2r, ("c2r", "vb2", "VSS", "VSS"), "M2's replica"),
         Inst("CB2", b.decap_vb2, ("vb2", "VSS"), "Rb2's far end quiet"),
-        Inst("MBC", pu(b.vc_units), ("vc", "pref", "VDD", "VDD"), "VC's current"),
+        *([Inst("MBC", pu(b.vc_units), ("vc", "pref", "VDD", "VDD"), "VC's current")]
+          if b.vc_units else []),
+        *([Inst("RBCV", b.vc_res, ("VDD", "vc", "VSS"), "VC's current: (VDD - VC)/R")]
+          if b.vc_res else []),
         Inst("M3C", m3c, ("vc", "vc", "cvc", "VSS"), "VC: M3's Vgs above the cascode node"),
         Inst("RVC", b.rvc, ("cvc", "VSS", "VSS"), "the cascode node's level"),
         Inst("CBC", b.decap_vc, ("vc", "VSS"), "M3's gate at AC ground"),
@@ -140,7 +203,7 @@ def instances(d: Design, b: BiasChoices = BiasChoices()) -> list[Inst]:
         Inst("RVR1", b.vref_top, ("VDD", "vref", "VSS"), "the loop's target"),
         Inst("RVR2", b.vref_low, ("vref", "VSS", "VSS"), "the loop's target"),
         Inst("CVR", b.decap_vref, ("vref", "VSS"), "the target quiet"),
-        Inst("MBT", pu(b.ota_units), ("tail", "pref", "VDD", "VDD"), "the amplifier's tail"),
+        Inst("MBT", b.ota_tail, ("tail", "pref", "VDD", "VDD"), "the amplifier's tail"),
         Inst("MLA", b.ota_pair, ("oa", "sen", "tail", "VDD"), "the loop's pair: OUT's side"),
         Inst("MLB", b.ota_pair, ("lp", "vref", "tail", "VDD"), "the loop's pair: out to Rf"),
         Inst("MNA", b.ota_load, ("oa", "oa", "VSS", "VSS"), "the pair's mirror load"),

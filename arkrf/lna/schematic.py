@@ -67,9 +67,10 @@ def props(i: block.Inst) -> dict:
 
 CELL_TEXT = ("Feed-forward noise-cancelling LNA, 500 to 1700 MHz (architecture section 3): "
              "M1 common gate with R1; M2 common source from IN through CC2, cascode M3; M4, a "
-             "pfet from Y through CC4, meets the cascode's current at OUT; the DC loop (pair "
-             "MLA/MLB) holds OUT through RF.  Bias from VDD alone: beta-multiplier reference "
-             "MP1/MP2/MN1/MN2/RREF with start-up MS1-MS3, mirrors into replicas of M1, M2/M3 "
+             "pfet from Y through CC4, meets the cascode's current at OUT; RSH, a pull-up "
+             "from VDD at OUT, carries part of it; the DC loop (pair MLA/MLB) holds OUT "
+             "through RF.  Bias from VDD alone: beta-multiplier reference MP1/MP2/MN1/MN2/RREF "
+             "with start-up MS1-MS3, its units and resistor feeds into replicas of M1, M2/M3 "
              "and VC.")
 CGONLY_TEXT = ("The noise bench's disabled copy of the LNA (architecture 2.4, DR-21), never the "
                "block: the LNA's instances with CC2's far end on g2d, where a dummy of M2 (DM2, "

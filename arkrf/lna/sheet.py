@@ -57,8 +57,7 @@ PLACES = {
     "CC4": Place(1120, 250, 1),
     "RF": Place(1200, 90),              # the DC loop's feed into g4, beside M4's gate
     "M4": Place(1320, 160),
-    "CSH": Place(1520, 330),            # the AC shunt, from OUT down to VSS
-    "RSH": Place(1520, 440),
+    "RSH": Place(1520, 150),            # the shunt at OUT, a pull-up from VDD
     # bias: start-up; beta-multiplier reference, its nref column at x 500 and pref column at
     # x 700; mirrors MB1, MB2, MBC off the pref bus at y 1080, each over its replica
     "MS1": Place(140, 1000),
@@ -70,13 +69,16 @@ PLACES = {
     "MN2": Place(680, 1200),
     "RREF": Place(700, 1320),
     "MB1": Place(900, 1000),
+    "RB1V": Place(1040, 1000),          # VB1's resistor feed beside MB1
     "M1R": Place(900, 1250),
     "CB1": Place(1140, 1250),
-    "MB2": Place(1500, 1000),
+    "RB2V": Place(1520, 1000),          # VB2's feeds: a resistor from VDD ...
+    "MB2P": Place(1640, 1000),          # ... and a finger of M4 as a diode over RB2P
+    "RB2P": Place(1660, 1100),
     "M3R": Place(1540, 1250, 0, 1),     # gate to the right, toward vc
     "M2R": Place(1500, 1370),
     "CB2": Place(1300, 1330),
-    "MBC": Place(1900, 1000),
+    "RBCV": Place(1920, 1000),          # VC's resistor feed from VDD
     "M3C": Place(1900, 1250),
     "RVC": Place(1920, 1370),
     "CBC": Place(2140, 1250),
@@ -98,12 +100,14 @@ PLACES = {
 # net -> its wires, each a list of points
 WIRES = {
     # each rail from its label to its last drop: a wire end on nothing is refused
-    "VDD": [[(LEFT, VDD1), (1340, VDD1)], ["R1.P", (None, VDD1)], ["M4.S", (None, VDD1)],
+    "VDD": [[(LEFT, VDD1), (1520, VDD1)], ["R1.P", (None, VDD1)], ["M4.S", (None, VDD1)],
+            ["RSH.P", (None, VDD1)],
             [(BIAS, VDD2), (1920, VDD2)], [(LOOP, VDD2), (3050, VDD2)],
             ["MS1.S", (None, VDD2)], ["MS3.D", (None, VDD2)], ["MP2.S", (None, VDD2)],
-            ["MP1.S", (None, VDD2)], ["MB1.S", (None, VDD2)], ["MB2.S", (None, VDD2)],
-            ["MBC.S", (None, VDD2)], ["RVR1.P", (None, VDD2)], ["MBT.S", (None, VDD2)]],
-    "VSS": [[(LEFT, VSS1), (1520, VSS1)], ["M2.S", (None, VSS1)], ["RSH.M", (None, VSS1)],
+            ["MP1.S", (None, VDD2)], ["MB1.S", (None, VDD2)], ["RB1V.P", (None, VDD2)],
+            ["RB2V.P", (None, VDD2)], ["MB2P.S", (None, VDD2)],
+            ["RBCV.P", (None, VDD2)], ["RVR1.P", (None, VDD2)], ["MBT.S", (None, VDD2)]],
+    "VSS": [[(LEFT, VSS1), (1020, VSS1)], ["M2.S", (None, VSS1)],
             [(BIAS, VSS2), (2140, VSS2)], [(LOOP, VSS2), (3190, VSS2)],
             ["MS1.G", (BIAS, 1000)],          # MS1 always on: its gate on VSS's label
             ["MS2.S", (None, VSS2)], ["MN1.S", (None, VSS2)], ["RREF.M", (None, VSS2)],
@@ -116,28 +120,27 @@ WIRES = {
     "y": [["R1.M", "M1.D"], [(320, 250), "CC4.c1"]],
     "vb1": [["M1.G", (240, 420)],
             ["MB1.D", "M1R.D"], [(920, 1180), (860, 1180), (860, 1250), "M1R.G"],
-            [(920, 1150), (1140, 1150), "CB1.c0"]],
+            [(920, 1150), (1140, 1150), "CB1.c0"], ["RB1V.M", (None, 1150)]],
     "g2": [["CC2.c0", "M2.G"], ["RB2.M", (None, 540)]],
     "cas": [["M3.S", "M2.D"]],
     "vc": [["M3.G", (940, 420)],
-           ["MBC.D", "M3C.D"], ["M3R.G", "M3C.G"], [(1920, 1180), (1860, 1180), (1860, 1250)],
+           ["RBCV.M", "M3C.D"], ["M3R.G", "M3C.G"], [(1920, 1180), (1860, 1180), (1860, 1250)],
            [(1920, 1150), (2140, 1150), "CBC.c0"]],
     "OUT": [["M3.D", (None, 300), (RIGHT, 300)], ["M4.D", (None, 300)],
-            ["RSN.P", (None, 940)]],
+            ["RSN.P", (None, 940)], ["RSH.M", (None, 300)]],
     "g4": [["CC4.c0", (1200, 250), (1200, 160), "M4.G"], ["RF.M", (None, 160)]],
-    "sh": [["CSH.c1", "RSH.P"]],
     # bias
     "st": [["MS1.D", "MS2.D"], [(160, 1080), "MS3.G"]],
     "nref": [["MP2.D", "MN1.D"], ["MN1.G", "MN2.G"], [(500, 1140), (580, 1140), (580, 1200)],
              [(500, 1120), (240, 1120), (240, 1200), "MS2.G"], ["MS3.S", (None, 1120)]],
     "pref": [["MP2.G", "MP1.G"], ["MP1.D", "MN2.D"], [(700, 1060), (620, 1060), (620, 1000)],
              [(700, 1080), (1860, 1080)], ["MB1.G", (860, 1000), (860, 1080)],
-             ["MB2.G", (1460, 1000), (1460, 1080)], ["MBC.G", (1860, 1000), (1860, 1080)],
              ["MBT.G", (2970, 1000)]],
     "rref": [["MN2.S", "RREF.P"]],
-    "vb2": [["MB2.D", "M3R.D"], [(1520, 1150), (1400, 1150), (1400, 1370), "M2R.G"],
+    "vb2": [["RB2V.M", "M3R.D"], ["RB2P.M", (None, 1150), (1520, 1150)], [(1520, 1150), (1400, 1150), (1400, 1370), "M2R.G"],
             [(1400, 1300), "CB2.c0"]],
     "c2r": [["M3R.S", "M2R.D"]],
+    "pd2": [["MB2P.D", "RB2P.P"], ["MB2P.G", (None, 1050), (1660, 1050)]],
     "cvc": [["M3C.S", "RVC.P"]],
     # DC loop
     "sen": [["RSN.M", "RSN2.P"], ["MLA.G", (2870, 1150)]],
@@ -165,9 +168,9 @@ LABELS = [
 # a tag naming a net drawn in wires only: (net, point on one of its wires, along "h" or "v")
 TAGS = [
     ("y", (600, 250), "h"), ("g2", (960, 540), "h"), ("cas", (1020, 480), "v"),
-    ("g4", (1260, 160), "h"), ("sh", (1520, 385), "v"),
+    ("g4", (1260, 160), "h"),
     ("st", (160, 1060), "v"), ("nref", (420, 1120), "h"), ("rref", (700, 1260), "v"),
-    ("c2r", (1520, 1310), "v"), ("cvc", (1920, 1310), "v"),
+    ("c2r", (1520, 1310), "v"), ("pd2", (1660, 1060), "v"), ("cvc", (1920, 1310), "v"),
     ("tail", (3110, 1080), "h"), ("oa", (3090, 1300), "h"),
 ]
 
@@ -178,8 +181,8 @@ PORTS = {"IN": ((LEFT, 540), 0, 0), "OUT": ((RIGHT, 300), 0, 0),
 # each area's title, over its VDD rail
 TEXTS = [
     ("signal path", (LEFT, VDD1 - 90)),
-    ("bias: start-up MS1-MS3, reference MP1/MP2/MN1/MN2/RREF, mirrors MB1/MB2/MBC into the "
-     "replicas M1R, M3R/M2R, M3C", (BIAS, VDD2 - 80)),
+    ("bias: start-up MS1-MS3, reference MP1/MP2/MN1/MN2/RREF, MB1 and RB1V into M1R, RB2V "
+     "and MB2P/RB2P into M3R/M2R, RBCV into M3C", (BIAS, VDD2 - 80)),
     ("DC loop: OUT (RSN/RSN2) against vref (RVR1/RVR2), pair MLA/MLB to lp", (LOOP, VDD2 - 80)),
 ]
 
