@@ -316,8 +316,8 @@ def window(points: dict[str, dict], l_1g: float, l_1g7: float) -> list[str]:
 STACK = (("M2", "msky130_fd_pr__nfet_01v8", "xdut.cas", "0"),
          ("M3", "msky130_fd_pr__nfet_01v8", "out", "xdut.cas"),
          ("M4", "msky130_fd_pr__pfet_01v8", "vdd", "out"))
-PROBE_NS = 700            # one level held from the operating point: 6 of OUT's slowest settling
-                          # time constants (112 ns, docs/studies/settling.md)
+PROBE_NS = 1000           # one level held from the operating point: 6 of OUT's slowest settling
+                          # time constants (166 ns, docs/studies/settling.md)
 PROBE_PERIODS = 20        # the last periods read
 
 

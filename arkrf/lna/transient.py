@@ -29,11 +29,12 @@ POINTS = 64               # samples a period of the tone: 15.6 ps
 LEVELS_DBM = (-40.0, -17.0, -14.0, -12.0, -10.0, -8.0, -6.0)
 
 # The settling study (arkrf/lna/settling.py, `make settling`, docs/studies/settling.md): OUT's
-# mean after a step from the first level to the top one settles slowest at ss_rh/85 C, tau =
-# 111.93 ns with ngspice started as signoff starts it, here rounded up to 0.1 ns.  The counts
+# mean after a step from the first level to the top one settles slowest at ss_rh/-40 C, tau =
+# 165.82 ns with ngspice started as signoff starts it (the block with the pull-up at OUT, whose
+# DC loop crosses over at 5.8 MHz against 8.75 MHz before), here rounded up to 0.1 ns.  The counts
 # below follow from it (tests/test_transient.py holds them): settle >= 5 tau, the compared
 # windows' starts >= 1 tau apart.
-TAU_MAX_NS = 112.0
+TAU_MAX_NS = 165.9
 SETTLE_TAUS = 5.0
 WINDOW = 10               # periods a window: 10 whole periods of 1 GHz for the FFT and mean
 P1DB = st.Steps(tones=(TONE_HZ,), levels_dbm=LEVELS_DBM, grid_hz=TONE_HZ,
@@ -44,7 +45,7 @@ P1DB = st.Steps(tones=(TONE_HZ,), levels_dbm=LEVELS_DBM, grid_hz=TONE_HZ,
 # periods (more than 10 of the slowest time constant, so the fit's end is settled); the fit
 # starts SKIP periods after the step, past the coupling capacitors' fast part.
 STEP_AT = 100
-SETTLE_RUN = 1500
+SETTLE_RUN = 1700
 SKIP = 20
 
 # the benches' nodes: the source's open-circuit voltage, OUT (DC-coupled) and the load

@@ -63,8 +63,8 @@ points (-6.9 to -11.96 dB in attempt 4); the block as it was missed at rl and at
 In the sizing's network at the adopted block's own operating points (a second computation, not
 a bench), the common-source path's share of M1's noise at the load against the common-gate
 path's is 0.91 at ss_rh/85 C, 1.10 at tt 27 C and 1.47 at ss_rl/-40 C, 7 to 12 degrees off
-opposition (6.8 degrees at tt 27 C in the block as it was: M4 now runs at less overdrive, so
-its path lags more). The cancellation needs gm4/gm2 to follow 1/R1 over the corner; with M2
+opposition (6.8 degrees at tt 27 C in the block as it was, whose M4 carried 11 mA at more
+overdrive). The cancellation needs gm4/gm2 to follow 1/R1 over the corner; with M2
 and M4 on one branch whose feeds follow 1/R, their ratio barely moves, and the pull-up's
 current follows 1/R too. On attempt 2's copy, M4's width was scaled by 1.15 and 1.30 outside
 the recorded attempts (an environment variable in the sizing, not kept): the rl points rose by
