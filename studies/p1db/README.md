@@ -6,7 +6,7 @@ written before its run (`attemptN.md`), beside the block as it was and the bias 
 `make schematic netlist`, `signoff run signoff/lna.toml` (sp, noise, p1db and loop at the 15
 points and the mismatch rows), `make cancel`, and `python3 -m arkrf.lna.p1db_study allowance`
 and `expect` there. The tables, generated from those runs: `docs/studies/p1db.md`
-(`python3 -m arkrf.lna.p1db_study doc` at commit fa0b8e4).
+(`python3 -m arkrf.lna.p1db_study doc` at commit dbea758).
 
 | design | lever | least IP1dB (dBm) | p1db met | band min (dB) | NF max (dB) | cancel met |
 |---|---|---|---|---|---|---|
