@@ -138,16 +138,21 @@ the 180; the p1db bench on the schematic is about 9 of them.
 
 The block of architecture section 3 in xschem (`xschem/lna.sch`, written with its symbol and
 benches by `python3 -m arkrf.lna.schematic` from `arkrf/lna/block.py` and the sizing; `make
-schematic`), kit devices only, ports IN, OUT, VDD and VSS: M1 (common gate, 25 x 3.5 um) with
-R1 (res_high_po, 250 ohm); M2 (200 x 3.5 um) from IN through CC2 (10 pF MIM), biased through
-RB2 (10 kohm), with its cascode M3; M4 (pfet, 16 x 7.505 um) from Y through CC4 (3 pF), whose
-drain current meets the cascode's at OUT; the AC shunt at OUT (200 ohm through 10 pF). Bias
-from VDD alone: one constant-gm beta-multiplier reference on res_high_po with a start-up, and
-whole units of its pfet mirror into whole-finger replicas of M1, of M2 under a replica of M3,
-and of M3 for VC. The DC loop senses OUT through a divider, compares it with a divider from
-VDD in a pfet pair, and sets M4's gate through Rf (20 kohm). Every MOS instance carries its
-drain and source areas and perimeters from the primitive's geometry. Which reference feeds
-which branch, and why: `docs/studies/bias.md`.
+schematic`; drawn from the table in `arkrf/lna/sheet.py`: the signal path left to right in
+wires, the bias and the DC loop in their own areas), kit devices only, ports IN, OUT, VDD and
+VSS: M1 (common gate, 25 x 3.5 um) with R1 (res_high_po, 250 ohm); M2 (200 x 3.5 um) from IN
+through CC2 (10 pF MIM), biased through RB2 (10 kohm), with its cascode M3 (150 x 3.5 um, the
+cascode node at 0.30 V); M4 (pfet, 16 x 9.32 um) from Y through CC4 (3 pF), whose drain
+current meets the cascode's at OUT; RSH, a 200 ohm pull-up from VDD at OUT, which trims the gain
+as the AC shunt did and carries 4.9 mA of the branch, so M4 runs at less overdrive (the p1db
+closure, `docs/studies/p1db.md`, attempt 4). Bias from VDD alone: one constant-gm
+beta-multiplier reference on res_high_po with a start-up, whose units feed M1's replica beside
+a resistor (RB1V), the DC loop's tail; the branch is fed by two resistors from VDD into a
+replica of M2 under a replica of M3 (RB2V, and RB2P under a finger of M4 as a diode), and VC by
+a resistor into a finger of M3 over RVC. The DC loop senses OUT through a divider, compares it
+with a divider from VDD (OUT at 0.81 V) in a pfet pair, and sets M4's gate through Rf
+(20 kohm). Every MOS instance carries its drain and source areas and perimeters from the
+primitive's geometry. What feeds each branch, and the hand currents: `docs/studies/bias.md`.
 
 Benches (xschem, `xschem/benches/`), one a measurement, each printing `name = value`; the
 off-chip parts of architecture 2.4 around the cell in each:
@@ -161,15 +166,14 @@ off-chip parts of architecture 2.4 around the cell in each:
   1 GHz: fm1_m1, fm1_m2, fm1_m3, fm1_m4, fm1_r1, fm1_bias_loop (every other device of the
   block) and fm1_l_loss (the off-chip inductor's loss), which add up to F - 1.
 - `p1db`: one transient, a 1 GHz tone at 7 levels (-40, -17, -14, -12, -10, -8, -6 dBm
-  available), each level 560 periods of settling and two 10-period windows whose starts are
-  112 periods apart, 64 points a period (`arkrf/lna/transient.py`); `arkrf.lna.transient
+  available), each level 830 periods of settling and two 10-period windows whose starts are
+  166 periods apart, 64 points a period (`arkrf/lna/transient.py`); `arkrf.lna.transient
   p1db` gives ip1db_dbm, each level's gain, OUT's mean in each window and IDD, and fails a
   level whose OUT moved more than 10 mV between its two windows (DR-18).
 - `settle` (the settling study's, not signoff's): the tone steps from -40 to -6 dBm; OUT's
-  mean settles with one time constant, 60.7 to 111.9 ns over the 15 points (tt 27 C 84.6 ns,
-  within 10 mV 167 ns after the step; slowest ss_rh/85 C), so the p1db bench settles each
-  level 5 x 112.0 ns and compares windows 112 ns apart (DR-24; `docs/studies/settling.md`,
-  `make settling` at commit f4e6190).
+  mean settles with one time constant, 73.6 to 165.8 ns over the 15 points (tt 27 C 102.0
+  ns; slowest ss_rh/-40 C), so the p1db bench settles each level 5 x 165.9 ns and compares
+  windows 166 ns apart (DR-24; `docs/studies/settling.md`, `make settling` at commit eb851be).
 - `loop`: the DC loop broken at Rf by a Tian probe. The block's Rf is left in place: a copy of
   the kit resistor at Rf's voltage gives Rf's current and a controlled source returns it, and
   the loop closes through a second copy in series with the probe. `arkrf.measure loop` gives
@@ -187,70 +191,81 @@ The cancel check (`arkrf/lna/cancel.py`, `make cancel`, run by `make test`) runs
 disabled), cancel_k, nf_1g_db, nf_1g_nocancel_db and nf_1g_cgonly_db at each; its last line
 is CANCEL PASS, OPEN or FAIL.
 
-From `signoff run signoff/lna.toml` at commit f4e6190 (SIGNOFF OPEN: lock and faults pass,
+From `signoff run signoff/lna.toml` at commit fe828e8 (SIGNOFF OPEN: lock and faults pass,
 every spec item is open with a reason in `signoff/pending`) and `make cancel` at the same
 commit, on the schematic, worst of the 15 points (5 corners at -40, 27 and 85 C) and of 30
 mismatch samples at tt 27 C:
 
 | row | limit | worst on the schematic | where | status |
 |---|---|---|---|---|
-| gain | >= 15 dB | 14.76 dB | ff_rh, -40 C | missed at 1 of 15 points |
-| nf | <= 3.5 dB | 3.47 dB | ff_rl, 85 C | met |
-| s11 | <= -8 dB | -10.69 dB | ff_rh, 85 C | met |
-| p1db | >= -10 dBm | -15.35 dBm | ss_rl, 85 C | missed at 13 of 15 points: met at ff_rh/-40 C (-9.83 dBm) and ff_rl/-40 C (-9.94 dBm); -12.00 dBm at tt 27 C |
-| idd | <= 25 mA | 19.52 mA | ff_rl, 85 C | met |
-| gain_mc, nf_mc, s11_mc, idd_mc | as above | 15.71 dB, 2.41 dB, -11.13 dB, 15.10 mA | tt 27 C samples | met |
-| nf_stretch (stretch) | <= 2.5 dB | 3.47 dB | ff_rl, 85 C | missed at 6 of 15 points |
-| nf_band (stretch) | <= 3.5 dB | 3.99 dB | ff_rl, 85 C | missed at 1 of 15 points |
-| stability (stretch) | mu >= 1 | 1.049 | ff_rl, -40 C | met |
-| gain_window (stretch) | <= 16.5 dB | 17.05 dB | ss_rh, 85 C | missed at 7 of 15 points |
-| loop_pm | >= 45 deg | 49.1 deg | ss_rh, -40 C | met |
-| loop_gain | >= 20 dB | 5.5 dB | ss_rl, 85 C | missed at 3 of 15 points: the loop's output rails, OUT sags to 0.67 V |
-| cancel (the project's check) | <= -12 dB | -8.32 dB | ff_rl, 85 C | missed at 6 of 15 points (ss_rl at -40, 27 and 85 C, ff_rl at 27 and 85 C, ff_rh at -40 C) |
+| gain | >= 15 dB | 15.16 dB | ss_rl, -40 C | met |
+| nf | <= 3.5 dB | 3.02 dB | ff_rl, 85 C | met |
+| s11 | <= -8 dB | -10.60 dB | ff_rh, 85 C | met |
+| p1db | >= -10 dBm | -11.49 dBm | tt, 85 C | missed at 10 of 15 points: met at the five -40 C points (best -9.09 dBm, ff_rl/-40 C); -10.62 dBm at tt 27 C; the 85 C points -11.07 to -11.49 dBm |
+| idd | <= 25 mA | 19.21 mA | ff_rl, 85 C | met |
+| gain_mc, nf_mc, s11_mc, idd_mc | as above | 15.71 dB, 2.40 dB, -11.26 dB, 14.64 mA | tt 27 C samples | met |
+| nf_stretch (stretch) | <= 2.5 dB | 3.02 dB | ff_rl, 85 C | missed at 7 of 15 points |
+| nf_band (stretch) | <= 3.5 dB | 3.58 dB | ff_rl, 85 C | missed at 1 of 15 points |
+| stability (stretch) | mu >= 1 | 1.032 | ff_rl, -40 C | met |
+| gain_window (stretch) | <= 16.5 dB | 17.06 dB | ff_rh, 27 C | missed at 7 of 15 points |
+| loop_pm | >= 45 deg | 79.2 deg | ss_rh, 27 C | met |
+| loop_gain | >= 20 dB | 31.9 dB | ff_rl, 85 C | met |
+| cancel (the project's check) | <= -12 dB | -6.53 dB | ss_rl, -40 C | missed at the 6 rl points (ss_rl and ff_rl at -40, 27 and 85 C) |
 | startup | | not built (startup bench) | | open |
 
-At tt 27 C: gain 16.72 dB at 1 GHz and 16.02 dB least over the band, S11 at most -11.26 dB,
-IDD 13.55 mA, the reference 110.1 uA, OUT 0.865 V, the loop's margin 62.2 deg at 8.75 MHz;
-NF 2.37 dB at 1 GHz and 2.91 dB at most over the band, F - 1 = 0.726 (M2 0.370, R1 0.206,
-M4 0.095, M1 0.005, M3 0.006, bias and loop 0.034, the inductor's loss 0.009); cancel_db
--18.56 dB, cancel_k 92.6 K (the paper quotes 180 K), NF 3.11 dB without cancellation and
-7.17 dB through the common-gate path alone; IP1dB -12.00 dBm with a small-signal gain of
-16.72 dB, so OP1dB = -12.00 + 16.72 - 1 = 3.7 dBm. Every point's figures and architecture
-3.4's budget line by line: `docs/studies/noise.md` (`make noise-study`) and
-`docs/studies/settling.md`.
+Before the p1db closure (the block as it was, the same benches at commit fc3a199,
+`docs/studies/p1db.md`): gain 14.76 dB at worst, NF 3.47 dB, IP1dB -15.35 dBm (met at 2 of
+15 points), the loop railed at three points, cancel missed at 6. Why the p1db row stops at
+-11.5 dBm on this topology, with the four recorded attempts: `studies/p1db/README.md`.
+
+At tt 27 C: gain 16.81 dB at 1 GHz and 15.98 dB least over the band, S11 at most -11.32 dB,
+IDD 13.54 mA, the reference 110.1 uA, OUT 0.814 V, the cascode node 0.298 V, the loop's
+margin 79.9 deg at 5.80 MHz; NF 2.36 dB at 1 GHz and 2.90 dB at most over the band, F - 1 =
+0.721 (M2 0.394, R1 0.198, M4 0.064, M1 0.011, M3 0.007, bias and loop 0.038, the inductor's
+loss 0.009); cancel_db -14.52 dB, cancel_k 86.4 K (the paper quotes 180 K), NF 3.05 dB
+without cancellation and 7.27 dB through the common-gate path alone; IP1dB -10.62 dBm with a
+small-signal gain of 16.81 dB, so OP1dB = -10.62 + 16.81 - 1 = 5.2 dBm. Every point's figures
+and architecture 3.4's budget line by line: `docs/studies/noise.md` (`make noise-study`),
+`docs/studies/p1db.md` and `docs/studies/settling.md`.
+
+The extraction allowance (DR-22, `make allowance`, `arkrf/lna/allowance.py`): bench-only
+capacitors from M2's extracted wiring, the MIMs' bottom plates and a floorplan sketch's routes
+take L(1 GHz) = 0.239 dB and L(1.7 GHz) = 0.527 dB at worst (ss_rh/85 C) off the adopted
+design's gain, and add 0.04 dB of NF at the hot points (docs/studies/p1db.md); M1's, M3's
+and M4's own wiring is not in it (`open:allowance_unmodelled_wiring`).
 
 Beside second computations, at tt 27 C (the tests' printed figures, `python3 -m pytest -s
-tests/test_cancel.py tests/test_noise_bench.py tests/test_transient.py` at commit f4e6190):
-- NF against the sizing's prediction (`make sizing`, the core's nodal network with ideal
-  bias): 2.369 against 2.400 dB, and M2's, R1's and M4's lines 0.370, 0.206, 0.095 against
-  0.374, 0.204, 0.094; at all 15 points the prediction lies within 0.23 dB of the bench
-  (furthest at ss_rl/85 C). By hand (architecture 3.1): M2's line gamma gm2/((gm2 k2)^2 Rs)
-  = 0.349 and R1's 1/A1 = 0.200 at A1 = 5.00 (`tests/test_noise_bench.py` holds the network
-  within 0.2 dB and 5 %, the hand relations within 10 %).
+tests/test_cancel.py tests/test_noise_bench.py tests/test_transient.py` at commit fe828e8):
+- NF against the sizing's network (ideal bias): 2.357 against 2.400 dB, and M2's, R1's and
+  M4's lines 0.394, 0.198, 0.064 against 0.401, 0.195, 0.064. By hand (architecture 3.1):
+  R1's line 1/A1 = 0.200 at A1 = 5.00; M2's, gamma gm2/((gm2 k2)^2 Rs) = 0.353, is 12 % under
+  the bench (a listed miss, `open:noise_m2_hand_line`: the hand relation takes the two paths
+  as balanced).
 - The cancellation figures against the same disabled run in the sizing's network
-  (`arkrf.lna.sizing.cancellation`): cancel_db -18.56 against -17.86 dB, cancel_k 92.6
-  against 91.3 K, NF without cancellation 3.107 against 3.123 dB, through the common-gate
-  path 7.165 against 7.230 dB (`tests/test_cancel.py`: within 1.5 dB, 10 %, 0.2 and 0.3 dB).
+  (`arkrf.lna.sizing.cancellation`): cancel_db -14.52 against -13.69 dB, cancel_k 86.4
+  against 84.6 K, NF without cancellation 3.050 against 3.074 dB, through the common-gate
+  path 7.272 against 7.315 dB.
 - IP1dB against one constant-amplitude transient at the reported level (the same circuit,
-  settling and windows): its gain 0.997 dB below the small-signal gain of a run at -40 dBm
-  (`tests/test_transient.py`, within 0.15 dB). By hand: OP1dB 3.7 dBm is 0.48 V peak at
-  OUT, against the window of 0.38 V each way about OUT's level that M3 and M4 leave at tt
-  27 C (`docs/studies/cancellation.md`): OUT clips softly past it.
+  settling and windows): its gain 0.94 dB below the small-signal gain of a run at -40 dBm
+  (`tests/test_transient.py`, within 0.15 dB). By hand the study's `expect` (a hard clip at
+  the sizing's window about OUT's level) gives -12.87 dBm at tt 27 C, 2.3 dB under the bench:
+  the window's static Vdsat leaves out M4's gate swing, and the clip is soft.
 
 The planted faults (each a patch in `tests/cases/faults/` whose first lines say it is a
 deliberate test bug), run by signoff's faults check on a copy:
 - `loop_sign_reversed` (the loop pair's inputs swapped) fails the loop_pm row.
 - `m2_half_width` (M2's fingers halved in `arkrf/lna/block.py`, its replica unchanged) fails
-  the nf row, at ff_rl/85 C alone (3.61 dB against the clean 3.47 dB); at tt 27 C it reads
-  2.92 dB, not the 3.6 dB the plan's sketch expected, since the common-gate path keeps its
-  gain (`docs/studies/noise.md`). The same patch fails the cancel check
-  (`m2_half_width_cancel`).
+  the nf row at 12 of 15 points, 3.80 dB at tt 27 C against the clean 2.36 dB: with the
+  branch halved, M4, which carries it less the pull-up's current, nearly stops. The same
+  patch fails the cancel check (`m2_half_width_cancel`).
 - `cancel_unbalanced` (R1 at 0.7 of its value, 2.85 x 1.815 um against 3.13 um: 0.7003 of it
-  at tt 27 C) fails the cancel check; at tt 27 C cancel_db reads -7.13 dB against -7.36 dB
-  by hand, 20 log10(0.3/0.7) (`tests/test_cancel.py` at commit f4e6190).
+  at tt 27 C) fails the cancel check; at tt 27 C cancel_db reads -5.74 dB, between the hand
+  bounds -12.37 and -4.20 dB, 20 log10(0.3/0.7 -+ r0) with the clean block's own residual r0
+  (-14.52 dB) at any phase (`tests/test_cancel.py` at commit fe828e8).
 - `tests/cases/faults/p1db_short_settle.patch` (the p1db bench's settling cut to 20 periods),
   a test's patch rather than signoff's: the drift check fails it at tt 27 C, OUT's mean moving
-  15.90 mV between the windows of the -17 dBm level (`tests/test_transient.py` at commit f4e6190).
+  13.24 mV between the windows of the -10 dBm level (`tests/test_transient.py` at commit
+  fe828e8).
 
 Time on this machine (AMD EPYC, 8 cores):
 
@@ -259,19 +274,17 @@ Time on this machine (AMD EPYC, 8 cores):
 | one sp bench run (ngspice, tt 27 C) | 0.75 s, and 0.48 s for `arkrf.measure sp` (commit 477c47d) |
 | one loop bench run (ngspice, tt 27 C) | 0.81 s, and 0.58 s for `arkrf.measure loop` (commit 477c47d) |
 | one noise bench run (ngspice, tt 27 C) | 0.32 to 0.37 s, and 0.24 to 0.29 s for `arkrf.measure noise` (3 and 2 runs, commit 2a607c9) |
-| one p1db bench run (ngspice, tt 27 C, 4.774 us simulated) | 36.3 s of one core, 7.6 ms of CPU a simulated ns (`make settling` at commit f4e6190, docs/studies/settling.md) |
-| `python3 -m arkrf.lna.cancel --jobs 8` (30 noise runs) | 2.0 s (12.0 s of CPU; commit f4e6190) |
-| `signoff run signoff/lna.toml -j 8` (4 benches x 15 points, 2 benches x 30 samples, 4 faults) | 132 s (794 s of user and system CPU; commit f4e6190) |
-| the same under `taskset -c 0,1`, `-j 2` | 359 s (702 s of CPU; commit ebb18d8, the same code) |
+| one p1db bench run (ngspice, tt 27 C, 7.042 us simulated) | 61.0 s of one core (`make settling` at commit eb851be, docs/studies/settling.md) |
+| `python3 -m arkrf.lna.cancel --jobs 8` (30 noise runs) | 2.1 s (13.1 s of CPU; commit fe828e8) |
+| `signoff run signoff/lna.toml -j 8` (4 benches x 15 points, 2 benches x 30 samples, 4 faults) | spec 122 s and faults 47 s as signoff reports them (commit fe828e8) |
 
-The p1db bench at 15 points takes 9.1 core-minutes on the schematic. Projected to the
-extracted netlist (docs/studies/settling.md, commit f4e6190: MOS instances extracted over
+The p1db bench at 15 points takes 15.3 core-minutes on the schematic. Projected to the
+extracted netlist (docs/studies/settling.md, commit eb851be: MOS instances extracted over
 drawn, 397 against 23, from the 700 um primitive's extraction; and a timed short transient of
-the block drawn as that extraction would be), one run takes 627 or 641 s of CPU and 15 points
-157 or 160 core-minutes: 87 or 89 % of the budget of a whole `.ci/run`
-(`open:p1db_ci_budget`). An extracted transient
-is timed when the layout exists, and its parasitics mode, counts or points are set then
-(DR-24).
+the block drawn as that extraction would be), one run takes 1213 or 1241 s of CPU and 15
+points 303 or 310 core-minutes: more than the budget of a whole `.ci/run`
+(`open:p1db_ci_budget`). An extracted transient is timed when the layout exists, and the
+loop's speed, the parasitics mode, the counts or the points are set then (DR-24).
 
 ## Measurement code (`arkrf/measure/`)
 

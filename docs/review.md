@@ -11,7 +11,7 @@ a second review of the plan").
 | id | finding | answered by | status |
 |---|---|---|---|
 | DR-1 | The supply-current budget checked the wrong corner (constant-gm current ~ 1/(mu R^2) is highest at ss_rl and ff_rl, 85 C). | The sizing code's IDD prediction against the simulated operating point at all 15 points, within 10 %; the idd row at schematic level before layout. | answered at schematic level: the LNA schematic's sp bench at all 15 points (`signoff run signoff/lna.toml`, docs/studies/bias.md, commit b9db79d) gives IDD 7.67 to 19.52 mA, most at ff_rl/85 C, and the sizing's prediction (`arkrf/lna/sizing.py` with the block's own reference, `arkrf/lna/reference.py`) lies within 4.1 % of it at every point; the idd row is met on the schematic. After extraction it is open with the layout (`lna:spec:idd`) |
-| DR-2 | The output swing was budgeted at the least gain, while P1dB binds at the highest. | The p1db row at ff_rh/-40 C and ss_rl/85 C at schematic level; the gain_window row at every point. | open with its figures: on the schematic the p1db row holds at ff_rh/-40 C (-9.83 dBm) and ff_rl/-40 C (-9.94 dBm) and misses at the other 13 points, least -15.35 dBm at ss_rl/85 C (`signoff run signoff/lna.toml` at commit f4e6190); the gain window misses at 7 of 15 points (17.05 dB at most). The closure is the next issue's (`lna:spec:p1db/schematic`, `open:gain_window`, `open:out_swing`) |
+| DR-2 | The output swing was budgeted at the least gain, while P1dB binds at the highest. | The p1db row at ff_rh/-40 C and ss_rl/85 C at schematic level; the gain_window row at every point. | open with its figures, closed as far as the topology allows: on the adopted block (`signoff run signoff/lna.toml` at commit fe828e8) the p1db row holds at the five -40 C points and misses at the other 10, least -11.49 dBm at tt/85 C (-15.35 dBm before); the gain window misses at 7 of 15 points (17.06 dB at most). Four recorded attempts and the analysis of where the row stops: docs/studies/p1db.md, studies/p1db/README.md (`lna:spec:p1db/schematic`, `open:gain_window`, `open:out_swing`) |
 | DR-3 | The NF formula counted the source at the run's temperature. | The measurement test: a resistive attenuator at -40, 27 and 85 C gives F = 1 + (L - 1) T/290. | answered: the measurement code takes F = 1 + inoise/(4 k 290 K Rs) with the source noiseless; `tests/test_measure_noise.py::test_attenuator_nf_at_each_temperature` runs a 6 dB T pad in ngspice at -40, 27 and 85 C and reads 5.3094, 6.1112 and 6.7027 dB against hand values of 5.3094, 6.1112 and 6.7027 dB (`make measure-cases`, commit 8b43c42; tolerance 0.05 dB; counting the source at the run's temperature would be off by more than 0.1 dB at -40 and 85 C, which the test also asserts). The noise bench (xschem/benches/noise.sch) sets `noisy=0` on its source and its load, and its NF at tt 27 C lies within 0.031 dB of the sizing's network, which counts the source at 290 K (`signoff run signoff/lna.toml` at commit f4e6190, docs/studies/noise.md). After extraction it is open with the layout (`lna:spec:nf`) |
 | DR-4 | Transistor, pair, mirror and resistor primitives could not pass DRC and LVS on their own. | Every device primitive carries its tap (`tap = ring` by default) and port B; tests use `drc style drc(full)`; signoff on a lone pfet, a 1-finger and a 200-finger nfet. | answered for the transistor: `tests/test_drc.py` (12 parameter sets clean in the full style; a pfet with `tap = none` fails with nwell.4 and LU.3, an nfet with LU.2), and `signoff run signoff/primitives.toml` passes drc, lvs and pex on pfet_1f, nfet_1f_w0p42 and nfet_m2_700u (README, "Measured"). Open for pair, mirror and resistor (`open:matched_pair`, `open:current_mirror`, `open:res_high_po_array`) |
 | DR-5 | "Cancelling path disabled" measured lost signal, not cancellation. | The noise bench's figures against a hand case; `cancel_k` falls with M2 halved. | answered as the plan was revised (architecture 2.4, DR-21), with two listed misses. The noise bench's disabled run drives a dummy of M2 from CC2 and holds M2's gate at AC ground (xschem/benches/lna_cgonly.sch, noise_cgonly.sch); the cancel check (arkrf/lna/cancel.py) prints cancel_db, cancel_k, nf_1g_nocancel_db and nf_1g_cgonly_db at the 15 points, and at tt 27 C they agree with the sizing's network given the same disabled run: -18.56 against -17.86 dB, 92.6 against 91.3 K, 3.107 against 3.123 dB, 7.165 against 7.230 dB (`tests/test_cancel.py`). In the hand model cancel_db rises by 20 log10(1 - gm2/60 mS) = -6.02 dB with the feed-forward gain halved or doubled, as by hand (`tests/test_measure_noise.py`). Miss 1 (`open:measure_cancel_k_dr5`): halving the feed-forward gain raises cancel_k from 150.1 K to 200.1 K, where DR-5 expected a fall; the plan now holds cancel_db. Miss 2 (`open:noise_disable_loads_x`): the first definition, g2 alone at AC ground, loads X with the whole coupling capacitor (cancel_k 366.8 K against 171.0 K); the dummy-M2 run gives the cut's 4.40 dB in the same model (`tests/test_measure_noise.py::test_the_dummy_m2_disabled_run_keeps_x_as_the_amplifier_loads_it`) |
@@ -28,10 +28,10 @@ the revised section 3), each with the test or run that answers it here.
 
 | id | finding | answered by | status |
 |---|---|---|---|
-| DR-17 | Gain and P1dB had almost no common window at ss/85 C. | The sizing code's window at each of the 15 points; the p1db and gain rows at schematic level at all 15 points. | gain half: open with its figure. On the schematic (`signoff run signoff/lna.toml`, docs/studies/bias.md, commit b9db79d) the band minimum holds 15 dB at 14 of 15 points and is 14.76 dB at ff_rh/-40 C; the spread, highest 1 GHz gain 17.05 dB (ss_rh/85 C) less that minimum, is 2.29 dB against 1.3 dB (architecture 3.4) and DR-17's 1 dB, before extraction (`lna:spec:gain/schematic`, `open:gain_spread`, `open:gain_window`). The sizing predicted the same spread within 0.38 dB at each point. P1dB half: the p1db bench is not built (`lna:spec:p1db`, `open:out_swing`) |
+| DR-17 | Gain and P1dB had almost no common window at ss/85 C. | The sizing code's window at each of the 15 points; the p1db and gain rows at schematic level at all 15 points. | gain half answered on the schematic: the band minimum holds 15 dB at every point, least 15.16 dB at ss_rl/-40 C (`signoff run signoff/lna.toml` at commit fe828e8); the spread, highest 1 GHz gain 17.06 dB (ff_rh/27 C) less that minimum, is 1.90 dB against 1.3 dB (architecture 3.4) and DR-17's 1 dB, before extraction (`open:gain_spread`, `open:gain_window`). P1dB half: the p1db closure's four attempts (docs/studies/p1db.md) reach -11.49 dBm at worst; unmet at 10 of 15 points (`lna:spec:p1db/schematic`, `open:out_swing`) |
 | DR-18 | The p1db bench read OUT before its DC level settled. | The step bench's settling figure in the README; a deliberately short count that the drift check must fail. | answered at schematic level: the settle bench (xschem/benches/settle.sch, the tone stepped from -40 to -6 dBm) gives OUT's mean one time constant of 60.7 to 111.9 ns over the 15 points, 84.6 ns at tt 27 C with 10 mV reached 167 ns after the step, slowest ss_rh/85 C (`make settling`, docs/studies/settling.md, commit f4e6190). The p1db bench's counts follow (settle 560 periods, compared windows 112 apart); it prints OUT's mean in each window and IDD at each level and fails a drift above 10 mV; the short-settle patch (tests/cases/faults/p1db_short_settle.patch, 20 periods) fails that check at tt 27 C with 15.90 mV (`tests/test_transient.py`, run at commit f4e6190). The p1db row itself is unmet (DR-2) |
-| DR-19 | Nothing checked the DC loop's stability or start-up. | The loop row at all 15 points; a patch that reverses the loop's sign, which the loop row must fail. | loop half answered at schematic level: the loop bench (a Tian probe at Rf, `arkrf/measure/loop.py`) gives a phase margin of 49.1 deg (ss_rh/-40 C) to 114.6 deg over the 15 points, the loop_pm row (>= 45 deg) is met, and the planted patch `tests/cases/faults/loop_sign_reversed.patch` makes it fail (signoff's faults check, `loop_sign_reversed`). The margin was checked at tt 27 C against a hand model of the loop, 62.2 against 60.2 deg (tests/test_lna_schematic.py); a step's overshoot did not agree (a listed miss, `open:loop_step_overshoot`). A railed loop keeps a good margin, so a second project row holds the loop's gain: it misses at ss_rl/27 and 85 C and ff_rl/85 C, where the loop's output is at the bottom of its range and OUT sags to 0.67 V (`lna:spec:loop_gain/schematic`). Start-up half: OUT's level and the main branch in `iref_ratio` come with the startup bench (`lna:spec:startup`) |
-| DR-20 | NF had no margin at ss/85 C, and the margin sat at the wrong corner. | The noise bench's per-device shares beside the sizing code's lines at tt 27, ss_rl/85 and ss_rh/85 C. | answered at schematic level, unmet at one point: the noise bench's shares beside the sizing's lines at tt 27, ss_rl/85, ff_rl/85 and ss_rh/85 C (docs/studies/noise.md, `signoff run signoff/lna.toml` at commit f4e6190): NF 2.87 dB at ss_rl/85 C and 2.61 dB at ss_rh/85 C hold the 3.0 dB budget, ff_rl/85 C (3.47 dB, M4's line 0.39) does not (`open:dr20_nf_hot_points`, `open:noise_budget`) |
+| DR-19 | Nothing checked the DC loop's stability or start-up. | The loop row at all 15 points; a patch that reverses the loop's sign, which the loop row must fail. | loop half answered at schematic level: on the adopted block the loop bench gives a phase margin of 79.2 deg (ss_rh/27 C) to 81.8 deg over the 15 points and a gain of at least 31.9 dB (`signoff run signoff/lna.toml` at commit fe828e8); the planted patch `tests/cases/faults/loop_sign_reversed.patch` makes the loop_pm row fail (signoff's faults check, `loop_sign_reversed`). At tt 27 C the margin agrees with the hand model of the loop, 79.9 against 81.2 deg (tests/test_lna_schematic.py); the step's overshoot case, a listed miss before, now holds, though only above the two-pole relation's ceiling of 75.5 deg, since the step does not overshoot. Start-up half: OUT's level and the main branch in `iref_ratio` come with the startup bench (`lna:spec:startup`) |
+| DR-20 | NF had no margin at ss/85 C, and the margin sat at the wrong corner. | The noise bench's per-device shares beside the sizing code's lines at tt 27, ss_rl/85 and ss_rh/85 C. | answered at schematic level, unmet at one point by 0.02 dB: NF 2.94, 3.02 and 2.68 dB at ss_rl, ff_rl and ss_rh at 85 C against 3.0 dB (`signoff run signoff/lna.toml` at commit fe828e8; 3.47 dB at ff_rl/85 C before the p1db closure), 0.04 dB more with the extraction allowance's capacitors (docs/studies/p1db.md); the shares beside the sizing's lines in docs/studies/noise.md (`open:dr20_nf_hot_points`, `open:noise_budget`) |
 
 DR-20 (from the review of the revised section 3): the sizing adds the gate resistance the kit's
 models leave out, from the primitive's geometry (48.2 ohm/sq poly, each finger's w/l squares
@@ -55,11 +55,11 @@ DR-22 to DR-26 of the shared review, each with the test or run that answers it h
 
 | id | finding | answered by | status |
 |---|---|---|---|
-| DR-22 | One flat extraction allowance, used two ways, left gain and P1dB no common window. | The estimate's two numbers in the p1db study, and the same two measured after layout. | not built: the extraction allowance is estimated first in the p1db closure (the next issue) |
-| DR-23 | Noise at the hot points was already over budget, and the P1dB levers spend more. | Each attempt's NF at the three hot points in the p1db study, beside its lever's predicted cost. | the starting point is measured: NF 2.87, 3.47 and 2.61 dB at ss_rl, ff_rl and ss_rh at 85 C on the schematic (docs/studies/noise.md, `signoff run signoff/lna.toml` at commit f4e6190); the attempts come with the p1db closure |
-| DR-24 | The p1db bench's settling re-opened the CI budget, and its drift check passed an unsettled level. | The settling bench's tau at tt 27 C and at the slowest point; a deliberately short settle that the drift check must fail; the timed runs in the README. | answered at schematic level, the budget open: tau 84.6 ns at tt 27 C and 111.9 ns at ss_rh/85 C, the slowest of the 15 points (docs/studies/settling.md, commit f4e6190); each level settles 560 periods (5 tau) and the compared windows start 112 periods apart (1 tau); the short settle fails the drift check (DR-18). One p1db run takes 36.3 s on the schematic; an extracted run is projected at 627 or 641 s, 15 points 157 or 160 core-minutes of the 180 (same study; `open:p1db_ci_budget`) |
-| DR-25 | The cancel row could not gate after layout, and no planted case tripped it. | The check at 15 points; the planted case failing it. | answered, the figure open: the cancel check (`make cancel`, run by `make test`) holds cancel_db <= -12 dB at the 15 points on the schematic and reads pending rows as signoff does; it misses at 6 points, -8.32 dB at worst (ff_rl/85 C), each an `open:cancel:POINT` row with its figure (`signoff run signoff/lna.toml` at commit f4e6190). The planted case `cancel_unbalanced` (R1 at 0.7) fails it in signoff's faults check, -7.13 dB at tt 27 C against -7.36 dB by hand (`tests/test_cancel.py`, run at commit f4e6190); `m2_half_width` fails it too (`m2_half_width_cancel`) |
-| DR-26 | The plan's text let a railed DC loop pass. | The loop rows over the 30 samples. | half answered: the loop_gain row is the project's and catches the railed loop at ss_rl/27, ss_rl/85 and ff_rl/85 C (`lna:spec:loop_gain/schematic`); the loop rows under mismatch come with the next issues |
+| DR-22 | One flat extraction allowance, used two ways, left gain and P1dB no common window. | The estimate's two numbers in the p1db study, and the same two measured after layout. | answered before the closure chose its design, the measured pair open: `arkrf/lna/allowance.py` (`make allowance`) puts bench-only capacitors from M2's extracted wiring (114.8 fF more gate capacitance from the primitive's signoff run, against the architecture's 0.12 pF), the MIMs' bottom plates and a floorplan sketch's routes into the sp bench: L(1 GHz) = 0.242 dB and L(1.7 GHz) = 0.564 dB on the block as it was, 0.239 and 0.527 dB on the adopted design, both at ss_rh/85 C; docs/studies/p1db.md judges each attempt against the window they give. M1's, M3's and M4's own wiring is not counted (`open:allowance_unmodelled_wiring`); the two are measured after layout |
+| DR-23 | Noise at the hot points was already over budget, and the P1dB levers spend more. | Each attempt's NF at the three hot points in the p1db study, beside its lever's predicted cost. | answered: each attempt's report (studies/p1db/attemptN.md) states the sizing's F - 1 at ff_rl and ss_rl at 85 C before its run, and docs/studies/p1db.md gives each design's NF at the three hot points plain and with the allowance's capacitors; no attempt spent the nf row's margin (the adopted block 3.05 dB at ff_rl/85 C with the allowance, against the block's 3.51 dB), and the choice keeps out any design that does (arkrf/lna/p1db_study.py, choose) |
+| DR-24 | The p1db bench's settling re-opened the CI budget, and its drift check passed an unsettled level. | The settling bench's tau at tt 27 C and at the slowest point; a deliberately short settle that the drift check must fail; the timed runs in the README. | answered at schematic level, the budget open: on the adopted block tau is 102.0 ns at tt 27 C and 165.8 ns at ss_rh/-40 C, the slowest of the 15 points (docs/studies/settling.md, `make settling` at commit eb851be); the p1db bench settles each level 830 periods and compares windows 166 apart; the planted short settle fails the drift check (13.24 mV at -10 dBm, tests/test_transient.py). One p1db run takes 61.0 s at tt 27 C; projected to the extracted netlist, 15 points exceed the CI budget (`open:p1db_ci_budget`) |
+| DR-25 | The cancel row could not gate after layout, and no planted case tripped it. | The check at 15 points; the planted case failing it. | answered, the figure open: the cancel check (`make cancel`, run by `make test`) holds cancel_db <= -12 dB at the 15 points on the schematic and reads pending rows as signoff does; on the adopted block it misses at the six rl points, -6.53 dB at worst (ss_rl/-40 C), each an `open:cancel:POINT` row; the planted `cancel_unbalanced` and `m2_half_width_cancel` fail it (signoff's faults check at commit fe828e8). Why the rl points miss: studies/p1db/README.md |
+| DR-26 | The plan's text let a railed DC loop pass. | The loop rows over the 30 samples. | half answered: the loop_gain row is the project's; on the adopted block the loop does not rail at any point (least 31.9 dB, `signoff run signoff/lna.toml` at commit fe828e8); the loop rows under mismatch come with the next issue |
 
 ## Second review
 
@@ -77,7 +77,7 @@ figure that is still open.
 |---|---|---|---|---|
 | 1 | The startup row watches one reference, the block has two; a dead second reference passes every row. | Reading: the locked row names one figure `startup.iref_ratio`. | The startup bench prints each reference's settled ratio for both ramps, each over that reference's live value in the sp bench; `iref_ratio` is their least. | not built yet, listed (`open:review2_startup_every_reference`) |
 | 2 | A missing VSS metal connection is hidden by the substrate. | A Magic extraction of `ring_p` (`extract all` on the built cell): its ring node is written as the substrate node, so a p+ ring cut in every layer extracts as one net. The lone-ring own check (`arkrf/checks/ring.py`) traces tap, li, met1 and contacts only, and its test `tests/test_ring_check.py` fails a p+ ring cut in all three layers. | In the LNA layout every p+ ring and every grounded device terminal reaches the VSS pin through contacts and metal alone; a cut-strap case comes with the check. | not built yet (LNA layout), listed (`open:review2_vss_metal_trace`) |
-| 3 | The adder cannot meet its noise, current and swing budgets together. | Hand calculation: F - 1 = 2 gamma/(gm A^2 Rs) = 0.10 with gamma 1.3, A 3.5, Rs 50 ohm gives gm = 42 mS; 0.35 V peak at M4's gate then asks 15 mA peak of a 2 to 3 mA device. | The second-stage study is judged on noise and IP1dB together, first, before other currents are fixed. | answered at schematic level: the adder is gone (architecture 3); the current-mode second stage holds the nf row at every point on the schematic (3.47 dB at most) and misses the p1db row at 13 of 15 points (-15.35 dBm at ss_rl/85 C), both from the block's own benches (`signoff run signoff/lna.toml` at commit f4e6190; docs/studies/noise.md). The p1db row's closure is the next issue's (`lna:spec:p1db/schematic`) |
-| 4 | Gain depends on the driver's bias, so the 1 dB window cannot hold. | Hand calculation: (gm Rf - 1)/((Rf + 35)/50 + 1 + 35 gm) = 1.50 at 80 mS and 155 ohm, 1.17 at 67 mS and 132 ohm (ss_rl/85 C): -2.1 dB. | The sizing code treats the driver's gm and Rf as gain-setting; the driver's reference holds its closed-loop gain over all 15 points; its hot current counts in the 25 mA. | answered at schematic level (DR-14): the driver is gone; the sizing's gain prediction lies within 0.38 dB (band minimum) and 0.49 dB (1 GHz) of the LNA schematic's sp bench at all 15 points (docs/studies/bias.md, commit b9db79d). What stays open is the figure: the gain row misses at ff_rh/-40 C (14.76 dB), the gain_window stretch row at 7 points (17.05 dB at most), and the spread is 2.29 dB against 1.3 dB (`lna:spec:gain/schematic`, `open:gain_window`, `open:gain_spread`) |
+| 3 | The adder cannot meet its noise, current and swing budgets together. | Hand calculation: F - 1 = 2 gamma/(gm A^2 Rs) = 0.10 with gamma 1.3, A 3.5, Rs 50 ohm gives gm = 42 mS; 0.35 V peak at M4's gate then asks 15 mA peak of a 2 to 3 mA device. | The second-stage study is judged on noise and IP1dB together, first, before other currents are fixed. | answered at schematic level: the adder is gone (architecture 3); the current-mode second stage, with the p1db closure's pull-up at OUT, holds the nf row at every point on the schematic (3.02 dB at most) and misses the p1db row at 10 of 15 points (-11.49 dBm at tt/85 C), both from the block's own benches (`signoff run signoff/lna.toml` at commit fe828e8; docs/studies/noise.md, docs/studies/p1db.md); where the row stops and why: studies/p1db/README.md (`lna:spec:p1db/schematic`) |
+| 4 | Gain depends on the driver's bias, so the 1 dB window cannot hold. | Hand calculation: (gm Rf - 1)/((Rf + 35)/50 + 1 + 35 gm) = 1.50 at 80 mS and 155 ohm, 1.17 at 67 mS and 132 ohm (ss_rl/85 C): -2.1 dB. | The sizing code treats the driver's gm and Rf as gain-setting; the driver's reference holds its closed-loop gain over all 15 points; its hot current counts in the 25 mA. | answered at schematic level (DR-14): the driver is gone; the sizing's gain prediction lies within 0.38 dB (band minimum) and 0.49 dB (1 GHz) of the LNA schematic's sp bench at all 15 points (docs/studies/bias.md, commit b9db79d). On the adopted block (commit fe828e8) the gain row holds at every point (15.16 dB least); what stays open is the figure's spread: the gain_window stretch row misses at 7 points (17.06 dB at most) and the spread is 1.90 dB against 1.3 dB (`open:gain_window`, `open:gain_spread`) |
 | 5 | The supply current exceeds 25 mA at ss_rl/85 C. | Hand calculation on the plan's own figures: (325/277)^2 / 0.7 = 1.97, not 1.65; 10 mA of M1 and M2 becomes 19.7 mA, plus 7 mA of adder and driver, 26.7 mA. | The current budget is written at ss_rl/85 C from the simulated rise of M1 and M2's reference and worked back to the typical currents; M2's noise line rechecked. | answered at schematic level (DR-15): the block's reference rises 1.45 times at ff_rl/85 C and 1.43 times at ss_rl/85 C over tt 27 C (159 and 158 uA against 110 uA); IDD is 19.52 and 18.89 mA there, 13.55 mA at tt 27 C, and the idd row holds at all 15 points on the schematic (docs/studies/bias.md, commit b9db79d). M2's noise line there, from the noise bench: 0.520 at ss_rl/85 C and 0.507 at ff_rl/85 C against 0.30 (docs/studies/noise.md; `open:noise_budget`) |
 | 6 | R1's noise budget needs twice the first-stage gain the swing budget allows. | Hand calculation: with the input matched and both paths' signals adding, R1 adds F - 1 = Rs/R1 = 1/A1; A1 <= 3.5 gives at least 0.29 against the 0.15 budgeted. | R1's line is 1/(gm1 R1); the 0.85 is re-divided; the first-stage gain is chosen from the noise and swing sums together at ss_rh/85 C. | answered (DR-16): R1's line is 1/A1 in the sizing, 0.200 by hand and 0.204 in the network at A1 = 5 (tt 27 C, commit b8af37a); A1 was chosen 5 with Y's swing printed beside it (0.47 V peak at -10 dBm). With the block's own reference it exceeds 0.22 at ss_rh/85 C (0.236, commit 2f2774a), with M2's and M4's lines at the hot points (`open:noise_budget`) |
