@@ -75,7 +75,8 @@ def doc(pts: dict, canc: dict, preds: dict, fault: dict, commit: str) -> str:
          "times F - 1, so the shares add up to F - 1 (arkrf.measure.noise checks the parts' "
          "sum within 1 %). The groups: M1, M2, M3, M4 and R1 each alone; `bias, loop`: every "
          "other device of the block (the reference, mirrors and replicas and their resistor "
-         "feeds, RB2, RF, RSH, the shunt at OUT, the DC loop); `L loss`: the off-chip inductor's series loss.", "",
+         "feeds, RB2, RF, RSH, the shunt at OUT, the DC loop); `L loss`: the off-chip "
+         "inductor's series loss.", "",
          f"The nf row (NF at 1 GHz <= {NF_ROW_DB} dB) holds at every point on the schematic: "
          f"the greatest is {_f(wnf)} dB at {wp.name} C. NF over the band (the nf_band stretch "
          f"row, <= {NF_ROW_DB} dB) is greatest at {bp.name} C, {_f(bnf)} dB.", "",

@@ -820,8 +820,10 @@ def doc(d: Design, parts: Parts, figs: dict, refs: dict, sw: list, commit: str) 
           f"and X stand in {gf['noise_ratio']:.3f} times R1/Rs; k2 x cascode / (k4 x ratio) = "
           f"{gf['product']:.3f}.", "",
           f"At that gm4, M1's noise at the load is {typ.m1_cancel_db:.1f} dB against its level "
-          "with M2's gate at AC ground (tests/test_sizing.py holds it at least 20 dB below in "
-          "the network and in a second simulation of the sized core in ngspice).", "",
+          "with M2's gate at AC ground; tests/test_sizing.py asks at least 20 dB below in the "
+          "network and in a second simulation of the sized core in ngspice"
+          + ("." if typ.m1_cancel_db <= -20 else
+             ", which this sizing misses (a listed miss in signoff/pending).") , "",
           "## Noise budget: F - 1 at 1 GHz by source", "",
           "Each line from the network (every noise source of the models at the point's "
           "temperature, each transistor's S_id with all its model's parts at 1 GHz, flicker "
@@ -904,7 +906,7 @@ def doc(d: Design, parts: Parts, figs: dict, refs: dict, sw: list, commit: str) 
           "## The current budget, worked back from 25 mA", "",
           f"The most-current point is {bb['point'].key} at {bb['idd_ma']:.2f} mA: M1 rises "
           f"{bb['rise']['m1']:.2f} times, the branch {bb['rise']['branch']:.2f}, the bias "
-          f"{bb['rise']['bias']:.2f} over tt 27 C (reference {ch.ref_m2}: {t.beta_ua:.1f} uA "
+          f"{bb['rise']['bias']:.2f} over tt 27 C (reference {ch.ref_m2}: {t.of(ch.ref_m2):.1f} uA "
           f"typical). With those rises, 25 mA there allows {bb['typ_allowed_ma']:.2f} mA at tt "
           f"27 C, against the {typ.idd_ma:.2f} mA this sizing takes.", "",
           "## Input match against noise, by M2's width", "",

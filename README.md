@@ -349,43 +349,43 @@ points of the kit's models (`arkrf/lna/devices.py`: each device's terminal admit
 then solves the core in its bench as a nodal network at each frequency
 (`arkrf/lna/network.py`). It chooses M2 (200 x 3.5 um), the branch current, the cascode node,
 A1, the coupling capacitors and the references; it solves M1 for the match, R1's length, OUT's
-level and M4 for the exact cancellation condition. From `make sizing` at commit 2f2774a
-(`docs/studies/cancellation.md`, where every table is):
+level and M4 for the exact cancellation condition, at the branch's current less what the
+pull-up at OUT carries, with OUT at the loop's chosen 0.81 V. From `make sizing` at commit
+21fd506 (`docs/studies/cancellation.md`, where every table is):
 
 | at tt 27 C | value | hand |
 |---|---|---|
 | M1 | 25 x 3.5 um at 1.731 mA, input conductance 20.02 mS with R1's loading | 1/Rs = 20 mS |
 | R1 | 249.9 ohm, A1 = 5.0 | A1 Rs |
-| M4 | 16 x 7.505 um pfet, gm4 = 22.48 mS | gm2 Rs / R1 = 25.92 mS; the exact value is 0.867 of it (coupling dividers 0.899 and 0.957, the cascode passes 0.899 of M2's current) |
-| M1's noise at the load | -22.7 dB against M2's gate at AC ground | |
-| F - 1 at 1 GHz | 0.738 (M2 0.374, R1 0.204, M4 0.094, the rest 0.066) | M2 0.349, R1 1/A1 = 0.200, M4 0.071 |
-| IDD | 13.73 mA (M1 1.73, branch 11.0, bias 1.0) | |
+| M4 | 16 x 9.32 um pfet at 6.05 mA, gm4 = 21.89 mS | gm2 Rs / R1 = 25.76 mS; the exact value is 0.850 of it (coupling dividers 0.902 and 0.947, the cascode passes 0.910 of M2's current) |
+| M1's noise at the load | -18.6 dB against M2's gate at AC ground | |
+| F - 1 at 1 GHz | 0.738 (M2 0.401, R1 0.196, M4 0.064, the rest 0.077) | M2 0.353, R1 1/A1 = 0.200, M4 0.046 |
+| IDD | 13.54 mA at the block's own operating point (M1 1.77, branch 11.03, the rest 0.74) | |
 
-Predicted at the 15 points (each branch's current times its simulated reference's rise, the
-block's own reference; `make sizing` at commit 2f2774a): IDD 7.43 to 19.89 mA (most at ff_rl/85 C;
-25 mA there allows 17.26 mA at tt 27 C), gain at 1 GHz 15.58 to 17.03 dB, band minimum 14.82
-to 16.21 dB, S11 at most -11.06 dB, NF at 1 GHz 1.94 to 3.56 dB (worst ff_rl/85 C, past the
-nf row's 3.5 dB). Not met yet: the band minimum at ff_rh/-40 C is below the gain row's 15 dB,
-the gain spread is 2.21 dB against the plan's 1.3 dB, several noise lines are over
-architecture 3.4's budget, and OUT's swing at -10 dBm outgrows its window; each is a row of
-`signoff/pending`. (At commit b8af37a, with the reference's pfet units 2 x 1 um rather than
-the block's 8 x 1 um, the rise at ff_rl/85 C was 1.22 and NF there 3.43 dB.)
+At the 15 points (the core's network at the drawn block's own currents and levels, one
+operating point of it at each; `make sizing` at commit 21fd506): IDD 9.02 to 19.22 mA (most at
+ff_rl/85 C; 25 mA there allows 17.61 mA at tt 27 C), gain at 1 GHz 15.85 to 17.17 dB, band
+minimum 15.19 to 16.25 dB, S11 at most -11.01 dB, NF at 1 GHz 1.85 to 3.06 dB (worst
+ff_rl/85 C). Not met yet: the gain spread is 1.98 dB against the plan's 1.3 dB, several noise
+lines are over architecture 3.4's budget, and M1's noise at the load is 18.6 dB under its
+uncancelled level, not the 20 dB that `tests/test_sizing.py` asks (a listed miss); each is a
+row of `signoff/pending`.
 
 The second simulation: the sized core as an ngspice deck with ideal bias
-(`tests/cases/lna/core.sp`), tt 27 C, against the sizing (`make sizing-check`, commit b8af37a;
+(`tests/cases/lna/core.sp`), tt 27 C, against the sizing (`make sizing-check`, commit 21fd506;
 `tests/test_sizing.py` holds M1's and the branch's currents within 2 %, the core's IDD within
-10 %, gain and S11 within 0.5 dB, NF within 0.3 dB, and M1's noise at least 20 dB below its
-level with M2's gate at AC ground):
+10 %, gain and S11 within 0.5 dB, NF within 0.3 dB, and asks M1's noise at least 20 dB below
+its level with M2's gate at AC ground):
 
 | figure | deck | sizing |
 |---|---|---|
 | IDD of the core (mA) | 12.71 | 12.73 |
 | M1's current (mA) | 1.713 | 1.731 |
-| gain at 1 GHz (dB) | 16.78 | 16.78 |
-| gain, band minimum (dB) | 16.08 | 16.09 |
-| S11, band maximum (dB) | -11.63 | -11.63 |
-| NF at 1 GHz (dB) | 2.404 | 2.400 |
-| M1's noise at the load, against M2's gate at AC ground (dB) | -22.6 | -22.66 |
+| gain at 1 GHz (dB) | 16.86 | 16.87 |
+| gain, band minimum (dB) | 16.04 | 16.05 |
+| S11, band maximum (dB) | -11.76 | -11.76 |
+| NF at 1 GHz (dB) | 2.403 | 2.400 |
+| M1's noise at the load, against M2's gate at AC ground (dB) | -18.44 | -18.48 |
 
 The T_min study (`arkrf/lna/tmin.py`, `docs/studies/tmin.md`, `make tmin` at commit b8af37a):
 fT of nfet_01v8 at l = 0.15 um and Vds = 0.9 V is 31.3 GHz at 20 uA/um (tt 27 C) and still
