@@ -1,9 +1,10 @@
 # arkrf-primitives.  Each target runs alone; `make test` is what CI runs.
 #   make layout   draw every primitive instance in Magic (one process a cell, in parallel)
 #   make check    the project's own checks on the drawn cells (lone guard rings)
-#   make pytest   the unit and Magic tests (the LNA's netlists made first: its bench tests run them)
+#   make pytest   the unit and Magic tests (the LNA's netlists made first: its bench tests run them;
+#                 the allowance's tests read the primitives' signoff run, `make signoff` first)
 #   make signoff  signoff run on every configuration, then the open items
-#   make test     layout, pytest, check, signoff
+#   make test     layout, check, signoff, pytest, cancel
 #   make ft       fT of every transistor instance at tt, 27 C, extracted (signoff sim)
 #   make benches  rewrite the ft decks from their template (arkrf/benches.py)
 #   make timing   time our generator against the kit's on the 700 um device
@@ -106,7 +107,7 @@ signoff: layout netlist
 	echo "== signoff/pending: open items =="; cat signoff/pending; \
 	exit $$status
 
-test: layout pytest check cancel signoff
+test: layout check signoff pytest cancel
 
 ft: layout
 	@for c in $(FT_CELLS); do signoff sim $(CONFIGS) ft_$$c --corner tt | grep "^ft_$$c"; done \
