@@ -410,7 +410,8 @@ with `tap = ring` passes lvs with its ring as port B.
 The two commands:
 
     make          # draw every primitive instance in Magic, then signoff
-    make test     # draw, pytest, the own checks, signoff on every configuration, open items
+    make test     # draw, the own checks, signoff on every configuration and the open items,
+                  # pytest, the cancel check
 
 Targets run one by one: `make layout`, `make pytest`, `make check`, `make signoff`, `make ft`,
 `make benches` (rewrite the ft decks from their template), `make timing`, `make measure-cases`
@@ -424,7 +425,11 @@ sheets from the sizing), `make netlist` (netlist them with xschem into `build/xs
 write `docs/studies/noise.md`), `make settling` (the settle bench at the 15 points, the p1db
 bench's counts and its timing; write `docs/studies/settling.md`; its projection of an
 extracted run reads the 700 um primitive's extraction that `signoff run
-signoff/primitives.toml` leaves in build/). Every target that runs Python first makes the
+signoff/primitives.toml` leaves in build/), `make allowance` (after `make signoff`: the
+extraction allowance, L(1 GHz) and L(1.7 GHz), from bench-only capacitors; prints only), and
+`python3 -m arkrf.lna.p1db_study expect | allowance | doc` (the p1db study: the tree's hand
+OP1dB, its allowance, and docs/studies/p1db.md from the run folders in build/p1db/runs/,
+each made on a copy with a design's patch as studies/p1db/README.md says). Every target that runs Python first makes the
 project's virtual environment, `.venv` (`make venv`: `python3 -m venv`, then the packages the
 project imports, numpy, pytest and klayout, from its extras); its `bin/` leads PATH inside make.
 `bash .ci/run` installs what the machine lacks (make, rsync, patch, python3's venv module) and
