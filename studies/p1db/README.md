@@ -5,7 +5,10 @@ written before its run (`attemptN.md`), beside the block as it was and the bias 
 `studies/bias`. Every design ran on a copy of the project at commit fc3a199 with its patch:
 `make schematic netlist`, `signoff run signoff/lna.toml` (sp, noise, p1db and loop at the 15
 points and the mismatch rows), `make cancel`, and `python3 -m arkrf.lna.p1db_study allowance`
-and `expect` there. The tables, generated from those runs: `docs/studies/p1db.md`
+and `expect` there. The runs were made by a script outside the repository that
+`scripts/p1db_run.sh NAME fc3a199 PATCH` now stands for (the block itself with no patch); it
+was run once on attempt 4 and gave its signoff figures, cancel_db, allowance and hand figures
+unchanged. The tables, generated from those runs: `docs/studies/p1db.md`
 (`python3 -m arkrf.lna.p1db_study doc` at commit dbea758).
 
 | design | lever | least IP1dB (dBm) | p1db met | band min (dB) | NF max (dB) | cancel met |
