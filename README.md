@@ -132,7 +132,9 @@ sheets' comments), about 5.3 core-minutes against the 180. With the noise, p1db 
 benches, the cancel check, the project's virtual environment (`make venv`) and their tests:
 368.2 s on 8 cores (1121 s of CPU, commit 4421dad) and 589.4 s under `taskset -c 0,1` (965 s
 of CPU, commit 016b076, which changed only an open item's text), about 16 core-minutes against
-the 180; the p1db bench on the schematic is about 9 of them.
+the 180; the p1db bench on the schematic is about 9 of them. With the p1db closure (the
+adopted block, whose p1db bench settles longer, the extraction allowance, the p1db study and
+their tests): 369.4 s on 8 cores (1184 s of CPU, commit f4e5e67; 527 passed, 4 listed misses).
 
 ## The LNA at schematic level (`signoff/lna.toml`)
 
