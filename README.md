@@ -134,7 +134,8 @@ benches, the cancel check, the project's virtual environment (`make venv`) and t
 of CPU, commit 016b076, which changed only an open item's text), about 16 core-minutes against
 the 180; the p1db bench on the schematic is about 9 of them. With the p1db closure (the
 adopted block, whose p1db bench settles longer, the extraction allowance, the p1db study and
-their tests): 369.4 s on 8 cores (1184 s of CPU, commit f4e5e67; 527 passed, 4 listed misses).
+their tests): 369.4 s on 8 cores (1184 s of CPU, commit f4e5e67; 527 passed, 4 listed misses)
+and 752.9 s under `taskset -c 0,1` (1255 s of CPU, commit e63ea0d).
 
 ## The LNA at schematic level (`signoff/lna.toml`)
 
