@@ -4,7 +4,13 @@
 #   make pytest   the unit and Magic tests (the LNA's netlists made first: its bench tests run them;
 #                 the allowance's tests read the primitives' signoff run, `make signoff` first)
 #   make signoff  signoff run on every configuration, then the open items
-#   make test     layout, check, signoff, pytest, cancel
+#   make test     layout, check, signoff, twotone-levels, pytest, cancel
+#   make twotone-levels  the twotone bench's upper level at least 10 dB under every P1dB the
+#                 last `signoff run signoff/lna.toml` measured (its values.csv)
+#   make linearity  IIP3 beside IP1dB at the 15 points and P1dB over the mismatch samples, from
+#                 the last `make signoff`; writes docs/studies/linearity.md
+#   make startup-study  the startup bench at the 15 points with and without the reference's
+#                 start-up devices; writes docs/studies/startup.md
 #   make ft       fT of every transistor instance at tt, 27 C, extracted (signoff sim)
 #   make benches  rewrite the ft decks from their template (arkrf/benches.py)
 #   make timing   time our generator against the kit's on the 700 um device
@@ -44,11 +50,12 @@ export PYTHONPATH := $(CURDIR)
 
 # the LNA's benches (xschem/benches/), one a measurement; noise_cgonly is the noise bench's
 # disabled run, which only the cancel check runs
-BENCHES := sp noise p1db settle loop noise_cgonly
+BENCHES := sp noise p1db twotone settle startup loop noise_cgonly
 FT_CELLS := $(patsubst benches/ft_%.sp,%,$(wildcard benches/ft_*.sp))
 
 .PHONY: all venv layout check pytest signoff test ft benches timing measure-cases tmin sizing \
-	sizing-check schematic netlist bias-study cancel settling noise-study clean
+	sizing-check schematic netlist bias-study cancel settling noise-study twotone-levels \
+	startup-study linearity clean
 
 all: layout signoff
 
@@ -107,7 +114,18 @@ signoff: layout netlist
 	echo "== signoff/pending: open items =="; cat signoff/pending; \
 	exit $$status
 
-test: layout check signoff pytest cancel
+# the twotone post cannot read the p1db bench's figure of the same point: the distance of its
+# levels under each P1dB is held here, after the run
+twotone-levels: venv
+	$(PYTHON) -m arkrf.lna.transient levels build/signoff/lna/spec/values.csv
+
+linearity: venv
+	$(PYTHON) -m arkrf.lna.linearity
+
+startup-study: netlist
+	$(PYTHON) -m arkrf.lna.startup_study --jobs $(JOBS)
+
+test: layout check signoff twotone-levels pytest cancel
 
 ft: layout
 	@for c in $(FT_CELLS); do signoff sim $(CONFIGS) ft_$$c --corner tt | grep "^ft_$$c"; done \

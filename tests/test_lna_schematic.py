@@ -28,7 +28,7 @@ import pytest
 from arkrf import xschem
 from arkrf.lna import bias_study, block, corners, schematic, sheet, sizing
 from arkrf.lna.devices import Fet, Requests, Res, measure
-from arkrf.measure import MeasureError, read_wrdata
+from arkrf.measure import MeasureError, read_figures, read_wrdata
 from arkrf.measure import loop as lp
 from arkrf.spice import ngspice
 
@@ -225,15 +225,19 @@ wrdata step.txt v(xdut.lp)
 """
 
 
-def loop_decks(design) -> tuple[str, str]:
+def loop_decks(design, rf_ohm: float | None = None) -> tuple[str, str]:
     """The loop bench's own code block (arkrf.lna.schematic.loop_code) in a plain deck, and
     the same break with a 1 mV step in series in place of the AC probe: lp, the loop's
-    driving side, steps by T/(1 + T) of it (T > 0 for negative feedback)."""
+    driving side, steps by T/(1 + T) of it (T > 0 for negative feedback).  The bench measures
+    RF's resistance in its control block and sets its two resistors to it; the step deck has
+    no such block, so it takes rf_ohm, the AC deck's loop_rf_ohm."""
     code = schematic.loop_code(design)
     probe = "vprobe px xdut.g4 dc 0 ac 1\niprobe 0 px dc 0 ac 0\n"
     assert probe in code, "the loop bench's probe lines changed: mend this test's step deck"
+    assert ".param rfv=1e12\n" in code, "the loop bench's resistors changed: mend this test"
     step = code[:code.index(".control")].replace(
-        probe, "vstep px xdut.g4 dc 0 pwl(0 0 10n 0 10.1n 1m)\n") + STEP_CONTROL
+        probe, "vstep px xdut.g4 dc 0 pwl(0 0 10n 0 10.1n 1m)\n").replace(
+        ".param rfv=1e12\n", f".param rfv={rf_ohm!r}\n") + STEP_CONTROL
     fill = dict(header=corners.header(T27).rstrip(),
                 subckt=block.subckt(block.instances(design)).rstrip(),
                 environment=bias_study.environment())
@@ -244,8 +248,9 @@ def loop_decks(design) -> tuple[str, str]:
 @pytest.fixture(scope="module")
 def loop_runs(design, tmp_path_factory):
     tmp = tmp_path_factory.mktemp("loop")
-    ac, step = loop_decks(design)
-    ngspice(ac, tmp / "ac")
+    ac, _ = loop_decks(design)
+    rf = read_figures(ngspice(ac, tmp / "ac"), ["loop_rf_ohm"])["loop_rf_ohm"]
+    _, step = loop_decks(design, rf)
     f, T = lp.loop_gain(read_wrdata(tmp / "ac" / "run1.txt"),
                         read_wrdata(tmp / "ac" / "run2.txt"), "px", "vprobe")
     ngspice(step, tmp / "tran")

@@ -219,6 +219,22 @@ def test_iip3_failures():
         st.iip3(*silent, TT)
 
 
+@pytest.mark.parametrize("drift_mv, ok", [(9.9, True), (10.1, False)])
+def test_the_twotone_drift_check_reads_vdc(drift_mv, ok):
+    # the LNA's twotone bench reads the load behind its DC block and holds OUT's mean (vdc):
+    # OUT walks between the upper level's two windows only
+    t, vin, vout = twotone()
+    dc_only = record(TT, lambda i: 0.0,
+                     dc=lambda i, j: 0.8 + (drift_mv * 1e-3 if (i, j) == (1, 1) else 0))[2]
+    if ok:
+        r = st.iip3(t, vin, vout, TT, vdc=dc_only)
+        assert r.iip3_dbm == pytest.approx(-10.0, abs=1e-6)
+        assert r.levels[1].means[-1] - r.levels[1].means[-2] == pytest.approx(drift_mv * 1e-3)
+    else:
+        with pytest.raises(MeasureError, match="not settled"):
+            st.iip3(t, vin, vout, TT, vdc=dc_only)
+
+
 @pytest.mark.parametrize("db_off, ok", [(0.049, True), (0.051, False)])
 def test_input_level_just_past_its_tolerance(db_off, ok):
     t, vin, vout = record(STEPS, gain_of(COMP))

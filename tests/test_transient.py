@@ -320,3 +320,70 @@ def test_the_gain_at_the_reported_ip1db_is_1_db_down(committed, tmp_path):
     # gains, the same circuit at -40 dBm, agree within 0.05 dB.
     assert g0 - g1 == pytest.approx(1.0, abs=0.15)
     assert g0 == pytest.approx(f["p1db_gain_db"], abs=0.05)
+
+
+# ---- the twotone bench's schedule and the distance of its levels under P1dB -------------------
+
+TT2 = transient.TWOTONE
+TIMING = ("settle >=", "the compared windows' starts", "every window whole periods")
+
+
+def _timing(s):
+    return {r: ok for r, _, _, ok in settling.rules(s, TAU) if r.startswith(TIMING)}
+
+
+def test_the_twotone_schedule_holds_the_timing_rules():
+    per_ns = 1e9 / TT2.grid_hz
+    print(f"twotone_settle = {TT2.settle} periods of {per_ns:g} ns (hand ceil(5 x {TAU:g} / "
+          f"{per_ns:g}) = {math.ceil(5 * TAU / per_ns)})")
+    assert all(_timing(TT2).values()) and len(_timing(TT2)) == 3
+    assert TT2.settle == math.ceil(5 * TAU / per_ns) and TT2.spacing * per_ns >= TAU
+    # both IM3 products on the grid too, so the window is coherent for all four lines
+    f1, f2 = TT2.tones
+    for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1):
+        assert abs(f / TT2.grid_hz - round(f / TT2.grid_hz)) < 1e-9
+    assert TT2.levels_dbm[1] - TT2.levels_dbm[0] == 5.0
+
+
+@pytest.mark.parametrize("change, rule", [({"settle": TT2.settle - 1}, "settle >="),
+                                          ({"window": 1}, "the compared windows' starts")])
+def test_a_twotone_schedule_one_period_short_fails(change, rule):
+    bad = [r for r, ok in _timing(dataclasses.replace(TT2, **change)).items() if not ok]
+    assert len(bad) == 1 and bad[0].startswith(rule), bad
+
+
+def _values(tmp_path, rows):
+    f = tmp_path / "values.csv"
+    f.write_text("row,where,value,unit,netlist\n"
+                 + "".join(f"{r},{w},{v},dBm,schematic\n" for r, w, v in rows))
+    return f
+
+
+@pytest.mark.parametrize("margin, ok", [(10.01, True), (9.99, False)])
+def test_twotone_levels_just_past_ten_db(tmp_path, margin, ok, capsys):
+    up = TT2.levels_dbm[-1]
+    f = _values(tmp_path, [("p1db", "tt temp=27", up + 15), ("p1db_mc", "tt sample 3", up + margin),
+                           ("gain", "tt temp=27", -99)])
+    assert transient.levels_report(str(f)) == (0 if ok else 1)
+    out = capsys.readouterr().out
+    assert f"twotone_below_p1db_db = {margin:.4g}" in out and "tt sample 3" in out
+    assert out.rstrip().endswith("PASS" if ok else "FAIL")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_twotone_levels_takes_the_least_in_either_order(tmp_path, order):
+    up = TT2.levels_dbm[-1]
+    rows = [("p1db", "tt temp=27", up + 12), ("p1db", "ss_rl temp=85", up + 11)]
+    m = transient.twotone_margins(str(_values(tmp_path, rows[::-1] if order else rows)))
+    assert min(m, key=lambda x: x[3])[1] == "ss_rl temp=85"
+
+
+def test_twotone_levels_missing_or_garbled_fails(tmp_path):
+    assert transient.levels_report(str(tmp_path / "none.csv")) == 1
+    with pytest.raises(MeasureError, match="not a number"):
+        transient.twotone_margins(str(_values(tmp_path, [("p1db", "tt temp=27", "n/a")])))
+    with pytest.raises(MeasureError, match="no p1db"):
+        transient.twotone_margins(str(_values(tmp_path, [("gain", "tt temp=27", 16.0)])))
+    (tmp_path / "h.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(MeasureError, match="no header"):
+        transient.twotone_margins(str(tmp_path / "h.csv"))

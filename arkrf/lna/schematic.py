@@ -1,6 +1,6 @@
 """Write the LNA's xschem views from the block's instances (arkrf.lna.block, sized by
 arkrf.lna.sizing): the cell xschem/lna.sch with its symbol xschem/lna.sym; its benches in
-xschem/benches/, one a measurement: sp, noise, p1db, settle and loop; and the noise bench's
+xschem/benches/, one a measurement: sp, noise, p1db, twotone, settle, startup and loop; and the noise bench's
 disabled copy (architecture 2.4): the cell lna_cgonly (xschem/benches/lna_cgonly.sch and .sym,
 arkrf.lna.block.cgonly) in its bench noise_cgonly.
 
@@ -19,7 +19,7 @@ import textwrap
 from pathlib import Path
 
 from arkrf import xschem
-from arkrf.lna import block, sheet, sizing, transient
+from arkrf.lna import block, sheet, sizing, startup, transient
 from arkrf.lna.devices import Fet, Mim, Res
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -136,13 +136,14 @@ def write_symbol(path: Path = SYMBOL, name: str = "lna") -> Path:
 # ---- benches ----------------------------------------------------------------------------
 
 def _environment(s: xschem.Schematic, b: sizing.Bench, drive1: bool | None,
-                 dut: str = "lna.sym") -> None:
+                 dut: str = "lna.sym", vdd: str = "{vdd}") -> None:
     """Architecture 2.4's off-chip parts: a 50 ohm source (noiseless), 33 pF, the 22 nH shunt
     with its loss (Q 40 at 1 GHz) and self-resonance (3 GHz), a 33 pF DC block into a
     noiseless 50 ohm load; VDD ideal.  Port 1 is p1, port 2 p2, each behind its 50 ohm; port
     1's source vs1 has ac 1 only where drive1 (port 2's is altered to ac 1 by the sp bench);
-    drive1 None leaves s1 to the bench's code (a transient's tone).  dut: the cell's symbol."""
-    s.component("devices/vsource.sym", "vdd", {"p": "VDD", "m": "0"}, {"value": "{vdd}"})
+    drive1 None leaves s1 to the bench's code (a transient's tone).  dut: the cell's symbol;
+    vdd: VDD's value (the startup bench's ramp)."""
+    s.component("devices/vsource.sym", "vdd", {"p": "VDD", "m": "0"}, {"value": vdd})
     if drive1 is not None:
         s.component("devices/vsource.sym", "vs1", {"p": "s1", "m": "0"},
                     {"value": "dc 0 ac 1" if drive1 else "dc 0 ac 0"})
@@ -201,21 +202,33 @@ echo "vlp_v = $&vlp"
 
 LOOP_CODE = """\
 * loop bench: the DC loop's gain, broken at RF by a Tian probe (arkrf/measure/loop.py)
-* The block's RF carries no net current: a copy of the kit resistor at RF's voltage
-* (erep, xrfrep) gives RF's current, and fcan returns it from g4 to lp.  The loop closes
-* instead through a second copy, xrfb, from lp to px, and the probe from px to g4.  Both
-* copies are RF's own device at the same point, so DC and AC are the block's.
+* The block's RF carries no net current: a resistor at RF's voltage (erep, rrep) gives RF's
+* current, and fcan returns it from g4 to lp.  The loop closes instead through a second
+* resistor, rfb, from lp to px, and the probe from px to g4.  Both are bench resistors of RF's
+* own resistance, measured first in this run: copies of the kit device would carry their own
+* mismatch draw, about 1 % off RF's, and the part of RF's current left uncancelled closes a
+* second loop around the probe (in 6 of 30 samples its low-frequency gain read reversed).
+.param rfv=1e12
 erep ra 0 xdut.lp xdut.g4 1
-xrfrep ra rb 0 {rf}
+rrep ra rb {rfv}
 vrep rb 0 0
 fcan xdut.g4 xdut.lp vrep 1
-xrfb xdut.lp px 0 {rf}
+rfb xdut.lp px {rfv}
 vprobe px xdut.g4 dc 0 ac 1
 iprobe 0 px dc 0 ac 0
+itest 0 xdut.g4 dc 0
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* RF's resistance (ohm): 1 uA into g4, whose only DC path is RF, with the bench's resistors
+* open; then the run again (reset keeps the sample's mismatch) with them at that value
+alter itest dc = 1e-6
+op
+let rmeas = (v(xdut.g4) - v(xdut.lp))/1e-6
+echo "loop_rf_ohm = $&rmeas"
+alterparam rfv = $&rmeas
+reset
 save v(out) v(px) i(vprobe) i(vrep)
 op
 * OUT's level (V) at the probe's operating point, the block's own
@@ -296,6 +309,21 @@ def p1db_code() -> str:
         tran=s.tran())
 
 
+def twotone_code() -> str:
+    s = transient.TWOTONE
+    f1, f2 = (f / 1e6 for f in s.tones)
+    return TRAN_CODE.format(
+        what=(f"twotone bench: tones at {f1:g} and {f2:g} MHz from s1 (the source's open-circuit "
+              "voltage), two levels (architecture 2.4); arkrf.lna.transient twotone prints "
+              "iip3_dbm, the IM3 slopes and OUT's mean (post)"),
+        stimulus=s.stimulus(transient.VIN),
+        counts=(f"levels {', '.join(f'{x:g}' for x in s.levels_dbm)} dBm a tone; each "
+                f"{s.level_periods} periods of {1e9 / s.grid_hz:g} ns: settle {s.settle}, then "
+                f"windows of {s.window} whose starts are {s.spacing} apart "
+                "(arkrf/lna/transient.py: 5 and 1 time constants)"),
+        tran=s.tran())
+
+
 def settle_code() -> str:
     return TRAN_CODE.format(
         what=("settle bench: the tone at 1 GHz steps from the p1db bench's first level to its "
@@ -321,17 +349,17 @@ def loop_code(d: sizing.Design) -> str:
     """The loop bench's code block: the probe at RF and its two AC runs."""
     runs = two_runs("dec 40 1e3 1e10", ("run1.txt", "run2.txt"), "v(px) i(vprobe)", "vprobe",
                     "iprobe")
-    return LOOP_CODE.replace("{rf}", _res_copy(d.rf)).replace("{runs}", runs)
+    return LOOP_CODE.replace("{runs}", runs)
 
 
 
 def bench(about: str, code_name: str, code: str, drive1: bool | None, dut: str = "lna.sym",
-          b: sizing.Bench = sizing.Bench()) -> xschem.Schematic:
+          b: sizing.Bench = sizing.Bench(), vdd: str = "{vdd}") -> xschem.Schematic:
     """One bench's sheet: architecture 2.4's environment around the cell, and its code."""
     s = xschem.Schematic()
     s.text(GENERATED)
     s.text(about)
-    _environment(s, b, drive1, dut)
+    _environment(s, b, drive1, dut, vdd)
     s.code(code_name, code)
     return s
 
@@ -353,6 +381,9 @@ def benches(d: sizing.Design) -> dict[str, xschem.Schematic]:
         "p1db": ("p1db: input P1dB at 1 GHz from one stepped single-tone transient, coherent FFT "
                  "(architecture 2.4, DR-18, DR-24).  signoff runs it; arkrf.lna.transient p1db "
                  "prints the figures.", "p1db", p1db_code(), None),
+        "twotone": ("twotone: IIP3 from one two-tone transient at two levels, coherent FFT "
+                    "(architecture 2.4).  signoff runs it; arkrf.lna.transient twotone prints "
+                    "the figures.", "twotone", twotone_code(), None),
         "settle": ("settle: OUT's mean after a step of the tone's level, whose time constant sets "
                    "the p1db bench's counts (DR-18, DR-24); the settling study runs it "
                    "(arkrf.lna.settling).", "settle", settle_code(), None),
@@ -361,6 +392,11 @@ def benches(d: sizing.Design) -> dict[str, xschem.Schematic]:
                  "only loads IN.", "loop", loop_code(d), False),
     }
     out = {name: bench(*row) for name, row in table.items()}
+    out["startup"] = bench(
+        "startup: VDD ramped from 0, slow and fast; every bias reference's current, the main "
+        "branch's and OUT's level once settled, over the operating point's (architecture 2.1, "
+        "2.4, DR-11, DR-19).  signoff runs it; arkrf.lna.startup prints iref_ratio and each "
+        "ratio.", "startup", startup.code(), False, vdd=startup.VDD_VALUE)
     out["noise_cgonly"] = bench(
         "noise_cgonly: the noise bench's disabled run on the LNA's disabled copy (lna_cgonly): "
         "M1's noise reaches OUT through the common-gate path alone while X is loaded as in the "

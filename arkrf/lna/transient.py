@@ -1,8 +1,12 @@
-"""The LNA's transient benches: the schedules of the p1db and settle benches, and the posts
-that read their records (signoff's post for p1db, the settling study's for settle).
+"""The LNA's transient benches: the schedules of the p1db, twotone and settle benches, and the
+posts that read their records (signoff's posts for p1db and twotone, the settling study's for
+settle).
 
     python3 -m arkrf.lna.transient p1db RUNDIR     # ip1db_dbm, each level's gain, OUT, IDD
+    python3 -m arkrf.lna.transient twotone RUNDIR  # iip3_dbm at both levels, IM3 slopes, OUT
     python3 -m arkrf.lna.transient settle RUNDIR   # tau and the 10 mV settling of OUT's mean
+    python3 -m arkrf.lna.transient levels VALUES   # the twotone levels against each P1dB that
+                                                   # signoff measured (its spec/values.csv)
 
 Both benches drive the 50 ohm source's open-circuit node s1 with one tone at 1 GHz whose
 level steps at whole periods; every count is a count of grid periods (1 ns) and points, never
@@ -41,6 +45,25 @@ P1DB = st.Steps(tones=(TONE_HZ,), levels_dbm=LEVELS_DBM, grid_hz=TONE_HZ,
                 settle=math.ceil(SETTLE_TAUS * TAU_MAX_NS), window=WINDOW, windows=2,
                 gap=math.ceil(TAU_MAX_NS) - WINDOW, points=POINTS)
 
+# The twotone bench (architecture 2.4): two tones 20 MHz apart around 1 GHz, each a whole
+# multiple of a 10 MHz grid, so that a window of whole grid periods holds whole periods of both
+# tones and of both IM3 products (0.97 and 1.03 GHz): the FFT is coherent.  The beat, 20 MHz,
+# lies above the DC loop's crossover (5.8 MHz at most), so the loop does not follow it.
+# Levels per tone: the upper 18.5 dB under the least IP1dB of the 15 points on the schematic
+# (-11.49 dBm, tt/85 C, signoff at eb851be), to leave room for mismatch and extraction over the
+# 10 dB that the measurement asks (`levels` holds it against every P1dB signoff measured); the
+# lower 5 dB under it confirms the 3:1 slope.  In a trial at tt 27 C the slope read 3.03, 3.10
+# and 3.36 dB/dB from the levels -38/-33, -33/-28 and -28/-23 dBm: the higher pair already
+# holds fifth-order terms.  Counts in grid periods (100 ns): settle >= 5 time constants,
+# windows of 2 (200 ns), whose starts lie >= 1 time constant apart.
+TWOTONE_HZ = (0.99e9, 1.01e9)
+TWOTONE_GRID_HZ = 1e7
+TWOTONE_LEVELS_DBM = (-35.0, -30.0)
+_TT_TAU = TAU_MAX_NS * 1e-9 * TWOTONE_GRID_HZ          # the time constant in grid periods
+TWOTONE = st.Steps(tones=TWOTONE_HZ, levels_dbm=TWOTONE_LEVELS_DBM, grid_hz=TWOTONE_GRID_HZ,
+                   settle=math.ceil(SETTLE_TAUS * _TT_TAU), window=2, windows=2,
+                   gap=max(0, math.ceil(_TT_TAU) - 2), points=POINTS)
+
 # The settle bench: the first level for STEP_AT periods, then the top level for SETTLE_RUN
 # periods (more than 10 of the slowest time constant, so the fit's end is settled); the fit
 # starts SKIP periods after the step, past the coupling capacitors' fast part.
@@ -78,6 +101,69 @@ def p1db_args(tran: Path) -> list[str]:
             "--gap", str(s.gap), "--points", str(s.points)]
 
 
+def twotone_args(tran: Path) -> list[str]:
+    """arkrf.measure twotone's arguments for the twotone bench's record: IM3 read at the load
+    behind its DC block, the drift check on OUT's own level."""
+    s = TWOTONE
+    return ["twotone", str(tran), "--vin", VIN, "--vout", VLOAD, "--vdc", VOUT,
+            "--source", "open", "--tones", *(f"{f:.12g}" for f in s.tones),
+            "--grid", f"{s.grid_hz:.12g}", "--levels", *(f"{x:g}" for x in s.levels_dbm),
+            "--settle", str(s.settle), "--window", str(s.window), "--windows", str(s.windows),
+            "--gap", str(s.gap), "--points", str(s.points)]
+
+
+P1DB_ROWS = ("p1db", "p1db_mc")     # the rows of signoff's values that hold p1db.ip1db_dbm
+
+
+def twotone_margins(values_csv: str, rows: tuple[str, ...] = P1DB_ROWS) -> list[tuple]:
+    """(row, where, IP1dB, margin) for every P1dB that signoff measured (its spec/values.csv),
+    the margin being how far the twotone bench's upper level lies under it, in dB.  A missing
+    file, no P1dB row, or a value that is not a number is an error."""
+    import csv
+    import io
+    try:
+        text = Path(values_csv).read_text()
+    except OSError as e:
+        raise st.MeasureError(f"{values_csv}: {e.strerror}") from None
+    reader = csv.DictReader(io.StringIO(text))
+    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise st.MeasureError(f"{values_csv}: no header row,where,value")
+    out = []
+    for r in reader:
+        if r["row"] not in rows:
+            continue
+        try:
+            v = float(r["value"])
+        except (TypeError, ValueError):
+            raise st.MeasureError(f"{values_csv}: {r['row']} at {r['where']}: value "
+                                  f"{r['value']!r} is not a number") from None
+        if not math.isfinite(v):
+            raise st.MeasureError(f"{values_csv}: {r['row']} at {r['where']}: value {v}")
+        out.append((r["row"], r["where"], v, v - TWOTONE.levels_dbm[-1]))
+    if not out:
+        raise st.MeasureError(f"{values_csv}: no {' or '.join(rows)} value: run signoff first")
+    return out
+
+
+def levels_report(values_csv: str) -> int:
+    """Print each P1dB's margin over the twotone bench's upper level; exit 1 when one is under
+    st.TWOTONE_BELOW_P1DB (the twotone bench then extrapolated from too high a level)."""
+    try:
+        m = twotone_margins(values_csv)
+    except st.MeasureError as e:
+        print(f"arkrf.lna.transient levels: {e}", file=sys.stderr)
+        return 1
+    least = min(m, key=lambda x: x[3])
+    short = [x for x in m if x[3] < st.TWOTONE_BELOW_P1DB]
+    for row, where, v, margin in short:
+        print(f"miss: {row} at {where}: IP1dB {v:g} dBm, the twotone upper level "
+              f"{TWOTONE.levels_dbm[-1]:g} dBm only {margin:.2f} dB under it")
+    print(f"twotone_below_p1db_db = {least[3]:.4g}  ({least[0]} at {least[1]}; "
+          f"{len(m)} values, at least {st.TWOTONE_BELOW_P1DB:g} dB asked)")
+    print("TWOTONE LEVELS " + ("FAIL" if short else "PASS"))
+    return 1 if short else 0
+
+
 def settle_figures(tran: Path) -> dict[str, float]:
     t = read_wrdata(tran)
     r = st.settling(t.x, t[f"v({VOUT})"], TONE_HZ, STEP_AT, SKIP)
@@ -88,12 +174,17 @@ def settle_figures(tran: Path) -> dict[str, float]:
 
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
-    if len(argv) != 2 or argv[0] not in ("p1db", "settle"):
-        print("usage: python3 -m arkrf.lna.transient p1db|settle RUNDIR", file=sys.stderr)
+    if len(argv) != 2 or argv[0] not in ("p1db", "twotone", "settle", "levels"):
+        print("usage: python3 -m arkrf.lna.transient p1db|twotone|settle RUNDIR\n"
+              "       python3 -m arkrf.lna.transient levels VALUES_CSV", file=sys.stderr)
         return 2
     kind, rundir = argv[0], Path(argv[1])
+    if kind == "levels":
+        return levels_report(argv[1])
     if kind == "p1db":
         return measure_cli.main(p1db_args(rundir / "tran.txt"))
+    if kind == "twotone":
+        return measure_cli.main(twotone_args(rundir / "tran.txt"))
     return measure_cli.report("arkrf.lna.transient settle",
                               lambda: settle_figures(rundir / "tran.txt"))
 

@@ -101,7 +101,8 @@ def figures_p1db(a) -> dict[str, float]:
 
 def figures_twotone(a) -> dict[str, float]:
     t = read_wrdata(a.tran)
-    r = st.iip3(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source, a.ip1db)
+    vdc = t[f"v({a.vdc})"] if a.vdc else None
+    r = st.iip3(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source, a.ip1db, vdc)
     return {"iip3_dbm": r.iip3_dbm, "iip3_lower_dbm": r.iip3_lower_dbm,
             "im3_slope_low": r.slopes[0], "im3_slope_high": r.slopes[1], **_means(r.levels)}
 
@@ -155,13 +156,13 @@ def parser() -> argparse.ArgumentParser:
         p.add_argument("--windows", type=int, required=True)
         p.add_argument("--points", type=int, required=True)
         p.add_argument("--gap", type=int, default=0, help="grid periods between windows")
+        p.add_argument("--vdc", metavar="NODE",
+                       help="the node whose mean the drift check holds (default --vout)")
         if kind == "twotone":
             p.add_argument("--ip1db", type=float, default=None)
         else:
             p.add_argument("--idd", metavar="VNAME",
                            help="the supply's source: IDD at each level, from -i(VNAME)")
-            p.add_argument("--vdc", metavar="NODE",
-                           help="the node whose mean the drift check holds (default --vout)")
         p.set_defaults(run=fn)
     p = sub.add_parser("loop", help="phase margin and unity-gain frequency from a Tian probe's "
                        "two AC runs (arkrf.measure.loop)")

@@ -246,12 +246,13 @@ class IIP3:
 
 
 def iip3(t, vin, vout, steps: Steps, source: str = "open",
-         ip1db_dbm: float | None = None) -> IIP3:
+         ip1db_dbm: float | None = None, vdc=None) -> IIP3:
     """Input third-order intercept from one two-tone record at two levels.  Each IM3 product
     (2f1-f2 beside f1, 2f2-f1 beside f2) gives Pin + (P_fund - P_im3)/2 at its own tone; the
     least of the two is the figure.  The IM3 products must rise 3 dB/dB (within SLOPE_TOL)
     from the lower level to the upper, and, with ip1db_dbm, the upper level must sit at least
-    TWOTONE_BELOW_P1DB under it."""
+    TWOTONE_BELOW_P1DB under it.  vdc: the record whose window means the drift check holds
+    (OUT's DC-coupled level where vout is behind a DC block), else vout's."""
     if len(steps.tones) != 2:
         raise MeasureError(f"IIP3 takes two tones, the schedule has {len(steps.tones)}")
     if len(steps.levels_dbm) != 2 or steps.levels_dbm[1] - steps.levels_dbm[0] < 1.0:
@@ -262,7 +263,7 @@ def iip3(t, vin, vout, steps: Steps, source: str = "open",
     im_lo, im_hi = 2 * f1 - f2, 2 * f2 - f1
     if im_lo <= 0:
         raise MeasureError(f"2f1 - f2 = {im_lo:g} Hz: the tones are too far apart")
-    lv = read_levels(t, vin, vout, steps, (f1, f2, im_lo, im_hi), source)
+    lv = read_levels(t, vin, vout, steps, (f1, f2, im_lo, im_hi), source, vdc=vdc)
     if ip1db_dbm is not None and ip1db_dbm - steps.levels_dbm[1] < TWOTONE_BELOW_P1DB:
         raise MeasureError(f"the upper two-tone level ({steps.levels_dbm[1]:g} dBm) is less than "
                            f"{TWOTONE_BELOW_P1DB:g} dB below P1dB ({ip1db_dbm:g} dBm)")
