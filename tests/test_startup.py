@@ -19,8 +19,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from arkrf import xschem
 from arkrf.lna import benchrun, corners, startup, startup_study
 from arkrf.measure import MeasureError, read_figures, read_wrdata
+from patching import patched_copy
 
 ROOT = Path(__file__).resolve().parents[1]
 LIVE = {w.name: (1e-4 if w.unit == "A" else 0.8) for w in startup.WATCH}
@@ -176,18 +178,16 @@ def test_the_operating_point_is_the_sp_bench_s(tmp_path):
 
 
 def test_the_fault_patch_applies_and_removes_the_start_up(tmp_path):
-    if shutil.which("patch") is None:
-        pytest.fail("patch is not on PATH: the planted fault cannot be applied")
-    (tmp_path / "xschem").mkdir()
-    shutil.copy(ROOT / "xschem" / "lna.sch", tmp_path / "xschem" / "lna.sch")
-    patch = ROOT / "tests" / "cases" / "faults" / "reference_held_dead.patch"
-    assert "deliberate test bug" in patch.read_text().splitlines()[0].lower()
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
-    text = (tmp_path / "xschem" / "lna.sch").read_text()
+    copy = patched_copy(tmp_path, ROOT / "tests" / "cases" / "faults" /
+                        "reference_held_dead.patch")
+    text = (copy / "xschem" / "lna.sch").read_text()
     for name in startup_study.START_UP:
         assert f"name={name} " not in text
     assert "lab=st}" not in text
     assert "name=RDEAD W=0.35 L=175" in text and "lab=nref}" in text
+    # xschem netlists the patched sheet: no net is left undriven
+    net = xschem.netlist(copy / "xschem" / "lna.sch", tmp_path / "net", top_subckt=True)
+    assert "XRDEAD VSS nref VSS" in net.read_text()
 
 
 def test_the_study_s_copy_removes_exactly_the_start_up():
