@@ -9,10 +9,10 @@ This release so far holds the multi-finger RF transistor with gate straps, dummi
 own tap, the guard ring it sits in, the measurement code that the LNA's benches use
 (`arkrf/measure/`, checked against hand cases), the LNA's sizing from device data with its
 studies (`arkrf/lna/`, `docs/studies/`), and the LNA's schematic in xschem with its on-chip
-bias, DC loop and four signed-off benches (sp, noise, p1db and loop), signed off at schematic
-level over the 15 points as far as it is built, with the project's own cancel check. The
-LNA's other benches (twotone, startup), its layout and the other primitives are open items
-(`signoff/pending`, printed by `make test`).
+bias, DC loop and the six benches of its specification (sp, noise, p1db, twotone, startup and
+loop), signed off at schematic level over the 15 points and 30 mismatch samples as far as it
+is built, with the project's own cancel check. The LNA's layout and the other primitives are
+open items (`signoff/pending`, printed by `make test`).
 
 ## Specification
 
@@ -47,15 +47,17 @@ primitive by more than a tenth fails and has to be argued here.
 | s11 | greatest S11, 500 to 1700 MHz | <= -8 dB |
 | p1db | input P1dB at 1 GHz | >= -10 dBm |
 | idd | quiescent supply current | <= 25 mA |
-| startup | bias reference current after a VDD ramp, over its operating-point value | >= 0.9 |
-
+| startup | the least, over every bias reference, the main branch, M4 and OUT and over a slow and a fast VDD ramp from 0, of the settled value over its operating-point value | >= 0.9 |
 | loop_pm (the project's) | phase margin of the DC loop, broken at Rf (DR-19) | >= 45 deg |
 | loop_gain (the project's) | the DC loop's gain at 1 kHz: a railed loop keeps a fine margin | >= 20 dB |
+| loop_pm_mc, loop_gain_mc, startup_mc (the project's) | the same over the 30 mismatch samples (DR-26) | as above |
 | cancel (the project's check, `make cancel`) | M1's noise at the load, noise bench over its disabled run, at 1 GHz (DR-25) | <= -12 dB |
 
 Each at every corner (tt, ss_rh, ss_rl, ff_rl, ff_rh) and at -40, 27 and 85 C after
 extraction, and gain, nf, s11 and idd under 30 mismatch samples; stretch rows for NF 2.5 dB,
-IIP3 0 dBm, area 0.1 mm2, NF over the band, stability and the 16.5 dB gain window. Until the
+IIP3 0 dBm, area 0.1 mm2, NF over the band, stability and the 16.5 dB gain window, and the
+project's stretch row p1db_mc, the p1db row over the same 30 samples, printed so that the
+spread mismatch adds to it is known before layout. Until the
 layout exists, signoff holds each row to the schematic (its `ROW/schematic` item); every row
 is open in `signoff/pending` until it holds after extraction. The cancel check exists on the
 schematic alone (its disabled run has no extracted twin), at the 15 points; it treats
@@ -177,10 +179,38 @@ off-chip parts of architecture 2.4 around the cell in each:
   mean settles with one time constant, 73.6 to 165.8 ns over the 15 points (tt 27 C 102.0
   ns; slowest ss_rh/-40 C), so the p1db bench settles each level 5 x 165.9 ns and compares
   windows 166 ns apart (DR-24; `docs/studies/settling.md`, `make settling` at commit eb851be).
-- `loop`: the DC loop broken at Rf by a Tian probe. The block's Rf is left in place: a copy of
-  the kit resistor at Rf's voltage gives Rf's current and a controlled source returns it, and
-  the loop closes through a second copy in series with the probe. `arkrf.measure loop` gives
-  loop_pm_deg, loop_ugf_hz and loop_dc_gain_db.
+- `twotone`: one transient, tones at 990 and 1010 MHz (a 10 MHz grid, so both tones and both
+  IM3 products are whole periods of each 200 ns window), -35 then -30 dBm a tone, each level
+  settled 900 ns (5 of the slowest 165.9 ns time constant) and read in two windows 200 ns
+  apart; `arkrf.lna.transient twotone` gives iip3_dbm from the upper level and the worse IM3
+  product, the same from the lower level and both IM3 slopes, and fails a slope more than
+  0.5 dB/dB off 3 or an OUT that moved more than 10 mV between two windows. The upper level's
+  distance under each point's and sample's P1dB (at least 10 dB) is held after the run by
+  `make twotone-levels`, since the post cannot read the p1db bench's figure of its point:
+  18.5 dB at least (tt/85 C).
+- `startup`: the operating point with VDD at its dc value, as the sp bench finds it, then VDD
+  ramped from 0 with every node at 0 V (`uic`) in 100 us and in 10 ns, each held 10 us;
+  `arkrf.lna.startup` divides each watched value once settled by its operating-point value:
+  the beta reference (MN2), each feed's replica (VB1's M1R, VB2's M2R, VC's M3C), the loop
+  amplifier's tail, the loop's target vref, M1, the main branch (M2), M4 and OUT, and prints
+  each ratio by name (startup_slow_beta ...) and iref_ratio, their least (DR-11, DR-19). A
+  value still moving over the last 5 us prints no ratio; it fails the run unless a settled
+  ratio already lies under the row's 0.9. The planted `reference_held_dead` (the start-up
+  MS1-MS3 removed, nref held at VSS through 1 Mohm) fails the startup row. Without the
+  start-up alone the reference stays at zero at all 15 points in both ramps
+  (`docs/studies/startup.md`, `make startup-study`): it needs the start-up it has.
+- `loop`: the DC loop broken at Rf by a Tian probe. The block's Rf is left in place: a bench
+  resistor at Rf's voltage gives Rf's current and a controlled source returns it, and the loop
+  closes through a second bench resistor in series with the probe; both take Rf's resistance
+  measured first in the same run (1 uA into g4, whose only DC path is Rf). `arkrf.measure
+  loop` gives loop_pm_deg, loop_ugf_hz and loop_dc_gain_db. Copies of the kit resistor, used
+  before, carry their own mismatch draw: under mismatch the part of Rf's current they left
+  uncancelled closed a second loop around the probe, and 6 of 30 samples read the
+  low-frequency loop gain reversed (phase margin 0.25 deg at worst, `signoff run
+  signoff/lna.toml` on the work of commit 1bbf6b5 before this change), though the same
+  samples' startup and p1db transients settled (a `signoff run signoff/lna.toml` on the
+  working tree before commit 1bbf6b5, which holds the change); with Rf's own resistance
+  sample 9 reads 79.8 deg, and the 15 points read as before.
 - `noise_cgonly` (the cancel check's, not signoff's): the noise bench's disabled run
   (architecture 2.4, DR-21) on `xschem/benches/lna_cgonly.sch`, a copy of the cell written by
   the same code (`arkrf.lna.block.cgonly`) in which CC2's far end drives a dummy of M2 biased
@@ -194,10 +224,11 @@ The cancel check (`arkrf/lna/cancel.py`, `make cancel`, run by `make test`) runs
 disabled), cancel_k, nf_1g_db, nf_1g_nocancel_db and nf_1g_cgonly_db at each; its last line
 is CANCEL PASS, OPEN or FAIL.
 
-From `signoff run signoff/lna.toml` at commit fe828e8 (SIGNOFF OPEN: lock and faults pass,
-every spec item is open with a reason in `signoff/pending`) and `make cancel` at the same
-commit, on the schematic, worst of the 15 points (5 corners at -40, 27 and 85 C) and of 30
-mismatch samples at tt 27 C:
+From `signoff run signoff/lna.toml` at commit 1bbf6b5 (lock and faults passed; the spec check
+failed only for want of the open items of its new rows, which the commits after it add to
+`signoff/pending`) and `make cancel` at commit fe828e8 (the cancel rows; `make
+test` re-runs it and holds each figure within 0.1 dB), on the schematic, worst of the 15
+points (5 corners at -40, 27 and 85 C) and of 30 mismatch samples at tt 27 C:
 
 | row | limit | worst on the schematic | where | status |
 |---|---|---|---|---|
@@ -206,15 +237,19 @@ mismatch samples at tt 27 C:
 | s11 | <= -8 dB | -10.60 dB | ff_rh, 85 C | met |
 | p1db | >= -10 dBm | -11.49 dBm | tt, 85 C | missed at 10 of 15 points: met at the five -40 C points (best -9.09 dBm, ff_rl/-40 C); -10.62 dBm at tt 27 C; the 85 C points -11.07 to -11.49 dBm |
 | idd | <= 25 mA | 19.21 mA | ff_rl, 85 C | met |
+| startup | >= 0.9 | 0.9999 | ff_rl, -40 C (VB2's feed, fast ramp) | met |
+| loop_pm | >= 45 deg | 79.2 deg | ss_rh, 27 C | met |
+| loop_gain | >= 20 dB | 31.9 dB | ff_rl, 85 C | met |
 | gain_mc, nf_mc, s11_mc, idd_mc | as above | 15.71 dB, 2.40 dB, -11.26 dB, 14.64 mA | tt 27 C samples | met |
+| loop_pm_mc, loop_gain_mc, startup_mc | as above | 79.7 deg, 36.1 dB, 0.99997 | tt 27 C samples | met |
+| p1db_mc (stretch, printed) | >= -10 dBm | -11.25 dBm | tt 27 C sample 24 | missed in all 30 samples: -11.25 to -10.15 dBm, mean -10.63, sigma 0.31 dB |
 | nf_stretch (stretch) | <= 2.5 dB | 3.02 dB | ff_rl, 85 C | missed at 7 of 15 points |
 | nf_band (stretch) | <= 3.5 dB | 3.58 dB | ff_rl, 85 C | missed at 1 of 15 points |
 | stability (stretch) | mu >= 1 | 1.032 | ff_rl, -40 C | met |
 | gain_window (stretch) | <= 16.5 dB | 17.06 dB | ff_rh, 27 C | missed at 7 of 15 points |
-| loop_pm | >= 45 deg | 79.2 deg | ss_rh, 27 C | met |
-| loop_gain | >= 20 dB | 31.9 dB | ff_rl, 85 C | met |
+| area (stretch) | <= 100,000 um2 | not measured: no layout yet | | open |
+| iip3 (stretch) | >= 0 dBm | 0.93 dBm | tt, 85 C | met; IIP3 11.6 to 19.1 dB above IP1dB (`docs/studies/linearity.md`) |
 | cancel (the project's check) | <= -12 dB | -6.53 dB | ss_rl, -40 C | missed at the 6 rl points (ss_rl and ff_rl at -40, 27 and 85 C) |
-| startup | | not built (startup bench) | | open |
 
 Before the p1db closure (the block as it was, the same benches at commit fc3a199,
 `docs/studies/p1db.md`): gain 14.76 dB at worst, NF 3.47 dB, IP1dB -15.35 dBm (met at 2 of
@@ -227,7 +262,11 @@ margin 79.9 deg at 5.80 MHz; NF 2.36 dB at 1 GHz and 2.90 dB at most over the ba
 0.721 (M2 0.394, R1 0.198, M4 0.064, M1 0.011, M3 0.007, bias and loop 0.038, the inductor's
 loss 0.009); cancel_db -14.52 dB, cancel_k 86.4 K (the paper quotes 180 K), NF 3.05 dB
 without cancellation and 7.27 dB through the common-gate path alone; IP1dB -10.62 dBm with a
-small-signal gain of 16.81 dB, so OP1dB = -10.62 + 16.81 - 1 = 5.2 dBm. Every point's figures
+small-signal gain of 16.81 dB, so OP1dB = -10.62 + 16.81 - 1 = 5.2 dBm; IIP3 +3.29 dBm
+(+3.46 dBm from the lower level, IM3 slopes 3.07 dB/dB), 13.9 dB above IP1dB against a
+cubic's 9.64 dB: at -12 dBm the gain has fallen 0.54 dB where a cubic with that IIP3 falls
+0.26 dB, so the compression near P1dB is of higher order (`docs/studies/linearity.md`); the
+startup ratios all 1.0000 within 1e-4. Every point's figures
 and architecture 3.4's budget line by line: `docs/studies/noise.md` (`make noise-study`),
 `docs/studies/p1db.md` and `docs/studies/settling.md`.
 
@@ -261,6 +300,11 @@ deliberate test bug), run by signoff's faults check on a copy:
   the nf row at 12 of 15 points, 3.80 dB at tt 27 C against the clean 2.36 dB: with the
   branch halved, M4, which carries it less the pull-up's current, nearly stops. The same
   patch fails the cancel check (`m2_half_width_cancel`).
+- `reference_held_dead` (the reference's start-up MS1-MS3 and its net removed from the sheet,
+  its nfet gate net nref held at VSS through a 1 Mohm res_high_po) fails the startup row: the
+  operating point still finds the live state, and after either ramp the reference reads
+  1e-10 to 1e-16 of it (tt at -40, 27 and 85 C in a trial `signoff sim` before commit
+  1bbf6b5).
 - `cancel_unbalanced` (R1 at 0.7 of its value, 2.85 x 1.815 um against 3.13 um: 0.7003 of it
   at tt 27 C) fails the cancel check; at tt 27 C cancel_db reads -5.74 dB, between the hand
   bounds -12.37 and -4.20 dB, 20 log10(0.3/0.7 -+ r0) with the clean block's own residual r0
@@ -278,10 +322,16 @@ Time on this machine (AMD EPYC, 8 cores):
 | one loop bench run (ngspice, tt 27 C) | 0.81 s, and 0.58 s for `arkrf.measure loop` (commit 477c47d) |
 | one noise bench run (ngspice, tt 27 C) | 0.32 to 0.37 s, and 0.24 to 0.29 s for `arkrf.measure noise` (3 and 2 runs, commit 2a607c9) |
 | one p1db bench run (ngspice, tt 27 C, 7.042 us simulated) | 61.0 s of one core (`make settling` at commit eb851be, docs/studies/settling.md) |
+| one twotone bench run (ngspice, tt 27 C, 2.6 us simulated) | 21.2 s of one core, and 1.0 s for its post (`arkrf.lna.benchrun` at commit 57f33a9) |
+| one startup bench run (ngspice, tt 27 C, op and two ramps) | 1.8 s of one core, and 0.2 s for its post (same) |
 | `python3 -m arkrf.lna.cancel --jobs 8` (30 noise runs) | 2.1 s (13.1 s of CPU; commit fe828e8) |
 | `signoff run signoff/lna.toml -j 8` (4 benches x 15 points, 2 benches x 30 samples, 4 faults) | spec 122 s and faults 47 s as signoff reports them (commit fe828e8) |
+| `signoff run signoff/lna.toml -j 8` (6 benches x 15 points, 5 benches x 30 samples, 5 faults) | 484 s wall, 3414 s of CPU (56.9 core-minutes); spec 430 s and faults 52 s as signoff reports them (commit 1bbf6b5) |
+| `taskset -c 0,1 signoff run signoff/lna.toml -j 2` (the same) | 1543 s wall (25.7 minutes on 2 cores, 51.4 core-minutes of `.ci/run`'s 180), 3055 s of CPU; spec 1472 s and faults 68 s (commit 57f33a9, the same benches and counts) |
 
-The p1db bench at 15 points takes 15.3 core-minutes on the schematic. Projected to the
+The whole LNA sign-off is timed with `time` around the command. Of its CPU, the p1db bench at
+15 points and 30 samples, 45 runs, takes about 45.8 core-minutes on the schematic (61.0 s each
+at tt 27 C), the twotone bench at 15 points about 5.3 (21.2 s each). Projected to the
 extracted netlist (docs/studies/settling.md, commit eb851be: MOS instances extracted over
 drawn, 397 against 23, from the 700 um primitive's extraction; and a timed short transient of
 the block drawn as that extraction would be), one run takes 1213 or 1241 s of CPU and 15
@@ -414,7 +464,7 @@ The two commands:
 
     make          # draw every primitive instance in Magic, then signoff
     make test     # draw, the own checks, signoff on every configuration and the open items,
-                  # pytest, the cancel check
+                  # the twotone levels against the run's P1dB, pytest, the cancel check
 
 Targets run one by one: `make layout`, `make pytest`, `make check`, `make signoff`, `make ft`,
 `make benches` (rewrite the ft decks from their template), `make timing`, `make measure-cases`
@@ -429,7 +479,11 @@ write `docs/studies/noise.md`), `make settling` (the settle bench at the 15 poin
 bench's counts and its timing; write `docs/studies/settling.md`; its projection of an
 extracted run reads the 700 um primitive's extraction that `signoff run
 signoff/primitives.toml` leaves in build/), `make allowance` (after `make signoff`: the
-extraction allowance, L(1 GHz) and L(1.7 GHz), from bench-only capacitors; prints only), and
+extraction allowance, L(1 GHz) and L(1.7 GHz), from bench-only capacitors; prints only),
+`make twotone-levels` (after `make signoff`: the twotone bench's upper level at least 10 dB
+under every P1dB the run measured), `make linearity` (after `make signoff`: IIP3 beside
+IP1dB and P1dB under mismatch, `docs/studies/linearity.md`), `make startup-study` (the
+startup bench with and without the reference's start-up, `docs/studies/startup.md`), and
 `python3 -m arkrf.lna.p1db_study expect | allowance | doc` (the p1db study: the tree's hand
 OP1dB, its allowance, and docs/studies/p1db.md from the run folders in build/p1db/runs/,
 each made on a copy with a design's patch as studies/p1db/README.md says). Every target that runs Python first makes the

@@ -15,8 +15,8 @@ a second review of the plan").
 | DR-3 | The NF formula counted the source at the run's temperature. | The measurement test: a resistive attenuator at -40, 27 and 85 C gives F = 1 + (L - 1) T/290. | answered: the measurement code takes F = 1 + inoise/(4 k 290 K Rs) with the source noiseless; `tests/test_measure_noise.py::test_attenuator_nf_at_each_temperature` runs a 6 dB T pad in ngspice at -40, 27 and 85 C and reads 5.3094, 6.1112 and 6.7027 dB against hand values of 5.3094, 6.1112 and 6.7027 dB (`make measure-cases`, commit 8b43c42; tolerance 0.05 dB; counting the source at the run's temperature would be off by more than 0.1 dB at -40 and 85 C, which the test also asserts). The noise bench (xschem/benches/noise.sch) sets `noisy=0` on its source and its load, and its NF at tt 27 C lies within 0.031 dB of the sizing's network, which counts the source at 290 K (`signoff run signoff/lna.toml` at commit f4e6190, docs/studies/noise.md). After extraction it is open with the layout (`lna:spec:nf`) |
 | DR-4 | Transistor, pair, mirror and resistor primitives could not pass DRC and LVS on their own. | Every device primitive carries its tap (`tap = ring` by default) and port B; tests use `drc style drc(full)`; signoff on a lone pfet, a 1-finger and a 200-finger nfet. | answered for the transistor: `tests/test_drc.py` (12 parameter sets clean in the full style; a pfet with `tap = none` fails with nwell.4 and LU.3, an nfet with LU.2), and `signoff run signoff/primitives.toml` passes drc, lvs and pex on pfet_1f, nfet_1f_w0p42 and nfet_m2_700u (README, "Measured"). Open for pair, mirror and resistor (`open:matched_pair`, `open:current_mirror`, `open:res_high_po_array`) |
 | DR-5 | "Cancelling path disabled" measured lost signal, not cancellation. | The noise bench's figures against a hand case; `cancel_k` falls with M2 halved. | answered as the plan was revised (architecture 2.4, DR-21), with two listed misses. The noise bench's disabled run drives a dummy of M2 from CC2 and holds M2's gate at AC ground (xschem/benches/lna_cgonly.sch, noise_cgonly.sch); the cancel check (arkrf/lna/cancel.py) prints cancel_db, cancel_k, nf_1g_nocancel_db and nf_1g_cgonly_db at the 15 points, and at tt 27 C they agree with the sizing's network given the same disabled run: -18.56 against -17.86 dB, 92.6 against 91.3 K, 3.107 against 3.123 dB, 7.165 against 7.230 dB (`tests/test_cancel.py`). In the hand model cancel_db rises by 20 log10(1 - gm2/60 mS) = -6.02 dB with the feed-forward gain halved or doubled, as by hand (`tests/test_measure_noise.py`). Miss 1 (`open:measure_cancel_k_dr5`): halving the feed-forward gain raises cancel_k from 150.1 K to 200.1 K, where DR-5 expected a fall; the plan now holds cancel_db. Miss 2 (`open:noise_disable_loads_x`): the first definition, g2 alone at AC ground, loads X with the whole coupling capacitor (cancel_k 366.8 K against 171.0 K); the dummy-M2 run gives the cut's 4.40 dB in the same model (`tests/test_measure_noise.py::test_the_dummy_m2_disabled_run_keeps_x_as_the_amplifier_loads_it`) |
-| DR-6 | CI could not fit 120 minutes on 2 cores. | The README's timing table, measured with `taskset -c 0,1` at every change of bench, count or parasitics mode. | followed: the README gives `.ci/run` on 8 cores and on 2 (368.2 and 589.4 s with the noise, p1db and settle benches, commits 4421dad and 016b076), and the LNA's schematic-level sign-off (sp, noise, p1db and loop benches, 15 points and 30 samples, four faults) on both (132 and 359 s); the extracted benches are not built, and the p1db bench's extracted run is projected at 87 to 89 % of the budget on its own (`open:p1db_ci_budget`) |
-| DR-7 | The bias start-up was never checked. | The startup row at schematic level, then extracted. | open: the block's reference has a start-up circuit (MS1 to MS3 in xschem/lna.sch), which no transient has run yet; the startup bench comes with the next issue (`lna:spec:startup`, `open:review2_startup_every_reference`) |
+| DR-6 | CI could not fit 120 minutes on 2 cores. | The README's timing table, measured with `taskset -c 0,1` at every change of bench, count or parasitics mode. | followed: the README gives `.ci/run` on 8 cores and on 2 at each change of bench, and the LNA's schematic-level sign-off with all six benches (15 points, 30 samples for five of them, five faults) on 8 cores, 484 s and 56.9 core-minutes (commit 1bbf6b5), and under `taskset -c 0,1` (README); the extracted benches are not built, and the p1db bench's extracted run is projected past the budget on its own (`open:p1db_ci_budget`), more so with p1db_mc's 30 samples |
+| DR-7 | The bias start-up was never checked. | The startup row at schematic level, then extracted. | answered at schematic level, the extracted run open: the startup bench (xschem/benches/startup.sch, arkrf/lna/startup.py) ramps VDD from 0 in 100 us and in 10 ns with every node at 0 V and reads every reference, the main branch, M4 and OUT against the sp bench's operating point; iref_ratio is at least 0.9999 at the 15 points and 0.99997 over the 30 samples (`signoff run signoff/lna.toml` at commit 1bbf6b5). The planted `reference_held_dead` (start-up removed, nref held at VSS) fails the row (signoff's faults check). Without the start-up alone the reference stays at zero at all 15 points in both ramps while the operating point finds the live state (docs/studies/startup.md, commit 57f33a9): the start-up is needed, and works. The bench reads currents by schematic device names, which the extracted netlist renumbers (`open:startup_extracted_names`; `lna:spec:startup` until the layout) |
 | DR-8 | Steps 5 to 7 could not close inside one issue. | Issue sizes as filed. | followed: this issue is step 1 |
 | DR-9 | No noise budget. | The noise bench's per-device contributions beside the budget at tt and ss_rh/85 C. | answered at schematic level, the budget open: the noise bench prints each group's share of F - 1 at 1 GHz (M1, M2, M3, M4, R1, the bias and loop devices, the inductor's loss), which add up to F - 1; docs/studies/noise.md sets them beside architecture 3.4's lines and the sizing's at tt 27, ss_rl/85, ff_rl/85 and ss_rh/85 C (`signoff run signoff/lna.toml` at commit f4e6190). The lines agree with the sizing's within 0.05 of F - 1 at each of those points (the largest gap M2's at ss_rl/85 C, 0.520 against 0.568; the sizing's losses line holds gate resistance, which the schematic lacks). Several lines are over their budget (`open:noise_budget`); the nf row holds at every point on the schematic, 3.47 dB at most |
 | DR-10 | The fix to DR-4 could hide the planted guard-ring fault. | The transistor takes `tap = ring, strip or none`; a pytest case in which the patched copy fails the guard-ring check and the clean copy passes. | half answered: `tap = ring, strip, none` exists and is tested (`tests/test_drc.py`, `tests/test_mosfet.py`); the LNA-level guard-ring check and its fault come with the LNA layout (`lna:faults:guard_ring_deleted`) |
@@ -30,7 +30,7 @@ the revised section 3), each with the test or run that answers it here.
 |---|---|---|---|
 | DR-17 | Gain and P1dB had almost no common window at ss/85 C. | The sizing code's window at each of the 15 points; the p1db and gain rows at schematic level at all 15 points. | gain half answered on the schematic: the band minimum holds 15 dB at every point, least 15.16 dB at ss_rl/-40 C (`signoff run signoff/lna.toml` at commit fe828e8); the spread, highest 1 GHz gain 17.06 dB (ff_rh/27 C) less that minimum, is 1.90 dB against 1.3 dB (architecture 3.4) and DR-17's 1 dB, before extraction (`open:gain_spread`, `open:gain_window`). P1dB half: the p1db closure's four attempts (docs/studies/p1db.md) reach -11.49 dBm at worst; unmet at 10 of 15 points (`lna:spec:p1db/schematic`, `open:out_swing`) |
 | DR-18 | The p1db bench read OUT before its DC level settled. | The step bench's settling figure in the README; a deliberately short count that the drift check must fail. | answered at schematic level: the settle bench (xschem/benches/settle.sch, the tone stepped from -40 to -6 dBm) gives OUT's mean one time constant of 60.7 to 111.9 ns over the 15 points, 84.6 ns at tt 27 C with 10 mV reached 167 ns after the step, slowest ss_rh/85 C (`make settling`, docs/studies/settling.md, commit f4e6190). The p1db bench's counts follow (settle 560 periods, compared windows 112 apart); it prints OUT's mean in each window and IDD at each level and fails a drift above 10 mV; the short-settle patch (tests/cases/faults/p1db_short_settle.patch, 20 periods) fails that check at tt 27 C with 15.90 mV (`tests/test_transient.py`, run at commit f4e6190). The p1db row itself is unmet (DR-2) |
-| DR-19 | Nothing checked the DC loop's stability or start-up. | The loop row at all 15 points; a patch that reverses the loop's sign, which the loop row must fail. | loop half answered at schematic level: on the adopted block the loop bench gives a phase margin of 79.2 deg (ss_rh/27 C) to 81.8 deg over the 15 points and a gain of at least 31.9 dB (`signoff run signoff/lna.toml` at commit fe828e8); the planted patch `tests/cases/faults/loop_sign_reversed.patch` makes the loop_pm row fail (signoff's faults check, `loop_sign_reversed`). At tt 27 C the margin agrees with the hand model of the loop, 79.9 against 81.2 deg (tests/test_lna_schematic.py); the step's overshoot case, a listed miss before, now holds, though only above the two-pole relation's ceiling of 75.5 deg, since the step does not overshoot. Start-up half: OUT's level and the main branch in `iref_ratio` come with the startup bench (`lna:spec:startup`) |
+| DR-19 | Nothing checked the DC loop's stability or start-up. | The loop row at all 15 points; a patch that reverses the loop's sign, which the loop row must fail. | loop half answered at schematic level: on the adopted block the loop bench gives a phase margin of 79.2 deg (ss_rh/27 C) to 81.8 deg over the 15 points and a gain of at least 31.9 dB (`signoff run signoff/lna.toml` at commit fe828e8); the planted patch `tests/cases/faults/loop_sign_reversed.patch` makes the loop_pm row fail (signoff's faults check, `loop_sign_reversed`). At tt 27 C the margin agrees with the hand model of the loop, 79.9 against 81.2 deg (tests/test_lna_schematic.py); the step's overshoot case, a listed miss before, now holds, though only above the two-pole relation's ceiling of 75.5 deg, since the step does not overshoot. Start-up half answered at schematic level: `iref_ratio` covers the main branch (M2), M4 and OUT's level beside the references, after both ramps, at least 0.9999 at the 15 points (`signoff run signoff/lna.toml` at commit 1bbf6b5); the loop rows hold over the 30 samples (DR-26) |
 | DR-20 | NF had no margin at ss/85 C, and the margin sat at the wrong corner. | The noise bench's per-device shares beside the sizing code's lines at tt 27, ss_rl/85 and ss_rh/85 C. | answered at schematic level, unmet at one point by 0.02 dB: NF 2.94, 3.02 and 2.68 dB at ss_rl, ff_rl and ss_rh at 85 C against 3.0 dB (`signoff run signoff/lna.toml` at commit fe828e8; 3.47 dB at ff_rl/85 C before the p1db closure), 0.04 dB more with the extraction allowance's capacitors (docs/studies/p1db.md); the shares beside the sizing's lines in docs/studies/noise.md (`open:dr20_nf_hot_points`, `open:noise_budget`) |
 
 DR-20 (from the review of the revised section 3): the sizing adds the gate resistance the kit's
@@ -59,7 +59,7 @@ DR-22 to DR-26 of the shared review, each with the test or run that answers it h
 | DR-23 | Noise at the hot points was already over budget, and the P1dB levers spend more. | Each attempt's NF at the three hot points in the p1db study, beside its lever's predicted cost. | answered: each attempt's report (studies/p1db/attemptN.md) states the sizing's F - 1 at ff_rl and ss_rl at 85 C before its run, and docs/studies/p1db.md gives each design's NF at the three hot points plain and with the allowance's capacitors; no attempt spent the nf row's margin (the adopted block 3.05 dB at ff_rl/85 C with the allowance, against the block's 3.51 dB), and the choice keeps out any design that does (arkrf/lna/p1db_study.py, choose) |
 | DR-24 | The p1db bench's settling re-opened the CI budget, and its drift check passed an unsettled level. | The settling bench's tau at tt 27 C and at the slowest point; a deliberately short settle that the drift check must fail; the timed runs in the README. | answered at schematic level, the budget open: on the adopted block tau is 102.0 ns at tt 27 C and 165.8 ns at ss_rh/-40 C, the slowest of the 15 points (docs/studies/settling.md, `make settling` at commit eb851be); the p1db bench settles each level 830 periods and compares windows 166 apart; the planted short settle fails the drift check (13.24 mV at -10 dBm, tests/test_transient.py). One p1db run takes 61.0 s at tt 27 C; projected to the extracted netlist, 15 points exceed the CI budget (`open:p1db_ci_budget`) |
 | DR-25 | The cancel row could not gate after layout, and no planted case tripped it. | The check at 15 points; the planted case failing it. | answered, the figure open: the cancel check (`make cancel`, run by `make test`) holds cancel_db <= -12 dB at the 15 points on the schematic and reads pending rows as signoff does; on the adopted block it misses at the six rl points, -6.53 dB at worst (ss_rl/-40 C), each an `open:cancel:POINT` row; the planted `cancel_unbalanced` and `m2_half_width_cancel` fail it (signoff's faults check at commit fe828e8). Why the rl points miss: studies/p1db/README.md |
-| DR-26 | The plan's text let a railed DC loop pass. | The loop rows over the 30 samples. | half answered: the loop_gain row is the project's; on the adopted block the loop does not rail at any point (least 31.9 dB, `signoff run signoff/lna.toml` at commit fe828e8); the loop rows under mismatch come with the next issue |
+| DR-26 | The plan's text let a railed DC loop pass. | The loop rows over the 30 samples. | answered at schematic level: the loop_gain row is the project's, and loop_pm_mc and loop_gain_mc hold both loop rows over the 30 samples at tt 27 C: at least 79.7 deg and 36.1 dB (`signoff run signoff/lna.toml` at commit 1bbf6b5); at the 15 points 79.2 deg and 31.9 dB. Their first run found a fault of the loop bench, not of the loop: its copies of Rf, kit resistors with their own mismatch draw, left about 1 % of Rf's current uncancelled, which closed a second loop around the probe; 6 of 30 samples read the low-frequency loop gain reversed (0.25 deg at worst) while the same samples' startup and p1db transients settled. The bench now sets its resistors to Rf's resistance measured in the run (README, loop bench); sample 9 then reads 79.8 deg |
 
 ## Second review
 
@@ -75,7 +75,7 @@ figure that is still open.
 
 | case | what | checked here by | rule for the part | status |
 |---|---|---|---|---|
-| 1 | The startup row watches one reference, the block has two; a dead second reference passes every row. | Reading: the locked row names one figure `startup.iref_ratio`. | The startup bench prints each reference's settled ratio for both ramps, each over that reference's live value in the sp bench; `iref_ratio` is their least. | not built yet, listed (`open:review2_startup_every_reference`) |
+| 1 | The startup row watches one reference, the block has two; a dead second reference passes every row. | Reading: the locked row names one figure `startup.iref_ratio`. | The startup bench prints each reference's settled ratio for both ramps, each over that reference's live value in the sp bench; `iref_ratio` is their least. | answered: the startup bench watches the beta reference, each feed's replica (VB1, VB2, VC), the loop amplifier's tail, the loop's target, M1, the main branch, M4 and OUT, prints each ratio for each ramp by name, and iref_ratio is their least, each over its value in the operating point the sp bench finds (arkrf/lna/startup.py; tests/test_startup.py holds the least and greatest in either order, and the sp bench's operating point against the startup bench's at tt 27 C); least 0.9999 (`signoff run signoff/lna.toml` at commit 1bbf6b5). The block has one reference with two stable states; the feeds from VDD through resistors have one |
 | 2 | A missing VSS metal connection is hidden by the substrate. | A Magic extraction of `ring_p` (`extract all` on the built cell): its ring node is written as the substrate node, so a p+ ring cut in every layer extracts as one net. The lone-ring own check (`arkrf/checks/ring.py`) traces tap, li, met1 and contacts only, and its test `tests/test_ring_check.py` fails a p+ ring cut in all three layers. | In the LNA layout every p+ ring and every grounded device terminal reaches the VSS pin through contacts and metal alone; a cut-strap case comes with the check. | not built yet (LNA layout), listed (`open:review2_vss_metal_trace`) |
 | 3 | The adder cannot meet its noise, current and swing budgets together. | Hand calculation: F - 1 = 2 gamma/(gm A^2 Rs) = 0.10 with gamma 1.3, A 3.5, Rs 50 ohm gives gm = 42 mS; 0.35 V peak at M4's gate then asks 15 mA peak of a 2 to 3 mA device. | The second-stage study is judged on noise and IP1dB together, first, before other currents are fixed. | answered at schematic level: the adder is gone (architecture 3); the current-mode second stage, with the p1db closure's pull-up at OUT, holds the nf row at every point on the schematic (3.02 dB at most) and misses the p1db row at 10 of 15 points (-11.49 dBm at tt/85 C), both from the block's own benches (`signoff run signoff/lna.toml` at commit fe828e8; docs/studies/noise.md, docs/studies/p1db.md); where the row stops and why: studies/p1db/README.md (`lna:spec:p1db/schematic`) |
 | 4 | Gain depends on the driver's bias, so the 1 dB window cannot hold. | Hand calculation: (gm Rf - 1)/((Rf + 35)/50 + 1 + 35 gm) = 1.50 at 80 mS and 155 ohm, 1.17 at 67 mS and 132 ohm (ss_rl/85 C): -2.1 dB. | The sizing code treats the driver's gm and Rf as gain-setting; the driver's reference holds its closed-loop gain over all 15 points; its hot current counts in the 25 mA. | answered at schematic level (DR-14): the driver is gone; the sizing's gain prediction lies within 0.38 dB (band minimum) and 0.49 dB (1 GHz) of the LNA schematic's sp bench at all 15 points (docs/studies/bias.md, commit b9db79d). On the adopted block (commit fe828e8) the gain row holds at every point (15.16 dB least); what stays open is the figure's spread: the gain_window stretch row misses at 7 points (17.06 dB at most) and the spread is 1.90 dB against 1.3 dB (`open:gain_window`, `open:gain_spread`) |
