@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
 # Writes tests/cases/faults/reference_held_dead.patch from the committed xschem/lna.sch: the
 # beta reference's start-up devices (MS1-MS3) and their net st deleted from the sheet, and a
-# 1 Mohm res_high_po (RDEAD, 0.35 x 175 um) from its nfet gate net nref to VSS, placed apart
-# and joined by labels.  Run it again whenever arkrf.lna.schematic rewrites the sheet;
-# tests/test_startup.py checks that the patch applies to the sheet as it is.
+# res_high_po of 0.35 x 175 um (RDEAD, 175 kohm at tt 27 C) from its nfet gate net nref to
+# VSS, placed apart and joined by labels.  Run it again whenever arkrf.lna.schematic rewrites
+# the sheet; tests/test_startup.py checks that the patch applies to the sheet as it is.
 set -euo pipefail
 cd "$(dirname "$0")/../../.."
 tmp=$(mktemp -d)
@@ -36,7 +36,7 @@ open(sys.argv[2], "w").write("\n".join(out) + "\n")
 PY
 {
   echo "Deliberate test bug (a planted fault, never a part of the block): the bias reference"
-  echo "held dead.  The beta multiplier's start-up devices MS1-MS3 are removed, and a 1 Mohm"
+  echo "held dead.  The beta multiplier's start-up devices MS1-MS3 are removed, and a 175 kohm"
   echo "res_high_po (RDEAD) holds its nfet gate net nref at VSS while nothing lifts it.  The"
   echo "operating point still lands in the live state; a ramp of VDD from 0 leaves the"
   echo "reference off.  signoff's startup row must fail on the patched copy (signoff/lna.toml,"

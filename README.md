@@ -196,7 +196,7 @@ off-chip parts of architecture 2.4 around the cell in each:
   each ratio by name (startup_slow_beta ...) and iref_ratio, their least (DR-11, DR-19). A
   value still moving over the last 5 us prints no ratio; it fails the run unless a settled
   ratio already lies under the row's 0.9. The planted `reference_held_dead` (the start-up
-  MS1-MS3 removed, nref held at VSS through 1 Mohm) fails the startup row. Without the
+  MS1-MS3 removed, nref held at VSS through 175 kohm) fails the startup row. Without the
   start-up alone the reference stays at zero at all 15 points in both ramps
   (`docs/studies/startup.md`, `make startup-study`): it needs the start-up it has.
 - `loop`: the DC loop broken at Rf by a Tian probe. The block's Rf is left in place: a bench
@@ -301,7 +301,7 @@ deliberate test bug), run by signoff's faults check on a copy:
   branch halved, M4, which carries it less the pull-up's current, nearly stops. The same
   patch fails the cancel check (`m2_half_width_cancel`).
 - `reference_held_dead` (the reference's start-up MS1-MS3 and its net removed from the sheet,
-  its nfet gate net nref held at VSS through a 1 Mohm res_high_po) fails the startup row: the
+  its nfet gate net nref held at VSS through a 175 kohm res_high_po) fails the startup row: the
   operating point still finds the live state, and after either ramp the reference reads
   1e-10 to 1e-16 of it (tt at -40, 27 and 85 C in a trial `signoff sim` before commit
   1bbf6b5).
