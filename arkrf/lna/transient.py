@@ -91,25 +91,25 @@ def settle_tran() -> str:
     return f"{dt:.12g} {(STEP_AT + SETTLE_RUN) / TONE_HZ:.12g} 0 {dt:.12g}"
 
 
-def p1db_args(tran: Path) -> list[str]:
-    """arkrf.measure p1db's arguments for the p1db bench's record."""
-    s = P1DB
-    return ["p1db", str(tran), "--vin", VIN, "--vout", VLOAD, "--vdc", VOUT, "--idd", SUPPLY,
-            "--source", "open", "--tones", *(f"{f:.12g}" for f in s.tones),
+def _schedule(s: st.Steps) -> list[str]:
+    """arkrf.measure's arguments that state a schedule."""
+    return ["--source", "open", "--tones", *(f"{f:.12g}" for f in s.tones),
             "--grid", f"{s.grid_hz:.12g}", "--levels", *(f"{x:g}" for x in s.levels_dbm),
             "--settle", str(s.settle), "--window", str(s.window), "--windows", str(s.windows),
             "--gap", str(s.gap), "--points", str(s.points)]
+
+
+def p1db_args(tran: Path) -> list[str]:
+    """arkrf.measure p1db's arguments for the p1db bench's record."""
+    return ["p1db", str(tran), "--vin", VIN, "--vout", VLOAD, "--vdc", VOUT, "--idd", SUPPLY,
+            *_schedule(P1DB)]
 
 
 def twotone_args(tran: Path) -> list[str]:
     """arkrf.measure twotone's arguments for the twotone bench's record: IM3 read at the load
     behind its DC block, the drift check on OUT's own level."""
-    s = TWOTONE
     return ["twotone", str(tran), "--vin", VIN, "--vout", VLOAD, "--vdc", VOUT,
-            "--source", "open", "--tones", *(f"{f:.12g}" for f in s.tones),
-            "--grid", f"{s.grid_hz:.12g}", "--levels", *(f"{x:g}" for x in s.levels_dbm),
-            "--settle", str(s.settle), "--window", str(s.window), "--windows", str(s.windows),
-            "--gap", str(s.gap), "--points", str(s.points)]
+            *_schedule(TWOTONE)]
 
 
 P1DB_ROWS = ("p1db", "p1db_mc")     # the rows of signoff's values that hold p1db.ip1db_dbm
