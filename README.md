@@ -137,7 +137,9 @@ of CPU, commit 016b076, which changed only an open item's text), about 16 core-m
 the 180; the p1db bench on the schematic is about 9 of them. With the p1db closure (the
 adopted block, whose p1db bench settles longer, the extraction allowance, the p1db study and
 their tests): 369.4 s on 8 cores (1184 s of CPU, commit f4e5e67; 527 passed, 4 listed misses)
-and 752.9 s under `taskset -c 0,1` (1255 s of CPU, commit e63ea0d).
+and 752.9 s under `taskset -c 0,1` (1255 s of CPU, commit e63ea0d). With the twotone and startup benches, the
+loop, startup and p1db rows over the 30 mismatch samples and their tests: 724.1 s on 8 cores
+(3635 s of CPU, commit 7b17f04; 567 passed, 4 listed misses).
 
 ## The LNA at schematic level (`signoff/lna.toml`)
 
@@ -225,8 +227,9 @@ disabled), cancel_k, nf_1g_db, nf_1g_nocancel_db and nf_1g_cgonly_db at each; it
 is CANCEL PASS, OPEN or FAIL.
 
 From `signoff run signoff/lna.toml` at commit 1bbf6b5 (lock and faults passed; the spec check
-failed only for want of the open items of its new rows, which the commits after it add to
-`signoff/pending`) and `make cancel` at commit fe828e8 (the cancel rows; `make
+failed only for want of the open items of its new rows, which commit 7b17f04 adds to
+`signoff/pending`; `.ci/run` at 7b17f04 then ends SIGNOFF OPEN for the LNA with the same
+figures) and `make cancel` at commit fe828e8 (the cancel rows; `make
 test` re-runs it and holds each figure within 0.1 dB), on the schematic, worst of the 15
 points (5 corners at -40, 27 and 85 C) and of 30 mismatch samples at tt 27 C:
 
