@@ -78,7 +78,7 @@ def render(d: Design, bc: block.BiasChoices, pts: dict, h: Hand, preds: dict, at
          "sizing's (arkrf/lna/sizing.py); the hand relations use one operating point of the "
          "block at tt 27 C and the passives' values from the kit's models there. NF and "
          "compression at the 15 points are the noise and p1db studies' (docs/studies/noise.md, "
-         "docs/studies/p1db.md); the startup bench is not built yet.", "",
+         "docs/studies/p1db.md); start-up is the startup bench's (docs/studies/startup.md).", "",
          "## What feeds each branch", "",
          "One reference, a constant-gm beta multiplier on res_high_po (MP1, MP2, MN1, MN2 with "
          f"K = {block.REF_K}, RREF res_high_po {block.REF_R.w} x {block.REF_R.l} um), with a "
@@ -152,7 +152,7 @@ def render(d: Design, bc: block.BiasChoices, pts: dict, h: Hand, preds: dict, at
           f"| phase margin | {h.loop.pm_deg:.1f} deg | "
           f"{pts[corners.typical()]['loop_pm_deg']:.1f} deg |", "",
           "## A first look at start-up", "",
-          "Not the startup bench (the next issue), which owns the startup row: one transient "
+          "Not the startup bench (docs/studies/startup.md), which owns the startup row: one transient "
           "a point from every node at 0 V, VDD ramped from 0 to 1.8 V in 10 ns and in 10 us, "
           "20 us long, at five of the points; the reference's resistor voltage and OUT's level "
           "at 19.9 us over their values at the operating point, from the same deck (the "
@@ -163,7 +163,7 @@ def render(d: Design, bc: block.BiasChoices, pts: dict, h: Hand, preds: dict, at
                  f"{f['su_out'] / f['op_out']:.4f} |")
     w += ["",
           "## Not run here", "",
-          "The twotone and startup benches (the next issue). Mismatch: the signoff run's "
-          "samples at tt 27 C are in its report and in docs/studies/p1db.md, not in this "
-          "study.", ""]
+          "The twotone and startup benches (docs/studies/linearity.md, startup.md). Mismatch: "
+          "the signoff run's samples at tt 27 C are in its report and in docs/studies/p1db.md "
+          "and linearity.md, not in this study.", ""]
     return "\n".join(w)

@@ -51,3 +51,8 @@ commit.
 The writers also read module constants that are not in the JSON: arkrf.lna.block's REF_K,
 REF_R and P_UNIT, and arkrf.lna.tmin's sweep settings (DENSITIES, FINGERS, W_UM, ...). A
 change to those changes the documents, and these texts with them.
+
+Changed since the old writers made them: bias.md's three sentences that named the startup
+and twotone benches as the next issue's now name their studies (docs/studies/startup.md,
+linearity.md), changed with the writer (arkrf/lna/bias_doc.py) in the same commit, once the
+benches existed; the rest of each text is the old writer's.
