@@ -139,7 +139,9 @@ adopted block, whose p1db bench settles longer, the extraction allowance, the p1
 their tests): 369.4 s on 8 cores (1184 s of CPU, commit f4e5e67; 527 passed, 4 listed misses)
 and 752.9 s under `taskset -c 0,1` (1255 s of CPU, commit e63ea0d). With the twotone and startup benches, the
 loop, startup and p1db rows over the 30 mismatch samples and their tests: 724.1 s on 8 cores
-(3635 s of CPU, commit 7b17f04; 567 passed, 4 listed misses).
+(3635 s of CPU, commit 7b17f04; 567 passed, 4 listed misses) and 1735.0 s under `taskset -c 0,1`
+(3206 s of CPU, commit cdc143a), about 58 core-minutes against the 180; the LNA's sign-off is
+1380 s of it there.
 
 ## The LNA at schematic level (`signoff/lna.toml`)
 
