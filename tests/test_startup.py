@@ -200,3 +200,12 @@ def test_the_study_s_copy_removes_exactly_the_start_up():
     assert {ln.split()[0] for ln in gone if not ln.startswith("+")} == {"XMS1", "XMS2", "XMS3"}
     with pytest.raises(MeasureError, match="each must be there once"):
         startup_study.without_start_up(bare)
+
+
+def test_the_study_reads_the_reference_as_the_post_does(tmp_path):
+    r = startup_study.reference(records(tmp_path / "a", {"slow beta": 1e-5, "fast beta": 0.97}))
+    assert (r.slow, r.fast) == (pytest.approx(1e-5), pytest.approx(0.97)) and not r.starts
+    # a reference that has not settled after one ramp is no figure
+    rec = records(tmp_path / "b", {"fast beta": 0.95}, {"fast beta": 0.9})
+    with pytest.raises(MeasureError):
+        startup_study.reference(rec)

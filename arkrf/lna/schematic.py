@@ -1,8 +1,8 @@
 """Write the LNA's xschem views from the block's instances (arkrf.lna.block, sized by
 arkrf.lna.sizing): the cell xschem/lna.sch with its symbol xschem/lna.sym; its benches in
-xschem/benches/, one a measurement: sp, noise, p1db, twotone, settle, startup and loop; and the noise bench's
-disabled copy (architecture 2.4): the cell lna_cgonly (xschem/benches/lna_cgonly.sch and .sym,
-arkrf.lna.block.cgonly) in its bench noise_cgonly.
+xschem/benches/, one a measurement: sp, noise, p1db, twotone, settle, startup and loop; and
+the noise bench's disabled copy (architecture 2.4): the cell lna_cgonly
+(xschem/benches/lna_cgonly.sch and .sym, arkrf.lna.block.cgonly) in its bench noise_cgonly.
 
     python3 -m arkrf.lna.schematic            # write the files
     python3 -m arkrf.lna.schematic --check    # exit 1 if a committed file differs

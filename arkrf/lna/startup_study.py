@@ -18,11 +18,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from arkrf.lna import benchrun, corners, startup
 from arkrf.lna.corners import Point
-from arkrf.measure import MeasureError, read_wrdata
+from arkrf.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "startup_study"
@@ -65,25 +63,18 @@ class Reference:
 
 
 def reference(rundir: Path) -> Reference:
-    """The beta reference's ratios from one startup run: its settled current (it must have
-    settled, as the bench asks) over the operating point's.  The operating point must be live."""
+    """The beta reference's ratios from one startup run, read as the bench's post reads them
+    (startup.ratios on the reference alone: a live operating point, whole records, settled);
+    a ramp whose reference has not settled is an error."""
     w = startup.WATCH[0]
     if w.name != "beta":
         raise MeasureError("startup.WATCH must start with the beta reference")
-    op = abs(float(read_wrdata(rundir / "op.txt")[w.vector][0]))
-    if not op >= startup.FLOOR["A"]:
-        raise MeasureError(f"{rundir}: the operating point's reference is {op:g} A: dead")
-    got = {}
-    for ramp, ramp_ns in startup.RAMPS_NS.items():
-        tab = read_wrdata(rundir / f"{ramp}.txt")
-        end = (ramp_ns + startup.HOLD_NS) * 1e-9
-        x = np.abs(tab[w.vector])
-        last = float(np.interp(end, tab.x, x))
-        before = float(np.interp(end - startup.CHECK_NS * 1e-9, tab.x, x))
-        if abs(last - before) > startup.SETTLED_FRACTION * op:
-            raise MeasureError(f"{rundir}/{ramp}.txt: the reference moved from {before:g} to "
-                               f"{last:g} A over the last {startup.CHECK_NS} ns: not settled")
-        got[ramp] = last / op
+    f = startup.ratios(rundir, (w,))
+    got = {r: f.get(f"startup_{r}_{w.name}") for r in startup.RAMPS_NS}
+    missing = [r for r, v in got.items() if v is None]
+    if missing:
+        raise MeasureError(f"{rundir}: the reference has not settled after the "
+                           f"{' and '.join(missing)} ramp")
     return Reference(got["slow"], got["fast"])
 
 
