@@ -35,6 +35,11 @@
 #                 points, whose time constant sets the p1db bench's counts; writes
 #                 docs/studies/settling.md
 #   make allowance  L(1 GHz) and L(1.7 GHz), extraction's gain loss, from bench-only capacitors
+#   make accuracy the transient benches' integration accuracy: each figure against ngspice's
+#                 tolerance and largest step, the P1dB read against a 0.5 dB reference, the
+#                 gate feeds' drop against the figure; writes docs/studies/accuracy.md
+#   make gatefeed-probe  the p1db bench at tt 27 C and its gate-feed drop check: GATEFEED
+#                 PASS, FAIL or ERROR (the planted loose tolerance's command in signoff/lna.toml)
 
 # The Python the project runs: a virtual environment of its own (.venv), made from the python3
 # on PATH and filled from the project's extras (numpy, pytest, klayout) by `make venv`, which
@@ -55,7 +60,7 @@ FT_CELLS := $(patsubst benches/ft_%.sp,%,$(wildcard benches/ft_*.sp))
 
 .PHONY: all venv layout check pytest signoff test ft benches timing measure-cases tmin sizing \
 	sizing-check schematic netlist bias-study cancel settling noise-study twotone-levels \
-	startup-study linearity clean
+	startup-study linearity accuracy gatefeed-probe clean
 
 all: layout signoff
 
@@ -103,6 +108,12 @@ settling: netlist
 
 allowance: netlist
 	$(PYTHON) -m arkrf.lna.allowance --jobs $(JOBS)
+
+accuracy: netlist
+	$(PYTHON) -m arkrf.lna.accuracy --jobs $(JOBS)
+
+gatefeed-probe: netlist
+	$(PYTHON) -m arkrf.lna.transient probe tt_27
 
 # Every verdict must be SIGNOFF PASS or SIGNOFF OPEN; the open items are printed either way.
 signoff: layout netlist

@@ -118,3 +118,50 @@ def test_failure_prints_no_figure(tmp_path, att):
     p = cli("sp", "fwd.txt", "rev.txt", "--port1", "p1", "--port2", "p2", "--band", 5e8, 2e10,
             cwd=att)
     assert p.returncode == 1 and p.stdout == "" and "does not cover" in p.stderr
+
+
+@pytest.fixture(scope="module")
+def feed(tmp_path_factory):
+    """The gate-feed hand case: 1 uA into 1 kohm, +1 mV in every window."""
+    return run_case("gatefeed", tmp_path_factory.mktemp("feed"), r=1000, i="1u",
+                    stimulus=P1DB_STEPS.ngspice("x", source="port"))
+
+
+def p1db_feed(d, *extra):
+    return cli("p1db", "tran.txt", "--vin", "x", "--vout", "y", "--source", "port",
+               *steps_args(P1DB_STEPS), *extra, cwd=d)
+
+
+@pytest.mark.parametrize("limit, ok", [(1.01, True), (0.99, False)])
+def test_the_gate_feed_drop_just_either_side_of_the_limit(feed, limit, ok):
+    p = p1db_feed(feed, "--feed", "rf=g,a", "--drop-limit", limit)
+    if ok:
+        assert p.returncode == 0, p.stderr
+        f = read_figures(p.stdout, ["gatefeed_drop_rf_l0_w0_mv", "gatefeed_drop_rf_mv",
+                                    "gatefeed_worst_mv", "gatefeed_limit_mv", "ip1db_dbm"])
+        assert f["gatefeed_drop_rf_mv"] == pytest.approx(1.0, rel=0.01)
+        assert f["gatefeed_limit_mv"] == limit
+        assert len([k for k in p.stdout.split() if k.startswith("gatefeed_drop_rf_l")]) == 16
+    else:
+        assert p.returncode == 1 and p.stdout == ""
+        assert "gate feed rf: mean drop +1.000 mV" in p.stderr
+
+
+def test_the_gate_feed_read_the_other_way_round_is_negative(feed):
+    p = p1db_feed(feed, "--feed", "rf=a,g")
+    assert p.returncode == 0, p.stderr
+    assert read_figures(p.stdout, ["gatefeed_drop_rf_mv"])["gatefeed_drop_rf_mv"] == \
+        pytest.approx(-1.0, rel=0.01)
+
+
+def test_a_missing_or_garbled_gate_feed_fails(feed, tmp_path):
+    for args, words in ((["--feed", "rf=g,nonet", "--drop-limit", 2], "no vector 'v(nonet)'"),
+                        (["--feed", "rf=g", "--drop-limit", 2], "NODE_A,NODE_B"),
+                        (["--drop-limit", 2], "no --feed")):
+        p = p1db_feed(feed, *args)
+        assert p.returncode == 1 and p.stdout == "" and words in p.stderr, (args, p.stderr)
+    # a record cut inside its last window is garbled: no figure
+    lines = (feed / "tran.txt").read_text().splitlines()
+    (tmp_path / "tran.txt").write_text("\n".join(lines[:-5]) + "\n" + lines[-5][:20] + "\n")
+    p = p1db_feed(tmp_path, "--feed", "rf=g,a", "--drop-limit", 2)
+    assert p.returncode == 1 and p.stdout == ""

@@ -106,27 +106,14 @@ def record(steps, gain, dc=lambda i, j: 0.0, im3=lambda i: (0.0, 0.0), source="o
 
 STEPS = st.Steps(tones=(1e9,), levels_dbm=(-32, -12, -10, -8), grid_hz=1e8, settle=2, window=1,
                  windows=3, points=16)
-# gain of each level in dB below the first: P1dB half way from -10 to -8 dBm, -9 dBm
+# gain of each level in dB below the first; the quadratic through the top three reads
+# P1dB at -10 + sqrt(17) - 3 = -8.877 dBm (test_synthetic_p1db_by_hand)
 COMP = [0.0, -0.5, -0.75, -1.25]
+P_COMP = -10 + math.sqrt(17) - 3
 
 
 def gain_of(comp):
     return lambda i: 10 ** ((20 + comp[i]) / 20)
-
-
-def test_synthetic_p1db_interpolates():
-    r = st.p1db(*record(STEPS, gain_of(COMP)), STEPS)
-    assert r.ip1db_dbm == pytest.approx(-9.0, abs=1e-6)
-    assert r.gain_db == pytest.approx(20.0, abs=1e-9)
-
-
-@pytest.mark.parametrize("comp, p1", [
-    ([0, -0.5, -1.5, -1.2], -12 + 2 * 0.5 / 1.0),    # the deepest level is the first past 1 dB
-    ([0, -0.5, -1.2, -1.5], -12 + 2 * 0.5 / 0.7),    # the deepest comes after the first past
-    ([0, 0.3, -0.6, -1.5], -10 + 2 * 0.4 / 0.9),     # expansion first: still against level 0
-])
-def test_p1db_takes_the_first_level_past_1_db(comp, p1):
-    assert st.p1db(*record(STEPS, gain_of(comp)), STEPS).ip1db_dbm == pytest.approx(p1)
 
 
 @pytest.mark.parametrize("drift_mv, ok", [(9.9, True), (10.1, False)])
@@ -246,14 +233,14 @@ def test_input_level_just_past_its_tolerance(db_off, ok):
             st.p1db(t, vin, vout, STEPS)
 
 
-@pytest.mark.parametrize("first, ok", [(-29.01, True), (-28.99, False)])
+@pytest.mark.parametrize("first, ok", [(P_COMP - 20.01, True), (P_COMP - 19.99, False)])
 def test_first_level_just_past_20_db_below_p1db(first, ok):
-    # P1dB stays at -9 dBm (COMP), so the first level may sit at -29 dBm at the highest
+    # P1dB stays at -8.877 dBm (COMP), so the first level may sit 20 dB under it at the highest
     s = st.Steps(tones=(1e9,), levels_dbm=(first, -12, -10, -8), grid_hz=1e8, settle=2,
                  window=1, windows=2, points=16)
     rec = record(s, gain_of(COMP))
     if ok:
-        assert st.p1db(*rec, s).ip1db_dbm == pytest.approx(-9.0)
+        assert st.p1db(*rec, s).ip1db_dbm == pytest.approx(P_COMP)
     else:
         with pytest.raises(MeasureError, match="less than 20 dB"):
             st.p1db(*rec, s)
@@ -287,7 +274,7 @@ def test_the_drift_check_reads_vdc_where_vout_is_behind_a_dc_block(drift_mv, ok)
     if ok:
         r = st.p1db(t, vin, vout, STEPS, vdc=dc_only)
         assert r.levels[2].means[-1] - r.levels[2].means[-2] == pytest.approx(drift_mv * 1e-3)
-        assert r.ip1db_dbm == pytest.approx(-9.0, abs=1e-6)
+        assert r.ip1db_dbm == pytest.approx(P_COMP, abs=1e-6)
     else:
         with pytest.raises(MeasureError, match="not settled"):
             st.p1db(t, vin, vout, STEPS, vdc=dc_only)
@@ -312,3 +299,175 @@ def test_each_level_reports_the_mean_of_another_record():
         st.p1db(t, vin, vout, STEPS, mean_of={"idd": bad})
     with pytest.raises(MeasureError, match="differ in length"):
         st.p1db(t, vin, vout, STEPS, mean_of={"idd": idd[:-1]})
+
+
+# ---- the P1dB read: a quadratic through three levels ---------------------------------------
+
+def quad_hand(p, c, target=-1.0):
+    """The hand read: Lagrange's quadratic through three (level, compression) points, solved
+    for `target` between the first two points past and before it, by bisection."""
+    def q(x):
+        (x0, x1, x2), (y0, y1, y2) = p, c
+        return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+                + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+                + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1))) - target
+    i = next(k for k in range(3) if c[k] <= target)
+    lo, hi = p[i - 1], p[i]
+    for _ in range(200):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if q(mid) > 0 else (lo, mid)
+    return lo
+
+
+@pytest.mark.parametrize("comp, fit", [
+    ([0, -0.5, -1.5, -1.2], (1, 2, 3)),     # the deepest level is the first past 1 dB
+    ([0, -0.5, -1.2, -1.5], (1, 2, 3)),     # the deepest comes after the first past
+    ([0, 0.3, -0.6, -1.5], (1, 2, 3)),      # expansion first: still against level 0
+])
+def test_p1db_takes_the_first_level_past_1_db(comp, fit):
+    r = st.p1db(*record(STEPS, gain_of(comp)), STEPS)
+    assert r.fit == fit
+    assert r.ip1db_dbm == pytest.approx(quad_hand(STEPS.levels_dbm[1:], comp[1:]), abs=1e-6)
+
+
+def test_synthetic_p1db_by_hand():
+    # COMP through -12, -10, -8 dBm: -0.5, -0.75, -1.25 dB; with u = P + 10 the quadratic is
+    # -0.03125 u^2 - 0.1875 u - 0.75, which is -1 at u^2 + 6 u - 8 = 0: u = sqrt(17) - 3
+    r = st.p1db(*record(STEPS, gain_of(COMP)), STEPS)
+    assert r.ip1db_dbm == pytest.approx(-10 + math.sqrt(17) - 3, abs=1e-6)
+    assert r.gain_db == pytest.approx(20.0, abs=1e-9)
+
+
+def test_the_crossing_in_the_top_interval_fits_the_three_top_levels():
+    s = st.Steps(tones=(1e9,), levels_dbm=(-40, -14, -12, -10, -8), grid_hz=1e8, settle=2,
+                 window=1, windows=2, points=16)
+    comp = [0, -0.2, -0.4, -0.7, -1.3]
+    r = st.p1db(*record(s, gain_of(comp)), s)
+    assert r.fit == (2, 3, 4)
+    assert r.ip1db_dbm == pytest.approx(quad_hand((-12, -10, -8), comp[2:]), abs=1e-6)
+    # a crossing in the middle fits the level after it
+    comp = [0, -0.6, -1.2, -1.8, -2.5]
+    r = st.p1db(*record(s, gain_of(comp)), s)
+    assert r.fit == (1, 2, 3)
+
+
+def test_levels_that_do_not_bracket_p1db_fail():
+    with pytest.raises(MeasureError, match="do not bracket P1dB"):
+        st.p1db(*record(STEPS, gain_of([0, -1.2, -1.5, -2.0])), STEPS)
+    with pytest.raises(MeasureError, match="no level compressed 1 dB"):
+        st.p1db(*record(STEPS, gain_of([0, -0.3, -0.6, -0.99])), STEPS)
+    three = st.Steps(tones=(1e9,), levels_dbm=(-32, -10, -8), grid_hz=1e8, settle=2,
+                     window=1, windows=2, points=16)
+    with pytest.raises(MeasureError, match="at least four levels"):
+        st.p1db(*record(three, gain_of([0, -0.5, -1.5])), three)
+
+
+# The bench's coarse levels on the cubic, whose compression is known in closed form:
+# the fundamental of a1 x - a3 x^3 at amplitude A is (a1 - 3/4 a3 A^2) A exactly
+COARSE = st.Steps(tones=(1e9,), levels_dbm=(-31, -12, -9, -6), grid_hz=1e8, settle=1,
+                  window=1, windows=2, points=64)
+
+
+def cubic_comp(p_dbm, against=COARSE.levels_dbm[0]):
+    """The cubic's compression at p_dbm against its gain at the first level, as the bench
+    reads it (-0.0075 dB at -31 dBm itself)."""
+    def g(p):
+        a = st.amplitude(p)
+        return 20 * math.log10(1 - 0.75 * A3 * a * a / A1)
+    return g(p_dbm) - g(against)
+
+
+def cubic_p1db() -> float:
+    """Where the cubic's compression against the first level reaches -1 dB (bisection):
+    -9.969 dBm, 0.03 dB above HAND_P1DB, which is against the zero-amplitude gain."""
+    lo, hi = -12.0, -9.0
+    for _ in range(100):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if cubic_comp(mid) > -1 else (lo, mid)
+    return lo
+
+
+def test_cubic_p1db_through_coarse_levels(tmp_path):
+    r = st.p1db(*cubic(COARSE, tmp_path), COARSE, source="port")
+    true = cubic_p1db()
+    hand_read = quad_hand(COARSE.levels_dbm[1:], [cubic_comp(p) for p in COARSE.levels_dbm[1:]])
+    line = -12 + (-1 - cubic_comp(-12)) * 3 / (cubic_comp(-9) - cubic_comp(-12))
+    print(f"cubic_coarse_ip1db_dbm = {r.ip1db_dbm:.4f} (hand: the quadratic through the same "
+          f"levels {hand_read:.4f}; the true point against the first level {true:.4f}, "
+          f"against zero amplitude {HAND_P1DB:.4f}; a straight line {line:.4f})")
+    # the simulated read is the hand quadratic's; the cubic bends harder than the LNA (2.8 dB
+    # down at -6 dBm), so at 3 dB steps the quadratic is 0.12 dB off its point, and a
+    # straight line 0.26 dB
+    assert r.ip1db_dbm == pytest.approx(hand_read, abs=0.01)
+    assert abs(hand_read - true) < 0.5 * abs(line - true)
+    assert HAND_P1DB == pytest.approx(true, abs=0.04)
+
+
+def test_cubic_with_levels_that_do_not_bracket_fails(tmp_path):
+    high = st.Steps(tones=(1e9,), levels_dbm=(-31, -9, -6, -3), grid_hz=1e8, settle=1,
+                    window=1, windows=2, points=64)
+    with pytest.raises(MeasureError, match="do not bracket P1dB"):
+        st.p1db(*cubic(high, tmp_path), high, source="port")
+
+
+# ---- the gate feeds' drop ------------------------------------------------------------------
+
+def feed_record(drop_v):
+    """STEPS' record with one gate feed whose mean drop is drop_v(level, window)."""
+    t, vin, vout = record(STEPS, gain_of(COMP))
+    far = np.full(t.size, 0.6)
+    gate = far + record(STEPS, lambda i: 0.0, dc=drop_v)[2]
+    return t, vin, vout, gate, far
+
+
+@pytest.mark.parametrize("mv, ok", [(1.99, True), (2.01, False), (-1.99, True), (-2.01, False)])
+def test_a_drop_just_either_side_of_the_limit(mv, ok):
+    t, vin, vout, g, far = feed_record(lambda i, j: mv * 1e-3 if (i, j) == (2, 1) else 0.0)
+    r = st.p1db(t, vin, vout, STEPS, feeds={"rf": (g, far)})
+    if ok:
+        w = st.gate_feed_check(r.levels, 2e-3)
+        assert (w.feed, w.level, w.window) == ("rf", 2, 1)
+        assert w.v == pytest.approx(mv * 1e-3, abs=1e-12)
+    else:
+        with pytest.raises(MeasureError, match=r"gate feed rf: mean drop .* window 1 of level 2"):
+            st.gate_feed_check(r.levels, 2e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.5, -1.5), (-1.5, 0.5)])
+def test_the_worst_drop_of_two_feeds_in_either_order(first, second):
+    t, vin, vout, ga, fa = feed_record(lambda i, j: first * 1e-3 if i == 1 else 0.0)
+    _, _, _, gb, fb = feed_record(lambda i, j: second * 1e-3 if i == 3 else 0.0)
+    r = st.p1db(t, vin, vout, STEPS, feeds={"rf": (ga, fa), "rb2": (gb, fb)})
+    w = st.worst_drop(r.levels)
+    big = ("rf", first, 1) if abs(first) > abs(second) else ("rb2", second, 3)
+    assert (w.feed, w.level) == (big[0], big[2])
+    assert w.v == pytest.approx(big[1] * 1e-3, abs=1e-12)
+    assert st.worst_drop(r.levels, "rf").v == pytest.approx(first * 1e-3, abs=1e-12)
+
+
+def test_a_garbled_or_missing_feed_fails():
+    t, vin, vout, g, far = feed_record(lambda i, j: 0.0)
+    bad = g.copy()
+    bad[STEPS.window_slices(t[0], STEPS.dt, t.size)[1][0].start + 3] = np.nan
+    with pytest.raises(MeasureError, match="gate feed rf.*NaN"):
+        st.p1db(t, vin, vout, STEPS, feeds={"rf": (bad, far)})
+    with pytest.raises(MeasureError, match="differ in length"):
+        st.p1db(t, vin, vout, STEPS, feeds={"rf": (g[:-1], far[:-1])})
+    r = st.p1db(t, vin, vout, STEPS)
+    with pytest.raises(MeasureError, match="no gate feed was read"):
+        st.gate_feed_check(r.levels, 2e-3)
+    with pytest.raises(MeasureError, match="limit"):
+        st.gate_feed_check(st.p1db(t, vin, vout, STEPS, feeds={"rf": (g, far)}).levels, 0.0)
+
+
+def test_the_drop_by_hand_in_ngspice(tmp_path):
+    # 1 uA into 1 kohm: +1.000 mV in every window, the tone beside it carrying no mean
+    d = run_case("gatefeed", tmp_path, r=1000, i="1u", stimulus=P1DB_STEPS.ngspice("x", "port"))
+    t = read_wrdata(d / "tran.txt")
+    r = st.p1db(t.x, t["v(x)"], t["v(y)"], P1DB_STEPS, source="port",
+                feeds={"rf": (t["v(g)"], t["v(a)"])})
+    ds = st.drops(r.levels)
+    print(f"gatefeed_hand_mv = {st.worst_drop(r.levels).v * 1e3:.5f} (hand 1.00000); least "
+          f"{min(d.v for d in ds) * 1e3:.5f}")
+    assert len(ds) == 2 * len(P1DB_STEPS.levels_dbm)
+    assert all(d.v == pytest.approx(1e-3, rel=0.01) for d in ds)

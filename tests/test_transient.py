@@ -270,6 +270,71 @@ def test_the_short_settle_fails_the_drift_check(tmp_path):
     assert "ip1db_dbm" not in p.stdout
 
 
+# ---- the integration: the tolerance, the gate feeds and their check (DR-27, DR-33) ------------
+
+def test_the_gate_feeds_are_the_block_s():
+    from arkrf.lna import block, sizing
+    d, _ = sizing.size()
+    found = block.gate_feeds(block.instances(d))
+    print(f"gate_feeds = {found}")
+    assert {k: (f"xdut.{g}", f"xdut.{far}") for k, (g, far) in found.items()} == \
+        transient.GATE_FEEDS
+
+
+def test_a_net_fed_by_a_resistor_and_a_drain_is_no_gate_feed():
+    from arkrf.lna import block
+    from arkrf.lna.devices import Fet, Res
+    n, r = Fet("nfet_01v8", 1.0, 0.15, 1), Res(0.35, 5.0)
+    insts = [block.Inst("RA", r, ("a", "g", "VSS")), block.Inst("MA", n, ("VDD", "g", "VSS", "VSS")),
+             block.Inst("RB", r, ("b", "h", "VSS")), block.Inst("MB", n, ("h", "h", "VSS", "VSS")),
+             block.Inst("RC", r, ("c", "k", "VSS")), block.Inst("RD", r, ("k", "VSS", "VSS")),
+             block.Inst("MC", n, ("VDD", "k", "VSS", "VSS"))]
+    # g: RA alone and a gate; h: a diode's drain too; k: a divider of two resistors
+    assert block.gate_feeds(insts) == {"ra": ("g", "a")}
+
+
+def test_the_benches_run_at_the_chosen_tolerance_and_save_the_feeds():
+    for b in ("p1db", "twotone", "settle", "startup"):
+        text = (benchrun.NETLISTS / f"{b}.spice").read_text()
+        assert text.count(f".options reltol={transient.RELTOL:g}\n") == 1, b
+    for b in ("p1db", "twotone", "settle"):
+        text = (benchrun.NETLISTS / f"{b}.spice").read_text()
+        for v in transient.feed_vectors():
+            assert f" {v}" in text.split("wrdata tran.txt", 1)[1].splitlines()[0], (b, v)
+    for text in (benchrun.NETLISTS / f"{b}.spice").read_text() for b in ("sp", "noise", "loop"):
+        assert "reltol" not in text
+    args = transient.p1db_args(Path("tran.txt"))
+    assert args[args.index("--drop-limit") + 1] == f"{transient.P1DB_DROP_LIMIT_MV:g}"
+    assert "rf=xdut.g4,xdut.lp" in args and "rb2=xdut.g2,xdut.vb2" in args
+    args = transient.twotone_args(Path("tran.txt"))
+    assert args[args.index("--drop-limit") + 1] == f"{transient.TWOTONE_DROP_LIMIT_MV:g}"
+
+
+def test_the_committed_run_prints_the_gate_feeds_under_their_limit(committed):
+    f = figures(committed[3].stdout)
+    drops = {k: v for k, v in f.items() if k.startswith("gatefeed_drop_") and "_l" in k}
+    print(f"gatefeed_worst_mv = {f['gatefeed_worst_mv']:.3f} (limit "
+          f"{transient.P1DB_DROP_LIMIT_MV:g} mV; {len(drops)} window drops)")
+    assert len(drops) == 2 * len(P.levels_dbm) * P.windows
+    assert f["gatefeed_worst_mv"] == pytest.approx(max(abs(v) for v in drops.values()), rel=1e-4)
+    assert f["gatefeed_worst_mv"] < transient.P1DB_DROP_LIMIT_MV
+
+
+LOOSE = ROOT / "tests" / "cases" / "faults" / "p1db_loose_tolerance.patch"
+
+
+def test_the_planted_loose_tolerance_changes_only_the_integration(tmp_path):
+    # signoff runs it (signoff/lna.toml, fault p1db_loose_tolerance: `make gatefeed-probe`
+    # must say GATEFEED FAIL); here only what the patch changes in the copy's decks
+    copy = patched_copy(tmp_path, LOOSE)
+    env = {**os.environ, "PYTHONPATH": str(copy)}
+    got = subprocess.run([sys.executable, "-c", "from arkrf.lna import transient as t; "
+                          "print(t.RELTOL, t.max_step(t.P1DB.dt)); print(t.P1DB); "
+                          "print(t.P1DB_DROP_LIMIT_MV)"],
+                         env=env, cwd=copy, capture_output=True, text=True, check=True).stdout
+    assert got.splitlines() == ["0.001 5e-12", str(P), str(transient.P1DB_DROP_LIMIT_MV)]
+
+
 # ---- the second simulation of P1dB --------------------------------------------------------------
 
 def one_level_deck(level_dbm: float) -> tuple[str, st.Steps]:
@@ -278,9 +343,10 @@ def one_level_deck(level_dbm: float) -> tuple[str, st.Steps]:
     one = dataclasses.replace(P, levels_dbm=(level_dbm,))
     deck = benchrun.deck("p1db", T27)
     stim = P.stimulus(transient.VIN)
-    tran = f"tran {P.tran()}"
+    tran = f"tran {transient.tran(P)}"
     assert deck.count(stim) == 1 and deck.count(tran) == 1, "the p1db bench's code has changed"
-    return deck.replace(stim, one.stimulus(transient.VIN)).replace(tran, f"tran {one.tran()}"), one
+    return (deck.replace(stim, one.stimulus(transient.VIN))
+            .replace(tran, f"tran {transient.tran(one)}"), one)
 
 
 def gain_at(level_dbm: float, rundir: Path) -> float:
@@ -312,12 +378,13 @@ def test_the_gain_at_the_reported_ip1db_is_1_db_down(committed, tmp_path):
     print(f"gain_small_db = {g0:.3f} (stepped run {f['p1db_gain_db']:.3f})")
     print(f"compression_at_ip1db_db = {g0 - g1:.3f} (hand 1.000, at {p1:.2f} dBm; the stepped "
           f"run's compression deepens {below:.2f} dB a dB below it, {above:.2f} above)")
-    # 0.15 dB: near IP1dB the compression deepens by 0.2 to 0.4 dB for each dB of input (tt
-    # 27 C, printed above), so 0.15 dB is 0.4 to 0.7 dB of IP1dB.  A power slip of a factor
+    # 0.15 dB: near IP1dB the compression deepens by 0.2 to 0.5 dB for each dB of input (tt
+    # 27 C, printed above), so 0.15 dB is 0.3 to 0.7 dB of IP1dB.  A power slip of a factor
     # of 2 (IP1dB 3 dB off) reads 0.6 dB or more off, an interpolation on a swapped edge
-    # (>= 2 dB off) 0.4 dB or more; the straight-line interpolation between levels 2 dB apart
-    # and the 0.7 % left of each step's settling move it by hundredths.  The two small-signal
-    # gains, the same circuit at -40 dBm, agree within 0.05 dB.
+    # (>= 3 dB off) 0.6 dB or more; the quadratic read through levels 3 dB apart (within
+    # 0.01 dB of a 0.5 dB reference, docs/studies/accuracy.md) and the 0.7 % left of each
+    # step's settling move it by hundredths.  The two small-signal gains, the same circuit at
+    # -40 dBm, agree within 0.05 dB.
     assert g0 - g1 == pytest.approx(1.0, abs=0.15)
     assert g0 == pytest.approx(f["p1db_gain_db"], abs=0.05)
 

@@ -212,6 +212,32 @@ def instances(d: Design, b: BiasChoices = BiasChoices()) -> list[Inst]:
     return core + ref + bias + loop
 
 
+def gate_feeds(insts: list[Inst]) -> dict[str, tuple[str, str]]:
+    """Each resistor that alone feeds a gate: its name (lower case) -> (the gate's net, the
+    resistor's other end).  Such a net's only DC paths are that resistor and MOS gates (its
+    other elements capacitors), and it is no port: with the kit's models' zero gate current no
+    mean current flows through the resistor, so the mean voltage across it in a settled window
+    is zero (architecture 2.4, the transient benches' gate-feed check)."""
+    dc: dict[str, list[tuple[str, str]]] = {}      # net -> (instance, far end or '') of DC pins
+    gates: set[str] = set()
+    for i in insts:
+        if i.kind in ("nfet", "pfet"):
+            d, g, src, b = i.pins
+            gates.add(g)
+            for n in (d, src, b):
+                dc.setdefault(n, []).append((i.name, ""))
+        elif i.kind == "res":
+            a, b = i.pins[:2]
+            dc.setdefault(a, []).append((i.name, b))
+            dc.setdefault(b, []).append((i.name, a))
+    out = {}
+    for net in sorted(gates - set(PORTS)):
+        paths = dc.get(net, [])
+        if len(paths) == 1 and paths[0][1]:
+            out[paths[0][0].lower()] = (net, paths[0][1])
+    return out
+
+
 # The disabled noise run's copy (architecture 2.4, DR-21): CC2's far end moves from g2 to g2d,
 # where a dummy of M2 (DM2, drain on dd2) and a copy of RB2 from vb2 (DRB2) load it as M2 and
 # RB2 load g2.  The bench holds g2 at AC ground and dd2 at cas's operating-point level; the

@@ -28,7 +28,8 @@ ROOT = Path(__file__).resolve().parents[2]
 RUNS = ROOT / "build" / "signoff" / "lna" / "spec"
 DOC = ROOT / "docs" / "studies" / "linearity.md"
 CUBIC_GAP_DB = -10 * math.log10(1 - 10 ** (-1 / 20))   # IIP3 - P1dB of a cubic: 9.64 dB
-READ_LEVEL = 3                         # the p1db bench's level whose compression is compared
+READ_LEVEL = 1                         # the p1db bench's level whose compression is compared:
+                                       # -13 dBm, a few dB under every P1dB
 
 
 def cubic_compression_db(p_dbm: float, iip3_dbm: float) -> float:

@@ -282,23 +282,31 @@ def noise_code(disabled: bool = False) -> str:
 
 TRAN_CODE = """\
 * {what}
-{stimulus}.control
+{stimulus}* ngspice's tolerance, tighter than its default (arkrf/lna/transient.py RELTOL,
+* docs/studies/accuracy.md): at the default the integrator pumps charge into M4's and M2's gates
+{options}.control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(s1) v(p2) v(out) i(vdd)
+save {vectors}
 * {counts}
 tran {tran}
-* onto the uniform step, so that every window is whole periods of the tone; volts and amperes
-linearize v(s1) v(p2) v(out) i(vdd)
-wrdata tran.txt v(s1) v(p2) v(out) i(vdd)
+* onto the uniform step, so that every window is whole periods of the tone; volts and amperes;
+* the gate feeds' ends (RF: g4 and lp, RB2: g2 and vb2), whose mean drop the post checks
+linearize {vectors}
+wrdata tran.txt {vectors}
 .endc
 """
 
 
+def tran_code(what: str, stimulus: str, counts: str, tran: str) -> str:
+    return TRAN_CODE.format(what=what, stimulus=stimulus, counts=counts, tran=tran,
+                            options=transient.options(), vectors=" ".join(transient.vectors()))
+
+
 def p1db_code() -> str:
     s = transient.P1DB
-    return TRAN_CODE.format(
+    return tran_code(
         what=("p1db bench: one tone at 1 GHz from s1 (the source's open-circuit voltage), its "
               "level stepped (architecture 2.4); arkrf.lna.transient p1db prints ip1db_dbm, "
               "each level's gain, OUT's mean and IDD (post)"),
@@ -306,13 +314,13 @@ def p1db_code() -> str:
         counts=(f"levels {', '.join(f'{x:g}' for x in s.levels_dbm)} dBm; each {s.level_periods} "
                 f"periods of 1 ns: settle {s.settle}, then windows of {s.window} whose starts "
                 f"are {s.spacing} apart (arkrf/lna/transient.py: 5 and 1 time constants)"),
-        tran=s.tran())
+        tran=transient.tran(s))
 
 
 def twotone_code() -> str:
     s = transient.TWOTONE
     f1, f2 = (f / 1e6 for f in s.tones)
-    return TRAN_CODE.format(
+    return tran_code(
         what=(f"twotone bench: tones at {f1:g} and {f2:g} MHz from s1 (the source's open-circuit "
               "voltage), two levels (architecture 2.4); arkrf.lna.transient twotone prints "
               "iip3_dbm, the IM3 slopes and OUT's mean (post)"),
@@ -321,11 +329,11 @@ def twotone_code() -> str:
                 f"{s.level_periods} periods of {1e9 / s.grid_hz:g} ns: settle {s.settle}, then "
                 f"windows of {s.window} whose starts are {s.spacing} apart "
                 "(arkrf/lna/transient.py: 5 and 1 time constants)"),
-        tran=s.tran())
+        tran=transient.tran(s))
 
 
 def settle_code() -> str:
-    return TRAN_CODE.format(
+    return tran_code(
         what=("settle bench: the tone at 1 GHz steps from the p1db bench's first level to its "
               "top one; arkrf.lna.transient settle prints OUT's mean's time constant and its "
               "10 mV settling (DR-18, DR-24)"),

@@ -159,10 +159,10 @@ def why_deck(p: Point) -> str:
     vecs = " ".join([*WHY_NODES.values(), *WHY_CURRENTS.values()])
     names = " ".join([*WHY_NODES.values(), *WHY_CURRENTS])
     lets = "".join(f"let {k} = {v}\n" for k, v in WHY_CURRENTS.items())
-    d = _replace(d, "save v(s1) v(p2) v(out) i(vdd)", f"save {vecs}", "why")
-    d = _replace(d, "linearize v(s1) v(p2) v(out) i(vdd)", f"{lets}linearize {names}", "why")
-    return _replace(d, "wrdata tran.txt v(s1) v(p2) v(out) i(vdd)", f"wrdata why.txt {names}",
-                    "why")
+    rec = " ".join(transient.vectors())
+    d = _replace(d, f"save {rec}\n", f"save {vecs}\n", "why")
+    d = _replace(d, f"linearize {rec}\n", f"{lets}linearize {names}\n", "why")
+    return _replace(d, f"wrdata tran.txt {rec}\n", f"wrdata why.txt {names}\n", "why")
 
 
 def proxy_deck(p: Point, periods: int, caps: list | None = None, ref_fingers: int = 0) -> str:

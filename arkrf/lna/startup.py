@@ -36,6 +36,7 @@ from pathlib import Path
 
 import numpy as np
 
+from arkrf.lna import transient
 from arkrf.lna.corners import LIMITS
 from arkrf.measure import MeasureError, read_wrdata
 from arkrf.measure import __main__ as measure_cli
@@ -85,7 +86,8 @@ CODE = """\
 * slowly then fast; arkrf.lna.startup prints each reference's, the branch's and OUT's
 * settled value over the operating point's, and iref_ratio, their least (post)
 .param ramp_s={slow_s:.6g}
-.control
+* ngspice's tolerance, the transient benches' own (arkrf/lna/transient.py RELTOL)
+{options}.control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
@@ -115,7 +117,8 @@ def code(watch: tuple[Watch, ...] = WATCH) -> str:
         vectors=" ".join(w.vector for w in watch), slow_ns=RAMPS_NS["slow"],
         fast_ns=RAMPS_NS["fast"], hold_ns=HOLD_NS, step_ns=STEP_NS, step_s=STEP_NS * ns,
         slow_s=RAMPS_NS["slow"] * ns, fast_s=RAMPS_NS["fast"] * ns,
-        slow_stop=(RAMPS_NS["slow"] + HOLD_NS) * ns, fast_stop=(RAMPS_NS["fast"] + HOLD_NS) * ns)
+        slow_stop=(RAMPS_NS["slow"] + HOLD_NS) * ns, fast_stop=(RAMPS_NS["fast"] + HOLD_NS) * ns,
+        options=transient.options())
 
 
 def row_min(row: str = "startup", limits: Path = LIMITS) -> float:

@@ -7,6 +7,8 @@ settle).
     python3 -m arkrf.lna.transient settle RUNDIR   # tau and the 10 mV settling of OUT's mean
     python3 -m arkrf.lna.transient levels VALUES   # the twotone levels against each P1dB that
                                                    # signoff measured (its spec/values.csv)
+    python3 -m arkrf.lna.transient probe tt_27     # the p1db bench at one point and its gate-feed
+                                                   # check: GATEFEED PASS, FAIL or ERROR
 
 Both benches drive the 50 ohm source's open-circuit node s1 with one tone at 1 GHz whose
 level steps at whole periods; every count is a count of grid periods (1 ns) and points, never
@@ -26,19 +28,44 @@ from arkrf.measure import __main__ as measure_cli
 from arkrf.measure import steps as st
 
 TONE_HZ = 1e9
-POINTS = 64               # samples a period of the tone: 15.6 ps
-# The levels (dBm available from the source): the first at least 20 dB below the least P1dB
-# the schematic's review saw (-15.0 dBm at ss_rl/85 C), with 4 dB to spare; the rest bracket
-# -10 dBm and the bench's own P1dB (-15 to -9 dBm there), at most 8 (architecture section 7).
-LEVELS_DBM = (-40.0, -17.0, -14.0, -12.0, -10.0, -8.0, -6.0)
+# Integration (architecture 2.4, DR-27; the accuracy study, arkrf/lna/accuracy.py, `make
+# accuracy`, docs/studies/accuracy.md): ngspice's relative tolerance in every transient bench
+# (p1db, twotone, settle and startup), written into each deck as `.options`, so that the AC
+# benches keep the default; and the records' step, POINTS samples a period of the tone, which
+# is also the integrator's largest step unless MAX_STEP_S is set.  At the default reltol
+# (1e-3) the integrator pumps charge into the gates that resistors alone feed, and the
+# figures follow the step without converging.
+RELTOL = 1e-4
+POINTS = 32               # samples a period of the tone: 31.25 ps
+MAX_STEP_S: float | None = None     # the integrator's largest step; None: the record's step
+# The levels (dBm available from the source): the first at least 20 dB below every P1dB the
+# benches have read (-9.1 to -11.6 dBm on the schematic, over the 15 points and the mismatch
+# samples); three 3 dB apart around -10 dBm, through which the P1dB is read by a quadratic
+# (arkrf.measure.steps.compression_point; the accuracy study holds it against a reference
+# run in 0.5 dB steps).  They bracket a P1dB from -13 to -7 dBm, and fail outside it.
+LEVELS_DBM = (-40.0, -13.0, -10.0, -7.0)
+
+# The resistors that alone feed a gate (RF into M4's gate, RB2 into M2's; block.gate_feeds
+# finds them in the block's instances, tests/test_transient.py holds the two equal): the mean
+# voltage across each in a settled window is zero, since the kit's MOS models carry no gate
+# current.  name -> (the gate's net, the far end's), as the benches probe them.
+GATE_FEEDS = {"rf": ("xdut.g4", "xdut.lp"), "rb2": ("xdut.g2", "xdut.vb2")}
+# The largest mean drop across a gate feed in a read window, mV, a bench each (the accuracy
+# study: the steepest measured link between drop and figure, so that a drop at the limit moves
+# the figure by at most the bound, 0.05 dB for P1dB, 0.1 dB for IIP3)
+P1DB_DROP_LIMIT_MV = 0.9
+TWOTONE_DROP_LIMIT_MV = 1.6
 
 # The settling study (arkrf/lna/settling.py, `make settling`, docs/studies/settling.md): OUT's
 # mean after a step from the first level to the top one settles slowest at ss_rh/-40 C, tau =
-# 165.82 ns with ngspice started as signoff starts it (the block with the pull-up at OUT, whose
-# DC loop crosses over at 5.8 MHz against 8.75 MHz before), here rounded up to 0.1 ns.  The counts
-# below follow from it (tests/test_transient.py holds them): settle >= 5 tau, the compared
-# windows' starts >= 1 tau apart.
-TAU_MAX_NS = 165.9
+# 145.04 ns at RELTOL and POINTS above (with ngspice started as signoff starts it), here rounded
+# up to 0.1 ns.  The landed bench's 165.82 ns came from a step to -6 dBm at the default
+# tolerance, under which tau had not converged (at tt 27 C the settle bench read 93.9, 86.0
+# and 78.9 ns at largest steps of 31.3, 15.6 and 10.4 ps, docs/studies/accuracy.md).  The
+# counts below follow from it
+# (tests/test_transient.py holds them): settle >= 5 tau, the compared windows' starts >= 1 tau
+# apart.
+TAU_MAX_NS = 145.1
 SETTLE_TAUS = 5.0
 WINDOW = 10               # periods a window: 10 whole periods of 1 GHz for the FFT and mean
 P1DB = st.Steps(tones=(TONE_HZ,), levels_dbm=LEVELS_DBM, grid_hz=TONE_HZ,
@@ -86,9 +113,41 @@ def settle_stimulus(node: str = VIN) -> str:
             f"bstim {node} 0 v = v(stim_level)*(sin(2*pi*{TONE_HZ:.12g}*time))\n")
 
 
+def max_step(dt: float) -> float:
+    """The integrator's largest step in a bench whose record has step dt."""
+    return dt if MAX_STEP_S is None else MAX_STEP_S
+
+
+def tran(s: st.Steps) -> str:
+    """A stepped bench's .tran arguments: the record's step, its length, from 0, the largest
+    step."""
+    return f"{s.dt:.12g} {s.tstop:.12g} 0 {max_step(s.dt):.12g}"
+
+
 def settle_tran() -> str:
     dt = 1 / (TONE_HZ * POINTS)
-    return f"{dt:.12g} {(STEP_AT + SETTLE_RUN) / TONE_HZ:.12g} 0 {dt:.12g}"
+    return f"{dt:.12g} {(STEP_AT + SETTLE_RUN) / TONE_HZ:.12g} 0 {max_step(dt):.12g}"
+
+
+def options() -> str:
+    """The transient benches' tolerance as a deck line."""
+    return f".options reltol={RELTOL:g}\n"
+
+
+def feed_vectors() -> list[str]:
+    """The gate feeds' nets as vectors a bench saves."""
+    return [f"v({n})" for pair in GATE_FEEDS.values() for n in pair]
+
+
+def vectors() -> list[str]:
+    """What the p1db, twotone and settle benches save and write: the source's open-circuit
+    voltage, the load, OUT, the supply's current and the gate feeds' ends."""
+    return [f"v({VIN})", f"v({VLOAD})", f"v({VOUT})", f"i({SUPPLY})", *feed_vectors()]
+
+
+def _feed_args(limit_mv: float) -> list[str]:
+    return [*(a for name, (g, far) in GATE_FEEDS.items() for a in ("--feed", f"{name}={g},{far}")),
+            "--drop-limit", f"{limit_mv:g}"]
 
 
 def _schedule(s: st.Steps) -> list[str]:
@@ -102,14 +161,14 @@ def _schedule(s: st.Steps) -> list[str]:
 def p1db_args(tran: Path) -> list[str]:
     """arkrf.measure p1db's arguments for the p1db bench's record."""
     return ["p1db", str(tran), "--vin", VIN, "--vout", VLOAD, "--vdc", VOUT, "--idd", SUPPLY,
-            *_schedule(P1DB)]
+            *_schedule(P1DB), *_feed_args(P1DB_DROP_LIMIT_MV)]
 
 
 def twotone_args(tran: Path) -> list[str]:
     """arkrf.measure twotone's arguments for the twotone bench's record: IM3 read at the load
     behind its DC block, the drift check on OUT's own level."""
     return ["twotone", str(tran), "--vin", VIN, "--vout", VLOAD, "--vdc", VOUT,
-            *_schedule(TWOTONE)]
+            *_schedule(TWOTONE), *_feed_args(TWOTONE_DROP_LIMIT_MV)]
 
 
 P1DB_ROWS = ("p1db", "p1db_mc")     # the rows of signoff's values that hold p1db.ip1db_dbm
@@ -172,15 +231,48 @@ def settle_figures(tran: Path) -> dict[str, float]:
             "settle_amplitude_mv": r.amplitude_v * 1e3, "settle_fit_rms_mv": r.rms_v * 1e3}
 
 
+def gatefeed_probe(point: str, build: Path) -> int:
+    """The p1db bench at one point (arkrf.lna.benchrun, as signoff composes it) and its gate-
+    feed check: every drop printed, then GATEFEED PASS, FAIL (a drop past the limit) or ERROR
+    (the run or its reading failed: no verdict on the drops).  Exit 0 only on PASS."""
+    from arkrf.lna import benchrun, corners
+    try:
+        rundir = benchrun.run("p1db", corners.point(point), Path(build) / point)
+        t = read_wrdata(rundir / "tran.txt")
+        feeds = {k: (t[f"v({g})"], t[f"v({far})"]) for k, (g, far) in GATE_FEEDS.items()}
+        r = st.p1db(t.x, t[f"v({VIN})"], t[f"v({VLOAD})"], P1DB, "open",
+                    vdc=t[f"v({VOUT})"], feeds=feeds)
+    except (st.MeasureError, ValueError) as e:
+        print(f"arkrf.lna.transient probe: {e}", file=sys.stderr)
+        print("GATEFEED ERROR")
+        return 1
+    for d in st.drops(r.levels):
+        print(f"gatefeed_drop_{d.feed}_l{d.level}_w{d.window}_mv = {d.v * 1e3:.4g}")
+    print(f"ip1db_dbm = {r.ip1db_dbm:.6g}  (reltol {RELTOL:g}, largest step "
+          f"{max_step(P1DB.dt) * 1e12:g} ps, at {point})")
+    try:
+        w = st.gate_feed_check(r.levels, P1DB_DROP_LIMIT_MV * 1e-3)
+    except st.MeasureError as e:
+        print(f"miss: {e}")
+        print("GATEFEED FAIL")
+        return 1
+    print(f"gatefeed_worst_mv = {abs(w.v) * 1e3:.4g}  (limit {P1DB_DROP_LIMIT_MV:g} mV)")
+    print("GATEFEED PASS")
+    return 0
+
+
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
-    if len(argv) != 2 or argv[0] not in ("p1db", "twotone", "settle", "levels"):
+    if len(argv) != 2 or argv[0] not in ("p1db", "twotone", "settle", "levels", "probe"):
         print("usage: python3 -m arkrf.lna.transient p1db|twotone|settle RUNDIR\n"
-              "       python3 -m arkrf.lna.transient levels VALUES_CSV", file=sys.stderr)
+              "       python3 -m arkrf.lna.transient levels VALUES_CSV\n"
+              "       python3 -m arkrf.lna.transient probe POINT", file=sys.stderr)
         return 2
     kind, rundir = argv[0], Path(argv[1])
     if kind == "levels":
         return levels_report(argv[1])
+    if kind == "probe":
+        return gatefeed_probe(argv[1], Path(__file__).resolve().parents[2] / "build" / "probe")
     if kind == "p1db":
         return measure_cli.main(p1db_args(rundir / "tran.txt"))
     if kind == "twotone":

@@ -4,6 +4,7 @@
     python3 -m arkrf.measure noise ENABLED [--disabled DISABLED --m1 VECTOR] --part m1=xdut.xm1 ...
     python3 -m arkrf.measure p1db TRAN --vin vs --vout out --tones 1e9 --grid 1e8 --levels ...
     python3 -m arkrf.measure twotone TRAN --vin vs --vout out --tones 0.98e9 1.02e9 --grid 2e7 ...
+        (both: [--feed NAME=NODE_A,NODE_B ... --drop-limit MV], the gate feeds' drop check)
     python3 -m arkrf.measure loop RUN1 RUN2 --node px --source vprobe
 
 FWD, REV, ENABLED, DISABLED, TRAN, RUN1 and RUN2 are `wrdata` files (set wr_vecnames,
@@ -86,25 +87,58 @@ def _means(levels) -> dict[str, float]:
             for j, m in enumerate(l.means)}
 
 
+def _feeds(a, t) -> dict | None:
+    """--feed NAME=NODE_A,NODE_B: the records at the two ends of each gate feed."""
+    out = {}
+    for name, nodes in _groups(a.feed, "--feed").items():
+        if len(nodes) != 2:
+            raise MeasureError(f"--feed {name}: give NAME=NODE_A,NODE_B (the feed's two ends)")
+        out[name] = (t[f"v({nodes[0]})"], t[f"v({nodes[1]})"])
+    if a.drop_limit is not None and not out:
+        raise MeasureError("--drop-limit with no --feed: no gate feed to check")
+    return out or None
+
+
+def _drops(a, levels) -> dict[str, float]:
+    """Each gate feed's mean drop in each read window (mV), each feed's worst and the worst of
+    all; past --drop-limit (mV) the run fails (arkrf.measure.steps.gate_feed_check)."""
+    if not a.feed:
+        return {}
+    figs = {f"gatefeed_drop_{d.feed}_l{d.level}_w{d.window}_mv": d.v * 1e3
+            for d in st.drops(levels)}
+    for name in _groups(a.feed, "--feed"):
+        figs[f"gatefeed_drop_{name}_mv"] = st.worst_drop(levels, name).v * 1e3
+    if a.drop_limit is not None:
+        w = st.gate_feed_check(levels, a.drop_limit * 1e-3)
+        figs["gatefeed_limit_mv"] = a.drop_limit
+    else:
+        w = st.worst_drop(levels)
+    figs["gatefeed_worst_mv"] = abs(w.v) * 1e3
+    return figs
+
+
 def figures_p1db(a) -> dict[str, float]:
     t = read_wrdata(a.tran)
     extra = {"idd": -t[f"i({a.idd})"]} if a.idd else None
     vdc = t[f"v({a.vdc})"] if a.vdc else None
-    r = st.p1db(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source, extra, vdc)
+    r = st.p1db(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source, extra, vdc,
+                _feeds(a, t))
     figs = {"ip1db_dbm": r.ip1db_dbm, "p1db_gain_db": r.gain_db, **_means(r.levels)}
     for i, lv in enumerate(r.levels):
         figs[f"gain_l{i}_db"] = float(r.gain_db + r.compression_db[i])
         if a.idd:
             figs[f"idd_l{i}_ma"] = lv.dc["idd"] * 1e3
-    return figs
+    return {**figs, **_drops(a, r.levels)}
 
 
 def figures_twotone(a) -> dict[str, float]:
     t = read_wrdata(a.tran)
     vdc = t[f"v({a.vdc})"] if a.vdc else None
-    r = st.iip3(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source, a.ip1db, vdc)
+    r = st.iip3(t.x, t[f"v({a.vin})"], t[f"v({a.vout})"], _steps(a), a.source, a.ip1db, vdc,
+                _feeds(a, t))
     return {"iip3_dbm": r.iip3_dbm, "iip3_lower_dbm": r.iip3_lower_dbm,
-            "im3_slope_low": r.slopes[0], "im3_slope_high": r.slopes[1], **_means(r.levels)}
+            "im3_slope_low": r.slopes[0], "im3_slope_high": r.slopes[1], **_means(r.levels),
+            **_drops(a, r.levels)}
 
 
 def figures_loop(a) -> dict[str, float]:
@@ -158,6 +192,11 @@ def parser() -> argparse.ArgumentParser:
         p.add_argument("--gap", type=int, default=0, help="grid periods between windows")
         p.add_argument("--vdc", metavar="NODE",
                        help="the node whose mean the drift check holds (default --vout)")
+        p.add_argument("--feed", action="append", default=[], metavar="NAME=NODE_A,NODE_B",
+                       help="a resistor that alone feeds a gate: the mean of v(NODE_A) - "
+                       "v(NODE_B) in each read window, printed in mV (repeat)")
+        p.add_argument("--drop-limit", type=float, metavar="MV",
+                       help="fail when a gate feed's mean drop in a window passes MV (mV)")
         if kind == "twotone":
             p.add_argument("--ip1db", type=float, default=None)
         else:

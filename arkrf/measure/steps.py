@@ -155,20 +155,25 @@ class Level:
     out: np.ndarray         # complex output amplitude at each analysed frequency, last window
     means: np.ndarray       # OUT's mean in each window, V
     dc: dict = None         # each extra record's mean over the last window (a supply current)
+    drops: dict = None      # each gate feed's mean voltage across it in each window, V
 
 
 def read_levels(t, vin, vout, steps: Steps, freqs_out, source: str = "open",
-                mean_of: dict | None = None, vdc=None) -> list[Level]:
+                mean_of: dict | None = None, vdc=None, feeds: dict | None = None) -> list[Level]:
     """Each level of the record: input power per tone, output tones, window means, and the
     mean over the last window of each record in mean_of (name -> record).  The window means
-    are vdc's (OUT's DC-coupled level where vout is behind a DC block), else vout's.  Raises
-    on a drift past DRIFT_V between a level's last two windows and on an input level that is
-    not the schedule's."""
+    are vdc's (OUT's DC-coupled level where vout is behind a DC block), else vout's.  feeds:
+    name -> (record at one end, record at the other) of each resistor that alone feeds a
+    gate; each level's `drops` holds the mean of their difference in every window (see
+    gate_feed_check).  Raises on a drift past DRIFT_V between a level's last two windows and
+    on an input level that is not the schedule's."""
     t, vin, vout = (np.asarray(a, dtype=float) for a in (t, vin, vout))
     vdc = vout if vdc is None else np.asarray(vdc, dtype=float)
     extra = {k: np.asarray(v, dtype=float) for k, v in (mean_of or {}).items()}
+    across = {k: np.asarray(a, dtype=float) - np.asarray(b, dtype=float)
+              for k, (a, b) in (feeds or {}).items()}
     if not (t.shape == vin.shape == vout.shape == vdc.shape) or any(
-            v.shape != t.shape for v in extra.values()):
+            v.shape != t.shape for v in (*extra.values(), *across.values())):
         raise MeasureError("time, input and output records differ in length")
     dt = step(t)
     scale = _scale(source)
@@ -195,8 +200,57 @@ def read_levels(t, vin, vout, steps: Steps, freqs_out, source: str = "open",
             if not np.all(np.isfinite(v[last])):
                 raise MeasureError(f"level {i}: record {k} holds NaN or infinity")
             dc[k] = float(v[last].mean())
-        levels.append(Level(pin, tones(vout[last], dt, freqs_out), means, dc))
+        drops = {}
+        for k, v in across.items():
+            d = np.array([v[w].mean() for w in wins])
+            if not np.all(np.isfinite(d)):
+                raise MeasureError(f"level {i}: gate feed {k}'s records hold NaN or infinity "
+                                   "in a window")
+            drops[k] = d
+        levels.append(Level(pin, tones(vout[last], dt, freqs_out), means, dc, drops))
     return levels
+
+
+# ---- the gate feeds' mean drop: the integrator's charge error (architecture 2.4, DR-27) ------
+# The kit's 1.8 V MOS models carry no gate current, so in a settled window no mean current flows
+# through a resistor that alone feeds a gate, and the mean voltage across it is zero.  A mean
+# drop there is charge the integrator pumped into the gate (or a level not yet settled).
+
+@dataclass(frozen=True)
+class Drop:
+    feed: str
+    level: int
+    window: int
+    v: float            # the mean voltage across the feed in that window, V
+
+
+def drops(levels: list[Level]) -> list[Drop]:
+    """Every gate feed's mean drop in every read window of every level."""
+    return [Drop(k, i, j, float(v)) for i, lv in enumerate(levels)
+            for k, d in (lv.drops or {}).items() for j, v in enumerate(d)]
+
+
+def worst_drop(levels: list[Level], feed: str | None = None) -> Drop:
+    """The drop of greatest size over every window (of one feed, or of all).  No feed read is
+    an error: a check with nothing to judge is no pass."""
+    ds = [d for d in drops(levels) if feed is None or d.feed == feed]
+    if not ds:
+        raise MeasureError(f"no gate feed {feed!r} was read" if feed else
+                           "no gate feed was read: nothing to check the integration against")
+    return max(ds, key=lambda d: abs(d.v))
+
+
+def gate_feed_check(levels: list[Level], limit_v: float) -> Drop:
+    """The worst drop; an error naming its feed, level, window and size when it passes
+    limit_v: the figure then carries more integration error than the bench allows."""
+    if not (limit_v > 0):
+        raise MeasureError(f"gate-feed limit {limit_v!r} V: give a limit above 0")
+    w = worst_drop(levels)
+    if abs(w.v) > limit_v:
+        raise MeasureError(f"gate feed {w.feed}: mean drop {w.v * 1e3:+.3f} mV in window {w.window} "
+                           f"of level {w.level}, past the limit of {limit_v * 1e3:g} mV: the "
+                           "integrator pumped charge into the gate (tighten reltol)")
+    return w
 
 
 @dataclass(frozen=True)
@@ -205,36 +259,74 @@ class P1dB:
     gain_db: float                 # small-signal voltage gain, output over matched input
     compression_db: np.ndarray     # gain at each level less gain_db
     levels: list[Level]
+    fit: tuple[int, int, int]      # the three levels the quadratic went through
+
+
+def compression_point(pin, comp, target: float = -1.0) -> tuple[float, tuple[int, int, int]]:
+    """The input level at which the compression (dB, against level 0) reaches `target`, read
+    from a quadratic in dB through three levels: the level before the first one compressed
+    past `target`, that level, and the one after it (the one before those where that is the
+    top level).  A straight line between two levels reads low by the curvature of the gain
+    against level, |a| (P - P_lo)(P_hi - P) / s: 0.1 to 0.2 dB at 3 dB steps (the accuracy
+    study, docs/studies/accuracy.md).  Level 0, the small-signal gain's, is never fitted.
+    Returns the level and the indices fitted.  Levels that do not bracket the point, or too
+    few of them, are errors."""
+    pin, comp = np.asarray(pin, dtype=float), np.asarray(comp, dtype=float)
+    n = pin.size
+    if n < 4:
+        raise MeasureError(f"{n} levels: P1dB needs the small-signal level and three to fit")
+    hit = np.nonzero(comp[1:] <= target)[0]
+    if hit.size == 0:
+        raise MeasureError(f"no level compressed {-target:g} dB (least {comp.min():.2f} dB at "
+                           f"{pin[np.argmin(comp)]:.1f} dBm): raise the top level")
+    i = int(hit[0]) + 1
+    if i == 1:
+        raise MeasureError(f"the levels do not bracket P1dB: the second level "
+                           f"({pin[1]:.1f} dBm) is already compressed {-comp[1]:.2f} dB; "
+                           "lower it")
+    idx = (i - 1, i, i + 1) if i + 1 < n else (i - 2, i - 1, i)
+    if idx[0] < 1:
+        raise MeasureError("P1dB needs three levels above the small-signal one around it")
+    # comp - target = a u^2 + b u + c in u = P - P_lo, through the three levels exactly;
+    # it is above 0 at u = 0 and at most 0 at u = hi - lo, so one root lies between
+    x0, span = pin[i - 1], pin[i] - pin[i - 1]
+    a, b, c = np.polyfit(pin[list(idx)] - x0, comp[list(idx)] - target, 2)
+    # the roots in the form that keeps its precision as a goes to 0 (a line): c/q is then the
+    # line's root, q/a far away
+    disc = math.sqrt(max(b * b - 4 * a * c, 0.0))
+    q = -0.5 * (b + math.copysign(disc, b))
+    roots = ([c / q] if q != 0 else []) + ([q / a] if a != 0 else [])
+    inside = sorted(u for u in roots if -1e-9 <= u <= span + 1e-9)
+    if not inside:
+        raise MeasureError(f"the quadratic through levels {list(idx)} does not cross "
+                           f"{target:g} dB between {pin[i - 1]:.2f} and {pin[i]:.2f} dBm")
+    return float(x0 + inside[0]), idx
 
 
 def p1db(t, vin, vout, steps: Steps, source: str = "open", mean_of: dict | None = None,
-         vdc=None) -> P1dB:
-    """Input 1 dB compression point from one stepped single-tone record: the first level whose
-    gain has fallen 1 dB below the first level's, interpolated in dB from the level before.
-    mean_of, vdc: records whose means each level reports, and whose drift it checks
-    (read_levels)."""
+         vdc=None, feeds: dict | None = None) -> P1dB:
+    """Input 1 dB compression point from one stepped single-tone record: the compression
+    against the first level's gain, read by compression_point (a quadratic through the three
+    levels around the first one compressed 1 dB).  mean_of, vdc, feeds: records whose means
+    each level reports, whose drift it checks, and the gate feeds' records (read_levels)."""
     if len(steps.tones) != 1:
         raise MeasureError(f"P1dB takes one tone, the schedule has {len(steps.tones)}")
-    if len(steps.levels_dbm) < 3:
-        raise MeasureError("P1dB needs at least three levels")
+    if len(steps.levels_dbm) < 4:
+        raise MeasureError("P1dB needs at least four levels: the small-signal one and three "
+                           "to fit")
     if any(b <= a for a, b in zip(steps.levels_dbm, steps.levels_dbm[1:])):
         raise MeasureError("P1dB's levels must rise")
-    lv = read_levels(t, vin, vout, steps, steps.tones, source, mean_of, vdc)
+    lv = read_levels(t, vin, vout, steps, steps.tones, source, mean_of, vdc, feeds)
     pin = np.array([l.pin_dbm[0] for l in lv])
     gain = np.array([20 * np.log10(abs(l.out[0]) / (amplitude(p, steps.r_ohm)))
                      for l, p in zip(lv, pin)])
     comp = gain - gain[0]
-    hit = np.nonzero(comp <= -1.0)[0]
-    if hit.size == 0:
-        raise MeasureError(f"no level compressed 1 dB (least {comp.min():.2f} dB at "
-                           f"{pin[np.argmin(comp)]:.1f} dBm): raise the top level")
-    i = int(hit[0])
-    p = pin[i - 1] + (-1.0 - comp[i - 1]) * (pin[i] - pin[i - 1]) / (comp[i] - comp[i - 1])
+    p, idx = compression_point(pin, comp)
     if p - pin[0] < SMALL_SIGNAL_DB:
         raise MeasureError(f"the first level ({pin[0]:.1f} dBm) is {p - pin[0]:.1f} dB below "
                            f"P1dB ({p:.1f} dBm), less than {SMALL_SIGNAL_DB:g} dB: its gain is "
                            "not the small-signal gain")
-    return P1dB(float(p), float(gain[0]), comp, lv)
+    return P1dB(float(p), float(gain[0]), comp, lv, idx)
 
 
 @dataclass(frozen=True)
@@ -246,13 +338,14 @@ class IIP3:
 
 
 def iip3(t, vin, vout, steps: Steps, source: str = "open",
-         ip1db_dbm: float | None = None, vdc=None) -> IIP3:
+         ip1db_dbm: float | None = None, vdc=None, feeds: dict | None = None) -> IIP3:
     """Input third-order intercept from one two-tone record at two levels.  Each IM3 product
     (2f1-f2 beside f1, 2f2-f1 beside f2) gives Pin + (P_fund - P_im3)/2 at its own tone; the
     least of the two is the figure.  The IM3 products must rise 3 dB/dB (within SLOPE_TOL)
     from the lower level to the upper, and, with ip1db_dbm, the upper level must sit at least
     TWOTONE_BELOW_P1DB under it.  vdc: the record whose window means the drift check holds
-    (OUT's DC-coupled level where vout is behind a DC block), else vout's."""
+    (OUT's DC-coupled level where vout is behind a DC block), else vout's; feeds: the gate
+    feeds' records (read_levels)."""
     if len(steps.tones) != 2:
         raise MeasureError(f"IIP3 takes two tones, the schedule has {len(steps.tones)}")
     if len(steps.levels_dbm) != 2 or steps.levels_dbm[1] - steps.levels_dbm[0] < 1.0:
@@ -263,7 +356,7 @@ def iip3(t, vin, vout, steps: Steps, source: str = "open",
     im_lo, im_hi = 2 * f1 - f2, 2 * f2 - f1
     if im_lo <= 0:
         raise MeasureError(f"2f1 - f2 = {im_lo:g} Hz: the tones are too far apart")
-    lv = read_levels(t, vin, vout, steps, (f1, f2, im_lo, im_hi), source, vdc=vdc)
+    lv = read_levels(t, vin, vout, steps, (f1, f2, im_lo, im_hi), source, vdc=vdc, feeds=feeds)
     if ip1db_dbm is not None and ip1db_dbm - steps.levels_dbm[1] < TWOTONE_BELOW_P1DB:
         raise MeasureError(f"the upper two-tone level ({steps.levels_dbm[1]:g} dBm) is less than "
                            f"{TWOTONE_BELOW_P1DB:g} dB below P1dB ({ip1db_dbm:g} dBm)")
