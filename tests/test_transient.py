@@ -301,8 +301,8 @@ def test_the_benches_run_at_the_chosen_tolerance_and_save_the_feeds():
         text = (benchrun.NETLISTS / f"{b}.spice").read_text()
         for v in transient.feed_vectors():
             assert f" {v}" in text.split("wrdata tran.txt", 1)[1].splitlines()[0], (b, v)
-    for text in (benchrun.NETLISTS / f"{b}.spice").read_text() for b in ("sp", "noise", "loop"):
-        assert "reltol" not in text
+    for b in ("sp", "noise", "loop"):          # the AC benches keep ngspice's default
+        assert "reltol" not in (benchrun.NETLISTS / f"{b}.spice").read_text(), b
     args = transient.p1db_args(Path("tran.txt"))
     assert args[args.index("--drop-limit") + 1] == f"{transient.P1DB_DROP_LIMIT_MV:g}"
     assert "rf=xdut.g4,xdut.lp" in args and "rb2=xdut.g2,xdut.vb2" in args

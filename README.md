@@ -174,24 +174,39 @@ off-chip parts of architecture 2.4 around the cell in each:
   (DR-3); `arkrf.measure noise` gives nf_1g_db, nf_max_db and each group's share of F - 1 at
   1 GHz: fm1_m1, fm1_m2, fm1_m3, fm1_m4, fm1_r1, fm1_bias_loop (every other device of the
   block) and fm1_l_loss (the off-chip inductor's loss), which add up to F - 1.
-- `p1db`: one transient, a 1 GHz tone at 7 levels (-40, -17, -14, -12, -10, -8, -6 dBm
-  available), each level 830 periods of settling and two 10-period windows whose starts are
-  166 periods apart, 64 points a period (`arkrf/lna/transient.py`); `arkrf.lna.transient
-  p1db` gives ip1db_dbm, each level's gain, OUT's mean in each window and IDD, and fails a
-  level whose OUT moved more than 10 mV between its two windows (DR-18).
-- `settle` (the settling study's, not signoff's): the tone steps from -40 to -6 dBm; OUT's
-  mean settles with one time constant, 73.6 to 165.8 ns over the 15 points (tt 27 C 102.0
-  ns; slowest ss_rh/-40 C), so the p1db bench settles each level 5 x 165.9 ns and compares
-  windows 166 ns apart (DR-24; `docs/studies/settling.md`, `make settling` at commit eb851be).
+- The transient benches (p1db, twotone, settle, startup) run at ngspice's reltol 1e-4, written
+  into each deck as `.options` (the AC benches keep the default), and the stepped ones at 32
+  points a period, the record's step being the integrator's largest: at the default 1e-3 the
+  integrator pumps charge into the gates that resistors alone feed (RF into M4's, RB2 into
+  M2's), and IP1dB moved up to 0.25 dB with the step (DR-27; `docs/studies/accuracy.md`,
+  `make accuracy` at commit 01ad4e6: each figure moves less than its bound when the tolerance
+  is tightened tenfold and when the step is halved and cut to a third).
+- `p1db`: one transient, a 1 GHz tone at 4 levels (-40, -13, -10, -7 dBm available), each
+  level 726 periods of settling and two 10-period windows whose starts are 146 periods apart
+  (`arkrf/lna/transient.py`); `arkrf.lna.transient p1db` gives ip1db_dbm, read by a quadratic
+  through the three upper levels (within 0.04 dB of a reference in 0.5 dB steps at three
+  points; a straight line through the same levels reads 0.16 to 0.28 dB low), each level's
+  gain, OUT's mean in each window, IDD, and the mean voltage across RF (g4 - lp) and RB2 (g2
+  - vb2) in every window (`gatefeed_drop_rf_l2_w1_mv` ...). It fails a level whose OUT moved
+  more than 10 mV between its two windows (DR-18) and a drop past 0.9 mV, the drop at which
+  the steepest measured link (0.051 dB a mV) moves IP1dB by 0.05 dB (DR-27, DR-33): the kit's
+  MOS models carry no gate current, so a settled window's mean drop across a resistor that
+  alone feeds a gate is the integrator's. The planted `p1db_loose_tolerance` (reltol 1e-3 at a
+  5 ps step: 12.8 mV, IP1dB +0.48 dB at tt 27 C) fails it (`make gatefeed-probe`).
+- `settle` (the settling study's, not signoff's): the tone steps from -40 to -7 dBm; OUT's
+  mean settles with one time constant, 67.7 to 145.0 ns over the 15 points (tt 27 C 93.4
+  ns; slowest ss_rh/-40 C), so the p1db bench settles each level 5 x 145.1 ns and compares
+  windows 146 ns apart (DR-24; `docs/studies/settling.md`, `make settling` at commit 01ad4e6).
+  At the landed default tolerance tau was 165.8 ns there, unconverged.
 - `twotone`: one transient, tones at 990 and 1010 MHz (a 10 MHz grid, so both tones and both
   IM3 products are whole periods of each 200 ns window), -35 then -30 dBm a tone, each level
-  settled 900 ns (5 of the slowest 165.9 ns time constant) and read in two windows 200 ns
+  settled 800 ns (5 of the slowest 145.1 ns time constant) and read in two windows 200 ns
   apart; `arkrf.lna.transient twotone` gives iip3_dbm from the upper level and the worse IM3
-  product, the same from the lower level and both IM3 slopes, and fails a slope more than
-  0.5 dB/dB off 3 or an OUT that moved more than 10 mV between two windows. The upper level's
-  distance under each point's and sample's P1dB (at least 10 dB) is held after the run by
-  `make twotone-levels`, since the post cannot read the p1db bench's figure of its point:
-  18.5 dB at least (tt/85 C).
+  product, the same from the lower level, both IM3 slopes and the gate feeds' drops, and
+  fails a slope more than 0.5 dB/dB off 3, an OUT that moved more than 10 mV between two
+  windows or a drop past 1.6 mV. The upper level's distance under each point's and sample's
+  P1dB (at least 10 dB) is held after the run by `make twotone-levels`, since the post cannot
+  read the p1db bench's figure of its point: 18.45 dB at least (ss_rh/85 C).
 - `startup`: the operating point with VDD at its dc value, as the sp bench finds it, then VDD
   ramped from 0 with every node at 0 V (`uic`) in 100 us and in 10 ns, each held 10 us;
   `arkrf.lna.startup` divides each watched value once settled by its operating-point value:
@@ -228,10 +243,9 @@ The cancel check (`arkrf/lna/cancel.py`, `make cancel`, run by `make test`) runs
 disabled), cancel_k, nf_1g_db, nf_1g_nocancel_db and nf_1g_cgonly_db at each; its last line
 is CANCEL PASS, OPEN or FAIL.
 
-From `signoff run signoff/lna.toml` at commit 1bbf6b5 (lock and faults passed; the spec check
-failed only for want of the open items of its new rows, which commit 7b17f04 adds to
-`signoff/pending`; `.ci/run` at 7b17f04 then ends SIGNOFF OPEN for the LNA with the same
-figures) and `make cancel` at commit fe828e8 (the cancel rows; `make
+From `signoff run signoff/lna.toml` at commit ced0587 (SIGNOFF OPEN: lock and faults, 6 of 6,
+passed; the transient benches at the accuracy study's settings) and `make cancel` at commit
+fe828e8 (the cancel rows; `make
 test` re-runs it and holds each figure within 0.1 dB), on the schematic, worst of the 15
 points (5 corners at -40, 27 and 85 C) and of 30 mismatch samples at tt 27 C:
 
@@ -240,20 +254,20 @@ points (5 corners at -40, 27 and 85 C) and of 30 mismatch samples at tt 27 C:
 | gain | >= 15 dB | 15.16 dB | ss_rl, -40 C | met |
 | nf | <= 3.5 dB | 3.02 dB | ff_rl, 85 C | met |
 | s11 | <= -8 dB | -10.60 dB | ff_rh, 85 C | met |
-| p1db | >= -10 dBm | -11.49 dBm | tt, 85 C | missed at 10 of 15 points: met at the five -40 C points (best -9.09 dBm, ff_rl/-40 C); -10.62 dBm at tt 27 C; the 85 C points -11.07 to -11.49 dBm |
+| p1db | >= -10 dBm | -11.55 dBm | ss_rh, 85 C | missed at 10 of 15 points: met at the five -40 C points (best -9.09 dBm, ff_rl/-40 C); -10.65 dBm at tt 27 C; the 85 C points -11.05 to -11.55 dBm |
 | idd | <= 25 mA | 19.21 mA | ff_rl, 85 C | met |
-| startup | >= 0.9 | 0.9999 | ff_rl, -40 C (VB2's feed, fast ramp) | met |
+| startup | >= 0.9 | 0.99998 | ff_rl, -40 C (VB2's feed, fast ramp) | met |
 | loop_pm | >= 45 deg | 79.2 deg | ss_rh, 27 C | met |
 | loop_gain | >= 20 dB | 31.9 dB | ff_rl, 85 C | met |
 | gain_mc, nf_mc, s11_mc, idd_mc | as above | 15.71 dB, 2.40 dB, -11.26 dB, 14.64 mA | tt 27 C samples | met |
-| loop_pm_mc, loop_gain_mc, startup_mc | as above | 79.7 deg, 36.1 dB, 0.99997 | tt 27 C samples | met |
-| p1db_mc (stretch, printed) | >= -10 dBm | -11.25 dBm | tt 27 C sample 24 | missed in all 30 samples: -11.25 to -10.15 dBm, mean -10.63, sigma 0.31 dB |
+| loop_pm_mc, loop_gain_mc, startup_mc | as above | 79.7 deg, 36.1 dB, 0.99999 | tt 27 C samples | met |
+| p1db_mc (stretch, printed) | >= -10 dBm | -11.25 dBm | tt 27 C sample 24 | missed in all 30 samples: -11.25 to -10.26 dBm, mean -10.68, sigma 0.29 dB |
 | nf_stretch (stretch) | <= 2.5 dB | 3.02 dB | ff_rl, 85 C | missed at 7 of 15 points |
 | nf_band (stretch) | <= 3.5 dB | 3.58 dB | ff_rl, 85 C | missed at 1 of 15 points |
 | stability (stretch) | mu >= 1 | 1.032 | ff_rl, -40 C | met |
 | gain_window (stretch) | <= 16.5 dB | 17.06 dB | ff_rh, 27 C | missed at 7 of 15 points |
 | area (stretch) | <= 100,000 um2 | not measured: no layout yet | | open |
-| iip3 (stretch) | >= 0 dBm | 0.93 dBm | tt, 85 C | met; IIP3 11.6 to 19.1 dB above IP1dB (`docs/studies/linearity.md`) |
+| iip3 (stretch) | >= 0 dBm | 0.86 dBm | ss_rl, 85 C | met; IIP3 11.3 to 17.5 dB above IP1dB (`docs/studies/linearity.md`) |
 | cancel (the project's check) | <= -12 dB | -6.53 dB | ss_rl, -40 C | missed at the 6 rl points (ss_rl and ff_rl at -40, 27 and 85 C) |
 
 Before the p1db closure (the block as it was, the same benches at commit fc3a199,
@@ -266,12 +280,12 @@ IDD 13.54 mA, the reference 110.1 uA, OUT 0.814 V, the cascode node 0.298 V, the
 margin 79.9 deg at 5.80 MHz; NF 2.36 dB at 1 GHz and 2.90 dB at most over the band, F - 1 =
 0.721 (M2 0.394, R1 0.198, M4 0.064, M1 0.011, M3 0.007, bias and loop 0.038, the inductor's
 loss 0.009); cancel_db -14.52 dB, cancel_k 86.4 K (the paper quotes 180 K), NF 3.05 dB
-without cancellation and 7.27 dB through the common-gate path alone; IP1dB -10.62 dBm with a
-small-signal gain of 16.81 dB, so OP1dB = -10.62 + 16.81 - 1 = 5.2 dBm; IIP3 +3.29 dBm
-(+3.46 dBm from the lower level, IM3 slopes 3.07 dB/dB), 13.9 dB above IP1dB against a
-cubic's 9.64 dB: at -12 dBm the gain has fallen 0.54 dB where a cubic with that IIP3 falls
-0.26 dB, so the compression near P1dB is of higher order (`docs/studies/linearity.md`); the
-startup ratios all 1.0000 within 1e-4. Every point's figures
+without cancellation and 7.27 dB through the common-gate path alone; IP1dB -10.65 dBm with a
+small-signal gain of 16.81 dB, so OP1dB = -10.65 + 16.81 - 1 = 5.2 dBm; IIP3 +3.25 dBm
+(+3.38 dBm from the lower level, IM3 slopes 3.05 dB/dB), 13.9 dB above IP1dB against a
+cubic's 9.64 dB: at -13 dBm the gain has fallen 0.41 dB where a cubic with that IIP3 falls
+0.21 dB, so the compression near P1dB is of higher order (`docs/studies/linearity.md`); the
+startup ratios all 1.0000 within 1e-4 (transient figures from the run at ced0587). Every point's figures
 and architecture 3.4's budget line by line: `docs/studies/noise.md` (`make noise-study`),
 `docs/studies/p1db.md` and `docs/studies/settling.md`.
 
@@ -293,8 +307,12 @@ tests/test_cancel.py tests/test_noise_bench.py tests/test_transient.py` at commi
   against 84.6 K, NF without cancellation 3.050 against 3.074 dB, through the common-gate
   path 7.272 against 7.315 dB.
 - IP1dB against one constant-amplitude transient at the reported level (the same circuit,
-  settling and windows): its gain 0.94 dB below the small-signal gain of a run at -40 dBm
-  (`tests/test_transient.py`, within 0.15 dB). By hand the study's `expect` (a hard clip at
+  settling and windows): its gain 0.957 dB below the small-signal gain of a run at -40 dBm
+  (`tests/test_transient.py` at commit ced0587, within 0.15 dB; 0.94 dB with the landed
+  bench's straight-line read).
+- The gate-feed drop against a hand case in ngspice: 1 uA into 1 kohm under a 1 GHz tone reads
+  +1.000 mV in every window (`tests/test_measure_steps.py`, within 1 %), and read with the
+  feed's ends swapped, -1.000 mV (`tests/test_measure_cli.py`). By hand the study's `expect` (a hard clip at
   the sizing's window about OUT's level) gives -12.87 dBm at tt 27 C, 2.3 dB under the bench:
   the window's static Vdsat leaves out M4's gate swing, and the clip is soft.
 
@@ -314,10 +332,13 @@ deliberate test bug), run by signoff's faults check on a copy:
   at tt 27 C) fails the cancel check; at tt 27 C cancel_db reads -5.74 dB, between the hand
   bounds -12.37 and -4.20 dB, 20 log10(0.3/0.7 -+ r0) with the clean block's own residual r0
   (-14.52 dB) at any phase (`tests/test_cancel.py` at commit fe828e8).
+- `p1db_loose_tolerance` (ngspice's default reltol 1e-3 put back, with a largest step of
+  5 ps) fails the p1db post's gate-feed check at tt 27 C (`make gatefeed-probe`, one run);
+  in the accuracy study it reads IP1dB 0.478 dB high with a 12.8 mV drop across RF.
 - `tests/cases/faults/p1db_short_settle.patch` (the p1db bench's settling cut to 20 periods),
   a test's patch rather than signoff's: the drift check fails it at tt 27 C, OUT's mean moving
-  13.24 mV between the windows of the -10 dBm level (`tests/test_transient.py` at commit
-  fe828e8).
+  16.10 mV between the windows of the -13 dBm level (`tests/test_transient.py` at commit
+  ced0587).
 
 Time on this machine (AMD EPYC, 8 cores):
 
@@ -326,23 +347,26 @@ Time on this machine (AMD EPYC, 8 cores):
 | one sp bench run (ngspice, tt 27 C) | 0.75 s, and 0.48 s for `arkrf.measure sp` (commit 477c47d) |
 | one loop bench run (ngspice, tt 27 C) | 0.81 s, and 0.58 s for `arkrf.measure loop` (commit 477c47d) |
 | one noise bench run (ngspice, tt 27 C) | 0.32 to 0.37 s, and 0.24 to 0.29 s for `arkrf.measure noise` (3 and 2 runs, commit 2a607c9) |
-| one p1db bench run (ngspice, tt 27 C, 7.042 us simulated) | 61.0 s of one core (`make settling` at commit eb851be, docs/studies/settling.md) |
-| one twotone bench run (ngspice, tt 27 C, 2.6 us simulated) | 21.2 s of one core, and 1.0 s for its post (`arkrf.lna.benchrun` at commit 57f33a9) |
+| one p1db bench run (ngspice, tt 27 C, 3.528 us simulated, reltol 1e-4, 32 points a period) | 21.2 s of one core (`make settling` at commit 01ad4e6, docs/studies/settling.md); the landed bench (7.042 us, reltol 1e-3, 64 points) 61.0 s (commit eb851be) |
+| one twotone bench run (ngspice, tt 27 C, 2.4 us simulated) | 18.2 s of one core (`make accuracy` at commit 01ad4e6); the landed bench 21.2 s, and 1.0 s for its post (commit 57f33a9) |
+| `make accuracy` (94 runs of the four transient benches at 3, 2, 2 and 2 points, 8 jobs) | about 11 minutes (commit 01ad4e6) |
 | one startup bench run (ngspice, tt 27 C, op and two ramps) | 1.8 s of one core, and 0.2 s for its post (same) |
 | `python3 -m arkrf.lna.cancel --jobs 8` (30 noise runs) | 2.1 s (13.1 s of CPU; commit fe828e8) |
 | `signoff run signoff/lna.toml -j 8` (4 benches x 15 points, 2 benches x 30 samples, 4 faults) | spec 122 s and faults 47 s as signoff reports them (commit fe828e8) |
 | `signoff run signoff/lna.toml -j 8` (6 benches x 15 points, 5 benches x 30 samples, 5 faults) | 484 s wall, 3414 s of CPU (56.9 core-minutes); spec 430 s and faults 52 s as signoff reports them (commit 1bbf6b5) |
-| `taskset -c 0,1 signoff run signoff/lna.toml -j 2` (the same) | 1543 s wall (25.7 minutes on 2 cores, 51.4 core-minutes of `.ci/run`'s 180), 3055 s of CPU; spec 1472 s and faults 68 s (commit 57f33a9, the same benches and counts) |
+| `signoff run signoff/lna.toml -j 8` (the same, the transient benches at reltol 1e-4 and 32 points, 6 faults) | 397 s wall, 2097 s of CPU (35.0 core-minutes); spec 226 s and faults 170 s as signoff reports them (commit ced0587) |
+| `taskset -c 0,1 signoff run signoff/lna.toml -j 2` (the landed benches, 5 faults) | 1543 s wall (25.7 minutes on 2 cores, 51.4 core-minutes of `.ci/run`'s 180), 3055 s of CPU; spec 1472 s and faults 68 s (commit 57f33a9, the same benches and counts) |
 
 The whole LNA sign-off is timed with `time` around the command. Of its CPU, the p1db bench at
-15 points and 30 samples, 45 runs, takes about 45.8 core-minutes on the schematic (61.0 s each
-at tt 27 C), the twotone bench at 15 points about 5.3 (21.2 s each). Projected to the
-extracted netlist (docs/studies/settling.md, commit eb851be: MOS instances extracted over
-drawn, 397 against 23, from the 700 um primitive's extraction; and a timed short transient of
-the block drawn as that extraction would be), one run takes 1213 or 1241 s of CPU and 15
-points 303 or 310 core-minutes: more than the budget of a whole `.ci/run`
+15 points and 30 samples, 45 runs, takes about 16 core-minutes on the schematic (21.2 s each
+at tt 27 C; 45.8 with the landed bench), the twotone bench at 15 points about 4.6 (18.2 s
+each). Projected to the extracted netlist (docs/studies/settling.md, commit 01ad4e6: MOS
+instances extracted over drawn, 438 against 22, from the 700 um primitive's extraction; and a
+timed short transient of the block drawn as that extraction would be), one p1db run takes 422
+or 675 s of CPU and 15 points 106 or 169 core-minutes; with the twotone bench's 15 points
+(about 91 more) and p1db_mc's 30 samples, more than the budget of a whole `.ci/run`
 (`open:p1db_ci_budget`). An extracted transient is timed when the layout exists, and the
-loop's speed, the parasitics mode, the counts or the points are set then (DR-24).
+loop's speed, the parasitics mode, the counts or the points are set then (DR-24, DR-29).
 
 ## Measurement code (`arkrf/measure/`)
 
@@ -488,7 +512,11 @@ extraction allowance, L(1 GHz) and L(1.7 GHz), from bench-only capacitors; print
 `make twotone-levels` (after `make signoff`: the twotone bench's upper level at least 10 dB
 under every P1dB the run measured), `make linearity` (after `make signoff`: IIP3 beside
 IP1dB and P1dB under mismatch, `docs/studies/linearity.md`), `make startup-study` (the
-startup bench with and without the reference's start-up, `docs/studies/startup.md`), and
+startup bench with and without the reference's start-up, `docs/studies/startup.md`), `make
+accuracy` (the transient benches against ngspice's tolerance and step, the P1dB read against
+a 0.5 dB reference, the gate feeds' drop limits, `docs/studies/accuracy.md`; `python3 -m
+arkrf.lna.accuracy --render` rewrites it from the last run's build/accuracy/results.json),
+`make gatefeed-probe` (the p1db bench at tt 27 C and its gate-feed check), and
 `python3 -m arkrf.lna.p1db_study expect | allowance | doc` (the p1db study: the tree's hand
 OP1dB, its allowance, and docs/studies/p1db.md from the run folders in build/p1db/runs/,
 each made on a copy with a design's patch as studies/p1db/README.md says). Every target that runs Python first makes the

@@ -61,6 +61,18 @@ DR-22 to DR-26 of the shared review, each with the test or run that answers it h
 | DR-25 | The cancel row could not gate after layout, and no planted case tripped it. | The check at 15 points; the planted case failing it. | answered, the figure open: the cancel check (`make cancel`, run by `make test`) holds cancel_db <= -12 dB at the 15 points on the schematic and reads pending rows as signoff does; on the adopted block it misses at the six rl points, -6.53 dB at worst (ss_rl/-40 C), each an `open:cancel:POINT` row; the planted `cancel_unbalanced` and `m2_half_width_cancel` fail it (signoff's faults check at commit fe828e8). Why the rl points miss: studies/p1db/README.md |
 | DR-26 | The plan's text let a railed DC loop pass. | The loop rows over the 30 samples. | answered at schematic level: the loop_gain row is the project's, and loop_pm_mc and loop_gain_mc hold both loop rows over the 30 samples at tt 27 C: at least 79.7 deg and 36.1 dB (`signoff run signoff/lna.toml` at commit 1bbf6b5); at the 15 points 79.2 deg and 31.9 dB. Their first run found a fault of the loop bench, not of the loop: its copies of Rf, kit resistors with their own mismatch draw, left about 1 % of Rf's current uncancelled, which closed a second loop around the probe; 6 of 30 samples read the low-frequency loop gain reversed (0.25 deg at worst) while the same samples' startup and p1db transients settled. The bench now sets its resistors to Rf's resistance measured in the run (README, loop bench); sample 9 then reads 79.8 deg |
 
+## The transient benches' integration accuracy, found at the fourth review
+
+DR-27, DR-31 and DR-33 of the shared review, each with the run that answers it here. The study
+is docs/studies/accuracy.md (`make accuracy` at commit 01ad4e6); the rows re-run at its settings
+are `signoff run signoff/lna.toml` at commit ced0587.
+
+| id | finding | answered by | status |
+|---|---|---|---|
+| DR-27 | The transient benches' figures depended on the integrator, and nothing checked it. | The convergence table at tt 27 C and the worst point; the planted loose tolerance failing the drop check; the p1db and twotone rows re-run. | answered at schematic level: every transient bench (p1db, twotone, settle, startup) runs at reltol 1e-4, written into its deck as `.options` (arkrf/lna/transient.py RELTOL), 32 points a period for the stepped benches. At each bench's points (p1db: tt 27 C, tt/85 C, ss_rh/-40 C; twotone: tt 27 C, tt/85 C; settle: tt 27 C, ss_rh/-40 C; startup: tt 27 C, ff_rl/-40 C) its figure moves less than its bound when the tolerance is tightened tenfold and when the largest step is halved and cut to a third: IP1dB 0.045 dB at most (bound 0.05), IIP3 0.043 dB (0.1), tau 0.37 % (2 %), the startup ratio under 1e-4 (0.001). At the default tolerance IP1dB moved up to 0.25 dB, IIP3 0.13 dB and tau 16 %. The P1dB is read by a quadratic through the three upper of four levels (-40, -13, -10, -7 dBm), 0.027 to 0.038 dB off a reference in 0.5 dB steps at reltol 1e-5 and half the step; the same four levels taken from the reference's own record read within 0.018 dB, a straight line through them 0.16 to 0.28 dB low. The p1db and twotone posts print the mean drop across RF and RB2 in every read window and fail past their limits; the planted `p1db_loose_tolerance` (reltol 1e-3 at 5 ps: IP1dB +0.478 dB, drop 12.78 mV at tt 27 C) fails it (signoff's faults check, 6 of 6). One p1db run takes 30.1 s of CPU against 79.7 s at the landed settings (the study's own runs at tt 27 C) |
+| DR-31 | The gate-feed drop check would read settling as integration error, and was set on the schematic alone. | The accuracy study's residue at the slowest point; the extracted convergence table. | half answered: the drop is read only in the read windows, never during a settle; the settle bench's largest step (-40 to -7 dBm) at ss_rh/-40 C, the slowest point (tau 145.0 ns), leaves 0.69 mV across RF in the p1db bench's windows after 5 tau, under the 0.9 mV limit, so no exponential is subtracted; the twotone windows see 0.35 mV against 1.6 mV. The extracted half is step 7a3's (`open:accuracy_extracted`) |
+| DR-33 | The gate-feed check's planted fault could sit on its own limit. | The accuracy study's table of drops against the limit; the planted case failing. | answered at schematic level: the steepest link among the runs at tt 27 C whose drop reached 0.5 mV is 0.0513 dB/mV (reltol 1e-4 at 5 ps: 1.99 mV, +0.102 dB), so the p1db limit is 0.9 mV; the twotone bench's only link, 0.0593 dB/mV (reltol 1e-2: 0.53 mV, +0.031 dB), gives 1.6 mV. The good runs' largest drop: 0.49 mV at ss_rh/-40 C in the study and 0.54 mV over all 45 p1db runs of the sign-off (tt sample 23), 0.11 mV over the twotone bench's 15. The planted case drops 12.78 mV and moves IP1dB 0.478 dB, more than twice the bound. The step was probed at a half and a third |
+
 ## Second review
 
 Found by reading the plan; nothing was simulated by the reviewer. Each case was checked here
