@@ -454,3 +454,11 @@ def test_twotone_levels_missing_or_garbled_fails(tmp_path):
     (tmp_path / "h.csv").write_text("a,b\n1,2\n")
     with pytest.raises(MeasureError, match="no header"):
         transient.twotone_margins(str(tmp_path / "h.csv"))
+
+
+def test_the_probe_without_a_run_says_error_not_fail(tmp_path, capsys):
+    # a point the limits file does not hold: no run, so no verdict on the drops
+    assert transient.gatefeed_probe("tt_99", tmp_path) == 1
+    out = capsys.readouterr()
+    assert out.out.strip().splitlines()[-1] == "GATEFEED ERROR"
+    assert "tt_99" in out.err and "GATEFEED FAIL" not in out.out
