@@ -57,7 +57,7 @@ DR-22 to DR-26 of the shared review, each with the test or run that answers it h
 |---|---|---|---|
 | DR-22 | One flat extraction allowance, used two ways, left gain and P1dB no common window. | The estimate's two numbers in the p1db study, and the same two measured after layout. | answered before the closure chose its design, the measured pair open: `arkrf/lna/allowance.py` (`make allowance`) puts bench-only capacitors from M2's extracted wiring (114.8 fF more gate capacitance from the primitive's signoff run, against the architecture's 0.12 pF), the MIMs' bottom plates and a floorplan sketch's routes into the sp bench: L(1 GHz) = 0.242 dB and L(1.7 GHz) = 0.564 dB on the block as it was, 0.239 and 0.527 dB on the adopted design, both at ss_rh/85 C; docs/studies/p1db.md judges each attempt against the window they give. M1's, M3's and M4's own wiring is not counted (`open:allowance_unmodelled_wiring`); the two are measured after layout |
 | DR-23 | Noise at the hot points was already over budget, and the P1dB levers spend more. | Each attempt's NF at the three hot points in the p1db study, beside its lever's predicted cost. | answered: each attempt's report (studies/p1db/attemptN.md) states the sizing's F - 1 at ff_rl and ss_rl at 85 C before its run, and docs/studies/p1db.md gives each design's NF at the three hot points plain and with the allowance's capacitors; no attempt spent the nf row's margin (the adopted block 3.05 dB at ff_rl/85 C with the allowance, against the block's 3.51 dB), and the choice keeps out any design that does (arkrf/lna/p1db_study.py, choose) |
-| DR-24 | The p1db bench's settling re-opened the CI budget, and its drift check passed an unsettled level. | The settling bench's tau at tt 27 C and at the slowest point; a deliberately short settle that the drift check must fail; the timed runs in the README. | answered at schematic level, the budget open: on the adopted block tau is 102.0 ns at tt 27 C and 165.8 ns at ss_rh/-40 C, the slowest of the 15 points (docs/studies/settling.md, `make settling` at commit eb851be); the p1db bench settles each level 830 periods and compares windows 166 apart; the planted short settle fails the drift check (13.24 mV at -10 dBm, tests/test_transient.py). One p1db run takes 61.0 s at tt 27 C; projected to the extracted netlist, 15 points exceed the CI budget (`open:p1db_ci_budget`) |
+| DR-24 | The p1db bench's settling re-opened the CI budget, and its drift check passed an unsettled level. | The settling bench's tau at tt 27 C and at the slowest point; a deliberately short settle that the drift check must fail; the timed runs in the README. | answered at schematic level, the budget open: on the adopted block tau is 102.0 ns at tt 27 C and 165.8 ns at ss_rh/-40 C, the slowest of the 15 points (docs/studies/settling.md, `make settling` at commit eb851be); the p1db bench settles each level 830 periods and compares windows 166 apart; the planted short settle fails the drift check (13.24 mV at -10 dBm, tests/test_transient.py). One p1db run takes 61.0 s at tt 27 C; projected to the extracted netlist, 15 points exceed the CI budget (`open:p1db_ci_budget`). At the accuracy study's settings (DR-27 below; `make settling` at commit 01ad4e6) tau is 93.4 ns at tt 27 C and 145.0 ns at ss_rh/-40 C, the p1db bench settles 726 periods a level with windows 146 apart, one run takes 21.2 s, and the short settle fails at -13 dBm (16.10 mV); 15 extracted points project to 106 or 169 core-minutes for the p1db bench alone, still open with the twotone bench beside it |
 | DR-25 | The cancel row could not gate after layout, and no planted case tripped it. | The check at 15 points; the planted case failing it. | answered, the figure open: the cancel check (`make cancel`, run by `make test`) holds cancel_db <= -12 dB at the 15 points on the schematic and reads pending rows as signoff does; on the adopted block it misses at the six rl points, -6.53 dB at worst (ss_rl/-40 C), each an `open:cancel:POINT` row; the planted `cancel_unbalanced` and `m2_half_width_cancel` fail it (signoff's faults check at commit fe828e8). Why the rl points miss: studies/p1db/README.md |
 | DR-26 | The plan's text let a railed DC loop pass. | The loop rows over the 30 samples. | answered at schematic level: the loop_gain row is the project's, and loop_pm_mc and loop_gain_mc hold both loop rows over the 30 samples at tt 27 C: at least 79.7 deg and 36.1 dB (`signoff run signoff/lna.toml` at commit 1bbf6b5); at the 15 points 79.2 deg and 31.9 dB. Their first run found a fault of the loop bench, not of the loop: its copies of Rf, kit resistors with their own mismatch draw, left about 1 % of Rf's current uncancelled, which closed a second loop around the probe; 6 of 30 samples read the low-frequency loop gain reversed (0.25 deg at worst) while the same samples' startup and p1db transients settled. The bench now sets its resistors to Rf's resistance measured in the run (README, loop bench); sample 9 then reads 79.8 deg |
 
