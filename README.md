@@ -141,7 +141,12 @@ and 752.9 s under `taskset -c 0,1` (1255 s of CPU, commit e63ea0d). With the two
 loop, startup and p1db rows over the 30 mismatch samples and their tests: 724.1 s on 8 cores
 (3635 s of CPU, commit 7b17f04; 567 passed, 4 listed misses) and 1735.0 s under `taskset -c 0,1`
 (3206 s of CPU, commit cdc143a), about 58 core-minutes against the 180; the LNA's sign-off is
-1380 s of it there.
+1380 s of it there. With the transient benches converged (reltol 1e-4, 32 points a period, four
+P1dB levels, the gate-feed check and its planted fault, the accuracy study's tests): 1279.1 s
+under `taskset -c 0,1` (2266 s of user and system CPU, commit 33109c8; 607 passed, 4 listed
+misses), about 43 core-minutes of the 180 counted as 2 cores' wall time; and 781.4 s under
+`taskset -c 2-7`, 6 cores (2562 s of CPU, the same commit). Each on a fresh clone with an
+empty HOME, measured with `/usr/bin/time -v` around `bash .ci/run`.
 
 ## The LNA at schematic level (`signoff/lna.toml`)
 
