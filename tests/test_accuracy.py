@@ -180,3 +180,13 @@ def test_the_bench_s_levels_read_from_the_reference():
     assert line < quad
     with pytest.raises(MeasureError, match="no level at -6.5"):
         ad.subset_read(pin, comp, [-40, -13, -10, -6.5])
+
+
+def test_a_schedule_s_tran_line_is_rewritten_whole_and_only_once():
+    one = DECK.replace("tran 1e-9 1e-05 0 1e-08 uic\n", "")
+    assert "tran 1.5625e-11 4e-06 0 1.5625e-11\n" in acc.with_tran(one, 1.5625e-11)
+    assert "tran 1e-11 2e-06 0 1e-11\n" in acc.with_tran(one, 1e-11, 2e-6)
+    with pytest.raises(MeasureError, match="2 tran lines"):
+        acc.with_tran(DECK, 1e-11)
+    with pytest.raises(MeasureError, match="stimulus"):
+        acc.schedule_deck(one, transient.P1DB, transient.P1DB)

@@ -117,23 +117,26 @@ def variant(deck: str, s: Setting) -> str:
     return _TRAN.sub(step, deck)
 
 
+def with_tran(deck: str, dt: float, stop: float | None = None) -> str:
+    """The deck's one tran line with step and largest step dt (and length stop); a deck
+    without exactly one tran line is an error."""
+    ms = list(_TRAN.finditer(deck))
+    if len(ms) != 1:
+        raise MeasureError(f"the deck has {len(ms)} tran lines, not one")
+    m = ms[0]
+    stop_s = m[0].split()[2] if stop is None else f"{stop:.12g}"
+    return deck[:m.start()] + f"tran {dt:.12g} {stop_s} 0 {dt:.12g}{m[3]}" + deck[m.end():]
+
+
 def schedule_deck(deck: str, old: st.Steps, new: st.Steps) -> str:
-    """A stepped bench's deck with its stimulus and length from schedule `new`."""
-    for a, b in ((old.stimulus(transient.VIN), new.stimulus(transient.VIN)),
-                 (f"tran {old.dt:.12g} {old.tstop:.12g} 0 ", f"tran {new.dt:.12g} "
-                  f"{new.tstop:.12g} 0 ")):
-        if deck.count(a) != 1:
-            raise MeasureError(f"the deck does not hold {a.splitlines()[0][:60]!r} once")
-        deck = deck.replace(a, b)
-    m = _TRAN.search(deck)
-    return deck[:m.start()] + f"{m[1]}{new.dt:.12g}{m[3]}" + deck[m.end():]
+    """A stepped bench's deck with its stimulus, step and length from schedule `new`."""
+    a = old.stimulus(transient.VIN)
+    if deck.count(a) != 1:
+        raise MeasureError("the deck does not hold the schedule's stimulus once")
+    return with_tran(deck.replace(a, new.stimulus(transient.VIN)), new.dt, new.tstop)
 
 
 # ---- reading a run ------------------------------------------------------------------------
-
-def _feeds(t) -> dict:
-    return {k: (t[f"v({g})"], t[f"v({far})"]) for k, (g, far) in transient.GATE_FEEDS.items()}
-
 
 def _drop_figs(levels) -> dict:
     out = {f"drop_{k}_mv": st.worst_drop(levels, k).v * 1e3 for k in transient.GATE_FEEDS}
@@ -167,7 +170,7 @@ def uniform_axis(t) -> np.ndarray:
 def read_p1db(rundir: Path, s: st.Steps = transient.P1DB) -> dict:
     t = read_wrdata(rundir / "tran.txt")
     r = st.p1db(uniform_axis(t.x), t[f"v({transient.VIN})"], t[f"v({transient.VLOAD})"], s,
-                "open", vdc=t[f"v({transient.VOUT})"], feeds=_feeds(t))
+                "open", vdc=t[f"v({transient.VOUT})"], feeds=transient.feed_records(t))
     pin = [float(lv.pin_dbm[0]) for lv in r.levels]
     return {"ip1db_dbm": r.ip1db_dbm, "line_dbm": line_point(pin, r.compression_db),
             "gain_db": r.gain_db, "pin_dbm": pin, "comp_db": r.compression_db.tolist(),
@@ -177,7 +180,7 @@ def read_p1db(rundir: Path, s: st.Steps = transient.P1DB) -> dict:
 def read_twotone(rundir: Path, s: st.Steps = transient.TWOTONE) -> dict:
     t = read_wrdata(rundir / "tran.txt")
     r = st.iip3(t.x, t[f"v({transient.VIN})"], t[f"v({transient.VLOAD})"], s, "open",
-                vdc=t[f"v({transient.VOUT})"], feeds=_feeds(t))
+                vdc=t[f"v({transient.VOUT})"], feeds=transient.feed_records(t))
     return {"iip3_dbm": r.iip3_dbm, "iip3_lower_dbm": r.iip3_lower_dbm, **_drop_figs(r.levels)}
 
 
@@ -187,7 +190,7 @@ def residue(t, s: st.Steps) -> dict:
     per = round(1 / (transient.TONE_HZ * st.step(t.x)))
     g = round(transient.TONE_HZ / s.grid_hz)          # 1 GHz periods a grid period
     out = {}
-    for k, (a, b) in _feeds(t).items():
+    for k, (a, b) in transient.feed_records(t).items():
         d = a - b
         for j in range(s.windows):
             lo = (transient.STEP_AT + (s.settle + j * s.spacing) * g) * per
@@ -246,14 +249,13 @@ def jobs() -> list[Job]:
 
 def landed_deck(bench: str, deck: str) -> str:
     """The bench's deck at the landed settings (seven P1dB levels, 64 points a period, the
-    default tolerance); the gate feeds' vectors stay saved, a few per cent of the record."""
+    default tolerance); the gate feeds' four vectors stay saved beside the landed bench's
+    four."""
     deck = variant(deck, Setting(LANDED["reltol"]))
     if bench == "startup":
         return deck
     if bench == "settle":     # the step stays the present one, -40 to -7 dBm (landed: -6 dBm)
-        dt = 1 / (transient.TONE_HZ * LANDED["points"])
-        m = _TRAN.search(deck)
-        return deck[:m.start()] + f"tran {dt:.12g} {m[0].split()[2]} 0 {dt:.12g}" + deck[m.end():]
+        return with_tran(deck, 1 / (transient.TONE_HZ * LANDED["points"]))
     old = transient.P1DB if bench == "p1db" else transient.TWOTONE
     return schedule_deck(deck, old, landed_steps(bench))
 
@@ -283,11 +285,6 @@ def read(job: Job, rundir: Path) -> dict:
         return read_p1db(rundir, reference_schedule())
     if job.kind == "landed" and job.bench in ("p1db", "twotone"):
         return READERS[job.bench](rundir, landed_steps(job.bench))
-    if job.kind == "landed" and job.bench == "settle":
-        t = read_wrdata(rundir / "tran.txt")
-        r = st.settling(t.x, t[f"v({transient.VOUT})"], transient.TONE_HZ, transient.STEP_AT,
-                        transient.SKIP)
-        return {"settle_tau_ns": r.tau_s * 1e9}
     return READERS[job.bench](rundir)
 
 

@@ -139,6 +139,11 @@ def feed_vectors() -> list[str]:
     return [f"v({n})" for pair in GATE_FEEDS.values() for n in pair]
 
 
+def feed_records(t) -> dict:
+    """Each gate feed's two records (the gate's end, the far end) from a bench's record."""
+    return {k: (t[f"v({g})"], t[f"v({far})"]) for k, (g, far) in GATE_FEEDS.items()}
+
+
 def vectors() -> list[str]:
     """What the p1db, twotone and settle benches save and write: the source's open-circuit
     voltage, the load, OUT, the supply's current and the gate feeds' ends."""
@@ -239,9 +244,8 @@ def gatefeed_probe(point: str, build: Path) -> int:
     try:
         rundir = benchrun.run("p1db", corners.point(point), Path(build) / point)
         t = read_wrdata(rundir / "tran.txt")
-        feeds = {k: (t[f"v({g})"], t[f"v({far})"]) for k, (g, far) in GATE_FEEDS.items()}
         r = st.p1db(t.x, t[f"v({VIN})"], t[f"v({VLOAD})"], P1DB, "open",
-                    vdc=t[f"v({VOUT})"], feeds=feeds)
+                    vdc=t[f"v({VOUT})"], feeds=feed_records(t))
     except (st.MeasureError, ValueError) as e:
         print(f"arkrf.lna.transient probe: {e}", file=sys.stderr)
         print("GATEFEED ERROR")

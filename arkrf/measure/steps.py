@@ -247,7 +247,8 @@ def gate_feed_check(levels: list[Level], limit_v: float) -> Drop:
         raise MeasureError(f"gate-feed limit {limit_v!r} V: give a limit above 0")
     w = worst_drop(levels)
     if abs(w.v) > limit_v:
-        raise MeasureError(f"gate feed {w.feed}: mean drop {w.v * 1e3:+.3f} mV in window {w.window} "
+        raise MeasureError(f"gate feed {w.feed}: mean drop {w.v * 1e3:+.3f} mV in window "
+                           f"{w.window} "
                            f"of level {w.level}, past the limit of {limit_v * 1e3:g} mV: the "
                            "integrator pumped charge into the gate (tighten reltol)")
     return w
@@ -267,8 +268,9 @@ def compression_point(pin, comp, target: float = -1.0) -> tuple[float, tuple[int
     from a quadratic in dB through three levels: the level before the first one compressed
     past `target`, that level, and the one after it (the one before those where that is the
     top level).  A straight line between two levels reads low by the curvature of the gain
-    against level, |a| (P - P_lo)(P_hi - P) / s: 0.1 to 0.2 dB at 3 dB steps (the accuracy
-    study, docs/studies/accuracy.md).  Level 0, the small-signal gain's, is never fitted.
+    against level, |a| (P - P_lo)(P_hi - P) / s: 0.16 to 0.28 dB at the p1db bench's 3 dB
+    steps (the accuracy study, docs/studies/accuracy.md).  Level 0, the small-signal gain's,
+    is never fitted.
     Returns the level and the indices fitted.  Levels that do not bracket the point, or too
     few of them, are errors."""
     pin, comp = np.asarray(pin, dtype=float), np.asarray(comp, dtype=float)
@@ -284,9 +286,7 @@ def compression_point(pin, comp, target: float = -1.0) -> tuple[float, tuple[int
         raise MeasureError(f"the levels do not bracket P1dB: the second level "
                            f"({pin[1]:.1f} dBm) is already compressed {-comp[1]:.2f} dB; "
                            "lower it")
-    idx = (i - 1, i, i + 1) if i + 1 < n else (i - 2, i - 1, i)
-    if idx[0] < 1:
-        raise MeasureError("P1dB needs three levels above the small-signal one around it")
+    idx = (i - 1, i, i + 1) if i + 1 < n else (i - 2, i - 1, i)    # i >= 2 and n >= 4
     # comp - target = a u^2 + b u + c in u = P - P_lo, through the three levels exactly;
     # it is above 0 at u = 0 and at most 0 at u = hi - lo, so one root lies between
     x0, span = pin[i - 1], pin[i] - pin[i - 1]
