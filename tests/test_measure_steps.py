@@ -471,3 +471,45 @@ def test_the_drop_by_hand_in_ngspice(tmp_path):
           f"{min(d.v for d in ds) * 1e3:.5f}")
     assert len(ds) == 2 * len(P1DB_STEPS.levels_dbm)
     assert all(d.v == pytest.approx(1e-3, rel=0.01) for d in ds)
+
+
+# ---- one or two exponentials (the settling study by node) ---------------------------------
+
+def _exps(parts, final=0.8, n=1700):
+    k = np.arange(n, dtype=float)
+    return final + sum(b * np.exp(-k / tau) for tau, b in parts)     # a period is 1 ns
+
+
+def test_two_exponentials_are_found_in_either_size_order():
+    # OUT at tt 27 C looks like this: a 93 ns part and a 4 ns one of the other sign; and the
+    # same with the fast part the larger: each fit gives both time constants within 0.1 %
+    for parts in (((93.0, 0.07), (4.0, -0.012)), ((93.0, 0.01), (4.0, -0.05))):
+        f = st.exponentials(_exps(parts), 1e9, 2)
+        print(f"exponentials = {f}")
+        assert [t * 1e9 for t, _ in f.parts] == pytest.approx([93.0, 4.0], rel=1e-3)
+        assert [b for _, b in f.parts] == pytest.approx([p[1] for p in parts], rel=1e-3)
+        assert f.final_v == pytest.approx(0.8, abs=1e-6)
+
+
+def test_one_exponential_leaves_the_second_part_in_its_error():
+    one = st.exponentials(_exps(((93.0, 0.07),)), 1e9, 1)
+    assert one.parts[0][0] * 1e9 == pytest.approx(93.0, rel=1e-4)
+    assert one.rms_v < 1e-6
+    two = st.exponentials(_exps(((93.0, 0.07), (30.0, 0.03))), 1e9, 1)
+    assert two.rms_v > 1e-4         # the fit cannot hide a part of 30 mV
+
+
+@pytest.mark.parametrize("means, n, words", [
+    (np.full(7, 0.8), 1, "too short"),
+    (np.r_[np.full(20, 0.8), np.nan], 1, "NaN"),
+    (np.full(50, 0.8), 3, "one or two"),
+])
+def test_exponentials_refuse_a_bad_record(means, n, words):
+    with pytest.raises(MeasureError, match=words):
+        st.exponentials(means, 1e9, n)
+
+
+def test_a_part_faster_than_a_period_is_not_told():
+    # a 0.2 ns part seen at 1 ns periods sits on the search's lower edge: refused, not given
+    with pytest.raises(MeasureError, match="edge"):
+        st.exponentials(_exps(((93.0, 0.07), (0.2, 0.5))), 1e9, 2)

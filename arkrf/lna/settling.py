@@ -27,7 +27,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from arkrf.lna import benchrun, corners, sizing, transient
+from arkrf.lna import benchrun, corners, settling_nodes, sizing, transient
 from arkrf.lna.corners import Point
 from arkrf.measure import MeasureError, read_wrdata
 from arkrf.measure import __main__ as measure_cli
@@ -352,6 +352,7 @@ class Study:
     projection: Projection
     commit: str
     jobs: int
+    nodes: settling_nodes.NodeStudy | None = None   # what sets tau, node by node
 
     def proxy_cost(self) -> tuple[float, float, float]:
         """From the proxy runs: (start ratio, step ratio, an extracted p1db run's CPU s).
@@ -412,8 +413,10 @@ def run_study(points: list[Point], build: Path = BUILD, jobs: int = 1) -> Study:
             transient.p1db_args(done["p1db"][0] / "tran.txt")))
     except MeasureError as e:
         p1 = str(e)
+    nodes = settling_nodes.run(build / "nodes", jobs)
     return Study(results, why, p1, cpu,
-                 (deck_elements(proxies[1][1]), deck_elements(proxies[3][1])), pr, commit, jobs)
+                 (deck_elements(proxies[1][1]), deck_elements(proxies[3][1])), pr, commit, jobs,
+                 nodes)
 
 
 # ---- the document -----------------------------------------------------------------------------
@@ -600,6 +603,8 @@ def doc(s: Study) -> str:
         "quiescent level.",
         "",
     ]
+    if s.nodes is not None:
+        L += settling_nodes.section(s.nodes, s.commit)
     return "\n".join(L)
 
 

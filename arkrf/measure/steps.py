@@ -457,3 +457,75 @@ def settling(t, vout, grid_hz: float, step_period: int, skip: int) -> Settling:
     settle = (off[-1] + 1) * p if off.size else 0.0
     return Settling(float(m[step_period - 1]), float(final), float(tau), float(amp),
                     float(settle), rms)
+
+
+# ---- a node's mean after the step, as one or two exponentials (the settling study by node) -----
+
+@dataclass(frozen=True)
+class Exponentials:
+    final_v: float                        # where the fit settles
+    parts: tuple[tuple[float, float], ...]  # (tau s, size V at the fit's start), slowest first
+    rms_v: float                          # the fit's rms error
+
+
+def _exp_fit(tt: np.ndarray, y: np.ndarray, taus: tuple[float, ...]):
+    a = np.vstack([np.ones_like(tt), *(np.exp(-tt / t) for t in taus)]).T
+    c, *_ = np.linalg.lstsq(a, y, rcond=None)
+    return float(np.sum((a @ c - y) ** 2)), c
+
+
+def exponentials(means, grid_hz: float, n: int) -> Exponentials:
+    """Per-period means fitted by final + sum of n exponentials (n = 1 or 2), the time
+    constants searched on a log grid from one period to ten records' length (each exponential's
+    size by least squares), then again between the best point's neighbours.  Fails on n
+    other than 1 or 2, a record shorter than 8 periods or holding NaN, and a best time
+    constant on the grid's edge (the record cannot tell it)."""
+    y = np.asarray(means, dtype=float)
+    if n not in (1, 2):
+        raise MeasureError(f"n = {n}: one or two exponentials")
+    if y.ndim != 1 or y.size < 8:
+        raise MeasureError(f"{y.size} periods: too short a record to fit")
+    if not np.all(np.isfinite(y)):
+        raise MeasureError("the record holds NaN or infinity")
+    p = 1 / grid_hz
+    tt = np.arange(y.size) * p
+    lo, hi = p, 10 * tt[-1]
+
+    def search(grids):
+        best = None
+        if n == 1:
+            pairs = ((t,) for t in grids[0])
+        else:
+            pairs = ((a, b) for a in grids[0] for b in grids[1] if b > a * 1.02)
+        for taus in pairs:
+            r, c = _exp_fit(tt, y, taus)
+            if best is None or r < best[0]:
+                best = (r, taus, c)
+        return best
+
+    # a coarse grid, then a pattern search from its best point: each time constant stepped up
+    # and down by a factor, which halves (in log) when no step improves, down to 1e-5
+    grid = np.geomspace(lo, hi, 400 if n == 1 else 90)
+    r, taus, c = search([grid, grid])
+    f = math.log(grid[1] / grid[0])
+    while f > 1e-5:
+        moved = False
+        for i in range(n):
+            for sign in (1, -1):
+                trial = list(taus)
+                trial[i] = min(max(trial[i] * math.exp(sign * f), lo), hi)
+                if n == 2 and trial[1] <= trial[0] * 1.02:
+                    continue
+                r2, c2 = _exp_fit(tt, y, tuple(trial))
+                if r2 < r:
+                    r, taus, c, moved = r2, tuple(trial), c2, True
+        if not moved:
+            f /= 2
+    for t in taus:
+        if t <= lo * 1.0001 or t >= hi * 0.9999:
+            raise MeasureError(f"a time constant of {t * 1e9:.3g} ns, on the search's edge "
+                               f"({lo * 1e9:.3g} to {hi * 1e9:.3g} ns): the record cannot "
+                               "tell it")
+    parts = sorted(zip(taus, c[1:]), key=lambda q: -q[0])
+    return Exponentials(float(c[0]), tuple((float(t), float(b)) for t, b in parts),
+                        math.sqrt(r / y.size))
