@@ -91,3 +91,16 @@ def test_rows_come_from_signoff_s_files_and_need_a_limit(tmp_path):
     bad.write_text('[[spec]]\nname = "gain"\nfigure = "sp.gain_min_db"\n')
     with pytest.raises(ValueError, match="no limit"):
         sa.rows((bad,))
+
+
+def test_read_faults_takes_the_summary_and_each_failed_fault(tmp_path):
+    p = tmp_path / "signoff.txt"
+    p.write_text("PASS  lock  2 of 2\nFAIL  faults       5 of 6 items passed, 167 s\n"
+                 "        fail reference_held_dead: no item went from pass to fail\n"
+                 "SIGNOFF FAIL lna\n")
+    head, failed = sa.read_faults(p)
+    assert head == "FAIL faults 5 of 6 items passed, 167 s"
+    assert failed == ["reference_held_dead: no item went from pass to fail"]
+    p.write_text("PASS  lock  2 of 2\nSIGNOFF OPEN lna\n")
+    with pytest.raises(ValueError, match="found 0 times"):
+        sa.read_faults(p)

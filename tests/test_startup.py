@@ -22,6 +22,7 @@ import pytest
 from arkrf import xschem
 from arkrf.lna import benchrun, corners, startup, startup_study
 from arkrf.measure import MeasureError, read_figures, read_wrdata
+from arkrf.spice import ngspice
 from patching import patched_copy
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -209,3 +210,28 @@ def test_the_study_reads_the_reference_as_the_post_does(tmp_path):
     rec = records(tmp_path / "b", {"fast beta": 0.95}, {"fast beta": 0.9})
     with pytest.raises(MeasureError):
         startup_study.reference(rec)
+
+
+def test_the_faulted_copy_s_operating_point_is_the_live_one(tmp_path):
+    # The planted fault's reference has other DC states.  With the bench's start of the
+    # iteration (NODESET) its operating point at tt/-40 C is the live one: the block's beta
+    # less RDEAD's pull (66 uA in settling attempt 2's copy), not the intermediate state that
+    # the unguided iteration found there (5.8 uA) nor the dead one (under 1 uA)
+    net = ROOT / "build" / "xschem" / "startup.spice"
+    if not net.is_file():
+        pytest.fail(f"{net}: no startup netlist (make netlist)")
+    text = startup_study.without_start_up(net.read_text())
+    assert ".nodeset v(xdut.nref)=1 v(xdut.pref)=0.45" in text
+    lines = text.splitlines()
+    ends = next(i for i, ln in enumerate(lines) if i > lines.index(".subckt lna IN OUT VDD VSS")
+                and ln.strip() == ".ends")
+    lines.insert(ends, "XRDEAD VSS nref VSS sky130_fd_pr__res_high_po W=0.35 L=175 mult=1 m=1")
+    deck = "\n".join(lines) + "\n"
+    a, b = deck.index(".control"), deck.index(".endc")
+    deck = (deck[:a] + ".control\nop\nlet q = @m.xdut.xmn2.msky130_fd_pr__nfet_01v8[id]\n"
+            'echo "beta_ua = $&q"\n' + deck[b:])
+    p = corners.point("tt_m40")
+    out = ngspice(corners.header(p) + deck, tmp_path, benchrun.KIT_INIT)
+    beta = read_figures(out, ["beta_ua"])["beta_ua"] * 1e6
+    print(f"faulted_op_beta_ua = {beta:.2f} (tt/-40 C)")
+    assert beta > 30

@@ -1,9 +1,9 @@
 """The p1db bench's schedule and its settling (arkrf/lna/transient.py, arkrf/lna/settling.py;
 DR-18, DR-24).
 
-- The schedule P1DB holds the rule against TAU_MAX_NS (settle >= 5 tau, the compared windows'
-  starts >= 1 tau apart, at most 8 levels, the first 20 dB below -15 dBm, the levels bracket
-  -10 dBm, whole periods), and a schedule one period (or just) past each bound fails it.
+- The schedule P1DB holds the rule against TAU_MAX_NS (settle >= SETTLE_TAUS tau, the compared
+  windows' starts >= 1 tau apart, at most 8 levels, the first 20 dB below -15 dBm, the levels
+  bracket -10 dBm, whole periods), and a schedule one period (or just) past each bound fails it.
 - TAU_MAX_NS is the committed settling study's slowest tau; the settle bench at tt 27 C
   re-run gives the study's tau there within 10 %.
 - arkrf.measure.steps.settling on synthetic records: tau found, and each record it must refuse
@@ -54,7 +54,8 @@ def doc_figure(pattern: str, what: str) -> float:
 # ---- the schedule's rule ----------------------------------------------------------------------
 
 def test_the_p1db_schedule_holds_the_rule():
-    print(f"p1db_settle = {P.settle} periods (hand ceil(5 x {TAU:g}) = {math.ceil(5 * TAU)})")
+    n = transient.SETTLE_TAUS
+    print(f"p1db_settle = {P.settle} periods (hand ceil({n:g} x {TAU:g}) = {math.ceil(n * TAU)})")
     print(f"p1db_spacing = {P.spacing} periods (hand ceil({TAU:g}) = {math.ceil(TAU)})")
     assert settling.schedule_problems(P, TAU) == []
     assert P.settle >= 5 * TAU and P.spacing >= TAU and len(P.levels_dbm) <= 8
@@ -62,7 +63,7 @@ def test_the_p1db_schedule_holds_the_rule():
 
 
 @pytest.mark.parametrize("change, rule", [
-    ({"settle": P.settle - 1}, "settle >= 5 tau"),
+    ({"settle": P.settle - 1}, f"settle >= {transient.SETTLE_TAUS:g} tau"),
     ({"gap": P.gap - 1}, "starts >= 1 tau apart"),
     ({"levels_dbm": (-40, -20, -17, -14, -12, -10, -8, -7, -6)}, "at most 8 levels"),
     ({"levels_dbm": (-34.99, -17, -14, -12, -10, -8, -6)}, "20 dB below -15 dBm"),
@@ -401,10 +402,11 @@ def _timing(s):
 
 def test_the_twotone_schedule_holds_the_timing_rules():
     per_ns = 1e9 / TT2.grid_hz
-    print(f"twotone_settle = {TT2.settle} periods of {per_ns:g} ns (hand ceil(5 x {TAU:g} / "
-          f"{per_ns:g}) = {math.ceil(5 * TAU / per_ns)})")
+    n = transient.SETTLE_TAUS
+    print(f"twotone_settle = {TT2.settle} periods of {per_ns:g} ns (hand ceil({n:g} x {TAU:g} / "
+          f"{per_ns:g}) = {math.ceil(n * TAU / per_ns)})")
     assert all(_timing(TT2).values()) and len(_timing(TT2)) == 3
-    assert TT2.settle == math.ceil(5 * TAU / per_ns) and TT2.spacing * per_ns >= TAU
+    assert TT2.settle == math.ceil(n * TAU / per_ns) and TT2.spacing * per_ns >= TAU
     # both IM3 products on the grid too, so the window is coherent for all four lines
     f1, f2 = TT2.tones
     for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1):
@@ -413,10 +415,17 @@ def test_the_twotone_schedule_holds_the_timing_rules():
 
 
 @pytest.mark.parametrize("change, rule", [({"settle": TT2.settle - 1}, "settle >="),
-                                          ({"window": 1}, "the compared windows' starts")])
+                                          ({"window": 1, "settle": 100},
+                                           "the compared windows' starts")])
 def test_a_twotone_schedule_one_period_short_fails(change, rule):
-    bad = [r for r, ok in _timing(dataclasses.replace(TT2, **change)).items() if not ok]
+    # at tau_max 72.3 ns one grid period (100 ns) already spaces two windows by a time
+    # constant; the spacing rule is held at a tau just past the schedule's spacing instead
+    s = dataclasses.replace(TT2, **change)
+    tau = s.spacing * 1e9 / s.grid_hz + 0.1 if "window" in change else TAU
+    bad = [r for r, _, _, ok in settling.rules(s, tau) if r.startswith(TIMING) and not ok]
     assert len(bad) == 1 and bad[0].startswith(rule), bad
+    if "window" in change:      # just inside the bound, the spacing holds
+        assert all(ok for r, _, _, ok in settling.rules(s, tau - 0.2) if r.startswith(rule))
 
 
 def _values(tmp_path, rows):

@@ -48,7 +48,8 @@ def _feed_rows(d: Design, bc: block.BiasChoices, h: Hand) -> list[str]:
         f"| VC (M3's gate) | {vc} | M3C, one of M3's fingers, over RVC | M3C's source = I_VC "
         f"RVC = {h.vcas_hand:.3f} V, the cascode node with it if M3C's Vgs is M3's | M3C's "
         f"source {op['v_cvc']:.3f} V; cascode node {op['v_cas']:.3f} V (sizing: {d.ch.vc} V) |",
-        f"| the DC loop's pair | MBT, {bc.ota_tail.w:g}/{bc.ota_tail.l:g} um (a unit is "
+        f"| the DC loop's pair | MBT, {f'{bc.ota_tail.m} x ' if bc.ota_tail.m > 1 else ''}"
+        f"{bc.ota_tail.w:g}/{bc.ota_tail.l:g} um (a unit is "
         f"{block.P_UNIT.w:g}/{block.P_UNIT.l:g}) | | | MLA {op['mla_id'] * 1e6:.1f} uA, "
         f"MLB {op['mlb_id'] * 1e6:.1f} uA |",
         f"| OUT's target | RVR1/RVR2 from VDD, sensed through RSN/RSN2 | | vref / (Rsn2/(Rsn + "
@@ -140,7 +141,11 @@ def render(d: Design, bc: block.BiasChoices, pts: dict, h: Hand, preds: dict, at
           "T(s) = k A gm4 Z_out(s) / (1 + s (r_lp + Rf)(Cc4 + Cgg4)) (arkrf.lna.bias_study."
           "loop_hand: the pair's gain into lp's resistance, M4, OUT's impedance with the bench's "
           f"33 pF into 50 ohm and {shunt}; the pole is lp's resistance and Rf into M4's "
-          "gate).", "",
+          "gate)." + (
+              f" With CLP ({bc.decap_lp.w:g} x {bc.decap_lp.l:g} um) from lp to VSS the pair's "
+              "current reaches M4's gate through H(s) = 1 / ((1 + s Rf Cg)(1/r_lp + s C_lp) + "
+              "s Cg), Cg = Cc4 + Cgg4: a second pole from Rf and the two capacitors in series."
+              if bc.decap_lp else ""), "",
           "| quantity | hand | loop bench |", "|---|---|---|",
           f"| k = sen/OUT | {h.loop.k_sense:.3f} | |",
           f"| A = gm_MLB r_lp | {h.loop.a_ota:.1f} (r_lp {h.loop.r_lp / 1e3:.0f} kohm) | |",

@@ -149,9 +149,12 @@ class LoopHand:
 
 
 def loop_hand(op: dict, rf: float, r_sense: float, r_sense_low: float, cc4: float,
-              r_shunt: float, c_shunt: float, bench: sizing.Bench = sizing.Bench()) -> LoopHand:
-    """The DC loop by hand: T(s) = k A gm4 Z_out(s) / (1 + s (r_lp + Rf)(Cc4 + Cgg4)), with
-    k = Rsn2/(Rsn + Rsn2), A = gm_MLB r_lp, r_lp = 1/(gds_MLB + gds_MNB), and OUT's
+              r_shunt: float, c_shunt: float, bench: sizing.Bench = sizing.Bench(),
+              c_lp: float = 0.0) -> LoopHand:
+    """The DC loop by hand: T(s) = k gm_MLB gm4 Z_out(s) H(s), with k = Rsn2/(Rsn + Rsn2),
+    H(s) = 1 / ((1 + s Rf Cg)(1/r_lp + s c_lp) + s Cg) the pair's current into M4's gate
+    (Cg = Cc4 + Cgg4) through Rf from lp, where r_lp = 1/(gds_MLB + gds_MNB) and c_lp is a
+    capacitor from lp to ground (0: none; then H = r_lp / (1 + s (r_lp + Rf) Cg)), and OUT's
     impedance Z_out = ro4 || (Rsn + Rsn2) || (50 + 1/(s 33 pF)) || (r_shunt + 1/(s c_shunt))
     (c_shunt = 0 with r_shunt: a pull-up from VDD, r_shunt at DC too):
     the cascode's resistance is left out (gm3 ro3 ro2 >> ro4), as are the pair's own poles and
@@ -170,7 +173,9 @@ def loop_hand(op: dict, rf: float, r_sense: float, r_sense_low: float, cc4: floa
     z = 1 / (1 / ro4 + 1 / (r_sense + r_sense_low) + 1 / (bench.r_load + 1 / (s * bench.c_out))
              + (1 / (r_shunt + 1 / (s * c_shunt)) if r_shunt and c_shunt
                 else 1 / r_shunt if r_shunt else 0))
-    t = t0 / (1 + 1j * f / p1) * z / r_out
+    cg = cc4 + op["m4_cgg"]
+    h = 1 / ((1 + s * rf * cg) * (1 / r_lp + s * c_lp) + s * cg)
+    t = t0 * (h / r_lp) * z / r_out
     mag = np.abs(t)
     if not (mag[0] > 1 > mag[-1]):
         raise MeasureError(f"the hand loop's |T| runs {mag[0]:.3g} to {mag[-1]:.3g}: no crossing")
@@ -225,6 +230,8 @@ def hand(d: sizing.Design, bc: block.BiasChoices, build: Path = BUILD) -> Hand:
     rsh = res.res[7].r if d.r_shunt else 0.0
     cc4 = res.mims[0].c
     csh = res.mims[1].c if d.c_shunt else 0.0
+    clp = (measure(Requests(mims=[bc.decap_lp]), p, build / "clp").mims[0].c
+           if bc.decap_lp else 0.0)
     iref = op["mn2_id"]
     unit = iref / block.REF_K
     vdd = p.vdd
@@ -241,7 +248,7 @@ def hand(d: sizing.Design, bc: block.BiasChoices, build: Path = BUILD) -> Hand:
     vref = 1.8 * rvl / (rvt + rvl)
     return Hand(iref, rref, op["mn1_gm"] * rref, (op["mn1_vgs"] - op["mn2_vgs"]) / rref, i2,
                 i1, i1_clm, (fd.vc_units + fd.vc_res) * rvc, vref / k, op,
-                loop_hand(op, rf, rsn, rsl, cc4, rsh, csh), fd)
+                loop_hand(op, rf, rsn, rsl, cc4, rsh, csh, c_lp=clp), fd)
 
 
 # ---- a first look at start-up ---------------------------------------------------------

@@ -78,12 +78,17 @@ class BiasChoices:
                                              # temperature, where 4 beta units rose 1.7 times
                                              # from -40 to 85 C and lifted the cascode node
                                              # (0.18 V at ff_rh/-40 C, 0.40 V at tt 85 C)
-    # the DC loop's amplifier tail: a whole unit; the pull-up at OUT (the sizing's pull_up)
-    # lowers OUT's DC resistance and the loop's gain with it
-    ota_tail: Fet = Fet("pfet_01v8", 8.0, 1.0, 1)
+    # the DC loop's amplifier, two of the first block's (settling attempt 1, studies/settling):
+    # its tail two units, the pair and the mirror two of their fingers each, so every device
+    # keeps its current density, gm doubles, lp's resistance halves and the loop's DC gain
+    # holds, while the loop's unity gain, set by gm_MLB into M4's gate capacitance (CC4),
+    # doubles.  Under a strong tone the block's slow settling is that loop's (the settling
+    # study, docs/studies/settling.md).  The pull-up at OUT (the sizing's pull_up) lowers
+    # OUT's DC resistance and the loop's gain with it
+    ota_tail: Fet = Fet("pfet_01v8", 8.0, 1.0, 2)
     rvc: Res = Res(1.41, 17.5)    # under VC's diode: the cascode node's level, 0.30 V
-    ota_pair: Fet = Fet("pfet_01v8", 8.0, 1.0, 2)
-    ota_load: Fet = Fet("nfet_01v8", 2.0, 1.0, 1)
+    ota_pair: Fet = Fet("pfet_01v8", 8.0, 1.0, 4)
+    ota_load: Fet = Fet("nfet_01v8", 2.0, 1.0, 2)
     sense_low: Res = Res(0.35, 24.4)     # with r_sense: sen = OUT x low / (r_sense + low)
     vref_top: Res = Res(0.35, 89.2)
     vref_low: Res = Res(0.35, 15.3)      # OUT held at 0.81 V (the sizing's vout)
@@ -91,6 +96,11 @@ class BiasChoices:
     decap_vc: Mim = Mim(50.0, 50.0)
     decap_vb2: Mim = Mim(31.6, 31.6)
     decap_vref: Mim = Mim(31.6, 31.6)
+    # lp to VSS (settling attempt 2, studies/settling): about 0.1 pF, the loop amplifier's and
+    # RF's noise currents shunted at RF before RF carries them into M4's gate (the doubled
+    # amplifier's noise took NF over the band 0.04 dB up at ff_rl/85 C); against CC4 + Cgg4
+    # (3.15 pF) through RF it adds a pole near 80 MHz, 8 times the loop's unity gain
+    decap_lp: Mim | None = Mim(7.07, 7.07)
     start_pull: Fet = Fet("pfet_01v8", 0.42, 8.0, 1)
     start_sense: Fet = Fet("nfet_01v8", 1.0, 1.0, 1)
     start_kick: Fet = Fet("nfet_01v8", 1.0, 0.5, 1)
@@ -208,6 +218,8 @@ def instances(d: Design, b: BiasChoices = BiasChoices()) -> list[Inst]:
         Inst("MLB", b.ota_pair, ("lp", "vref", "tail", "VDD"), "the loop's pair: out to Rf"),
         Inst("MNA", b.ota_load, ("oa", "oa", "VSS", "VSS"), "the pair's mirror load"),
         Inst("MNB", b.ota_load, ("lp", "oa", "VSS", "VSS"), "the mirror's output: lp"),
+        *([Inst("CLP", b.decap_lp, ("lp", "VSS"), "lp quiet at RF: the loop's noise shunted")]
+          if b.decap_lp else []),
     ]
     return core + ref + bias + loop
 

@@ -596,8 +596,8 @@ def doc(s: Study) -> str:
         f"{_moves((w['id4'][1], w['id4'][2]))} from {w['id4'][1] * 1e3:.2f} to "
         f"{w['id4'][2] * 1e3:.2f} mA with them. By hand RF CC4 = {rc_ns:.0f} ns (the sizing's "
         f"{sizing.Choices().rf / 1e3:g} kohm and {sizing.Choices().cc4 * 1e12:g} pF), the "
-        "coupling's own time constant; M4's gate capacitance, the loop amplifier's output "
-        f"and the loop's gain are not separated from it here. At the end sen is "
+        "coupling's own time constant; the next section separates it from the DC loop's own "
+        f"settling, which sets OUT's tau. At the end sen is "
         f"{off1 * 1e3:.0f} mV from vref, against {off0 * 1e3:.0f} mV before the step: under "
         "the large tone the loop holds sen where the pair's output settles, not at OUT's "
         "quiescent level.",

@@ -134,9 +134,29 @@ def read_design(folder: Path) -> dict:
     vals["cancel"] = read_lines(folder / "cancel.txt", "cancel_db")
     vals["tau"] = read_lines(folder / "settle.txt", "settle_tau_ns")
     c = folder / "COMMIT"
+    out_faults = read_faults(folder / "signoff.txt")
     if not c.is_file():
         raise FileNotFoundError(f"{c}: missing (the commit and patches the run was made from)")
-    return {"values": vals, "commit": c.read_text().split()[0][:7]}
+    return {"values": vals, "commit": c.read_text().split()[0][:7], "faults": out_faults}
+
+
+def read_faults(path: Path) -> tuple[str, list[str]]:
+    """signoff's faults check in its printed report: its summary, and each fault it failed
+    (name: the first words of why)."""
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: missing (signoff's printed report)")
+    lines = path.read_text().splitlines()
+    at = [i for i, ln in enumerate(lines) if re.match(r"^(PASS|FAIL)\s+faults\s", ln)]
+    if len(at) != 1:
+        raise ValueError(f"{path}: the faults check's line found {len(at)} times, not once")
+    head = re.sub(r"\s+", " ", lines[at[0]]).strip()
+    failed = []
+    for ln in lines[at[0] + 1:]:
+        m = re.match(r"^\s+fail (\w+): (.*)$", ln)
+        if not m:
+            break
+        failed.append(f"{m[1]}: {m[2][:150]}")
+    return head, failed
 
 
 @dataclass(frozen=True)
@@ -238,8 +258,11 @@ def table(designs: dict[str, dict]) -> str:
                      f"{v.met[0]} of {v.met[2]} | {v.worst[3]:.4g} ({v.worst[2]}) | "
                      f"{v.met[1]} of {v.met[2]} | {'yes' if v.holds else 'NO'} | {note} |")
         bad = [v.row for v in vs if not v.holds]
+        fh, ff = d["faults"]
         unbuilt = [n for n in specs if n not in block["values"]]
         L += ["", f"Not measured in either design (not built): {', '.join(unbuilt) or 'none'}.",
+              "", f"signoff's faults on {name}'s copy: {fh}" + (
+                  "; " + "; ".join(ff) if ff else "") + f" (the block's: {block['faults'][0]}).",
               "", f"Every row holds: {'yes' if not bad else 'no (' + ', '.join(bad) + ')'}.",
               "", "### The 15 points (block / " + name + ")", "",
               "| point | " + " | ".join(c[1] for c in POINT_COLUMNS) + " |",

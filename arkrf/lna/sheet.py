@@ -95,6 +95,7 @@ PLACES = {
     "MLB": Place(3170, 1150),
     "MNA": Place(2970, 1300, 0, 1),
     "MNB": Place(3170, 1300),
+    "CLP": Place(3270, 1300),           # lp's capacitor to VSS, under lp's label
 }
 
 # net -> its wires, each a list of points
@@ -108,13 +109,13 @@ WIRES = {
             ["RB2V.P", (None, VDD2)], ["MB2P.S", (None, VDD2)],
             ["RBCV.P", (None, VDD2)], ["RVR1.P", (None, VDD2)], ["MBT.S", (None, VDD2)]],
     "VSS": [[(LEFT, VSS1), (1020, VSS1)], ["M2.S", (None, VSS1)],
-            [(BIAS, VSS2), (2140, VSS2)], [(LOOP, VSS2), (3190, VSS2)],
+            [(BIAS, VSS2), (2140, VSS2)], [(LOOP, VSS2), (3270, VSS2)],
             ["MS1.G", (BIAS, 1000)],          # MS1 always on: its gate on VSS's label
             ["MS2.S", (None, VSS2)], ["MN1.S", (None, VSS2)], ["RREF.M", (None, VSS2)],
             ["M1R.S", (None, VSS2)], ["CB1.c1", (None, VSS2)], ["M2R.S", (None, VSS2)],
             ["CB2.c1", (None, VSS2)], ["RVC.M", (None, VSS2)], ["CBC.c1", (None, VSS2)],
             ["RSN2.M", (None, VSS2)], ["RVR2.M", (None, VSS2)], ["CVR.c1", (None, VSS2)],
-            ["MNA.S", (None, VSS2)], ["MNB.S", (None, VSS2)]],
+            ["MNA.S", (None, VSS2)], ["MNB.S", (None, VSS2)], ["CLP.c1", (None, VSS2)]],
     # signal path
     "IN": [[(LEFT, 540), "CC2.c1"], ["M1.S", (None, 540)]],
     "y": [["R1.M", "M1.D"], [(320, 250), "CC4.c1"]],
@@ -149,7 +150,7 @@ WIRES = {
              ["MLB.G", (3110, 1150)]],
     "tail": [["MLA.S", (None, 1080), (3190, 1080), "MLB.S"], ["MBT.D", (None, 1080)]],
     "oa": [["MLA.D", "MNA.D"], ["MNA.G", "MNB.G"], [(2950, 1220), (3010, 1220), (3010, 1300)]],
-    "lp": [["MLB.D", "MNB.D"], [(3190, 1220), (3270, 1220)]],
+    "lp": [["MLB.D", "MNB.D"], [(3190, 1220), (3270, 1220), "CLP.c0"]],
 }
 
 # The labels that join a net across areas, or across the loop (sen, vref), and the rails'

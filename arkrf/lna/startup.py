@@ -12,11 +12,13 @@ HOLD_NS.  It writes op.txt, slow.txt and fast.txt; each holds the vectors of WAT
 What is watched (WATCH): the beta multiplier's current (MN2, the block's one reference with
 two stable states and a start-up, MS1-MS3); the current of each feed's replica (VB1's M1R,
 VB2's M2R, VC's M3C), each fed by beta units or resistors from VDD; the DC loop amplifier's
-tail (MBT, a beta unit); the loop's target, vref (a divider: its level is its current); M1's
+tail (MBT, two beta units); the loop's target, vref (a divider: its level is its current); M1's
 current, the main branch's (M2, and M4 above it) and OUT's level.  A railed loop, a dead
 reference and a feed that sticks all read below 1 here, where the sp bench's operating point
 shows the live state (DR-26: a railed loop held against a railed operating point reads 1, so
-the operating point is the sp bench's own, found from VDD at its dc value).
+the operating point is the sp bench's own, found from VDD at its dc value; its iteration
+starts from the reference's live levels, NODESET, so that a copy whose reference has other DC
+states is held against its live one).
 
 A value counts as settled when it moved less than SETTLED_FRACTION of its operating-point
 value over the last CHECK_NS of its record.  An unsettled value prints no ratio; it leaves the
@@ -51,6 +53,16 @@ STEP_NS = 10
 CHECK_NS = 5_000            # settled: the last 5 us moved less than ...
 SETTLED_FRACTION = 0.005    # ... 0.5 % of the operating point's value
 FLOOR = {"A": 1e-6, "V": 0.01}   # an operating-point value under this is a dead one
+# The operating point's Newton iteration starts from the reference's live levels (its two gate
+# nets, V).  Where the start-up is gone (the planted fault reference_held_dead, the study's
+# copy) the reference has other DC states, and unguided the iteration landed in any of them by
+# luck of its path: in settling attempt 2's faulted copy a dead one at ss_rl/-40 C, and in
+# the same copy an intermediate one (beta 5.8 uA against 66 uA live) at the -40 C points, read
+# as live (studies/settling/README.md).  Guided, the faulted copy lands live at the 15 points
+# and the block's own operating point is unchanged (the block has one, its start-up removes
+# the others).  The levels: the block's at tt 27 C, within 0.2 V of its levels at the 15 points
+# (nref 0.87 to 1.24 V, pref 0.39 to 0.59 V).
+NODESET = {"xdut.nref": 1.0, "xdut.pref": 0.45}
 
 NFET, PFET = "msky130_fd_pr__nfet_01v8", "msky130_fd_pr__pfet_01v8"
 
@@ -73,7 +85,7 @@ WATCH = (
     Watch("vb1", _id("M1R", NFET), "A", "VB1's feed into M1's replica (beta units and RB1V)"),
     Watch("vb2", _id("M2R", NFET), "A", "VB2's feed into M2's replica (RB2V, MB2P and RB2P)"),
     Watch("vc", _id("M3C", NFET), "A", "VC's feed into M3's copy (RBCV)"),
-    Watch("tail", _id("MBT", PFET), "A", "the DC loop amplifier's tail (a beta unit)"),
+    Watch("tail", _id("MBT", PFET), "A", "the DC loop amplifier's tail (beta units)"),
     Watch("vref", "v(xdut.vref)", "V", "the DC loop's target (RVR1, RVR2)"),
     Watch("m1", _id("M1", NFET), "A", "M1's current"),
     Watch("branch", _id("M2", NFET), "A", "the main branch's current (M2 and M3)"),
@@ -87,13 +99,16 @@ CODE = """\
 * settled value over the operating point's, and iref_ratio, their least (post)
 .param ramp_s={slow_s:.6g}
 * ngspice's tolerance, the transient benches' own (arkrf/lna/transient.py RELTOL)
-{options}.control
+{options}* the operating point's iteration starts from the reference's live levels (V): where the
+* reference has other DC states, so that the live one is the one found (NODESET)
+.nodeset {nodeset}
+.control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save {vectors}
-* the operating point with VDD at its dc value, as the sp bench finds it: the live values
-* (currents in A, levels in V)
+* the operating point with VDD at its dc value, as the sp bench finds it (its iteration
+* started from the reference's live levels): the live values (currents in A, levels in V)
 op
 wrdata op.txt {vectors}
 * VDD from 0 in {slow_ns} ns, held {hold_ns} ns; steps of at most {step_ns} ns
@@ -118,7 +133,8 @@ def code(watch: tuple[Watch, ...] = WATCH) -> str:
         fast_ns=RAMPS_NS["fast"], hold_ns=HOLD_NS, step_ns=STEP_NS, step_s=STEP_NS * ns,
         slow_s=RAMPS_NS["slow"] * ns, fast_s=RAMPS_NS["fast"] * ns,
         slow_stop=(RAMPS_NS["slow"] + HOLD_NS) * ns, fast_stop=(RAMPS_NS["fast"] + HOLD_NS) * ns,
-        options=transient.options())
+        options=transient.options(),
+        nodeset=" ".join(f"v({n})={v:g}" for n, v in NODESET.items()))
 
 
 def row_min(row: str = "startup", limits: Path = LIMITS) -> float:

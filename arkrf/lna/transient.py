@@ -58,15 +58,21 @@ TWOTONE_DROP_LIMIT_MV = 1.6
 
 # The settling study (arkrf/lna/settling.py, `make settling`, docs/studies/settling.md): OUT's
 # mean after a step from the first level to the top one settles slowest at ss_rh/-40 C, tau =
-# 145.04 ns at RELTOL and POINTS above (with ngspice started as signoff starts it), here rounded
-# up to 0.1 ns.  The landed bench's 165.82 ns came from a step to -6 dBm at the default
-# tolerance, under which tau had not converged (at tt 27 C the settle bench read 93.9, 86.0
-# and 78.9 ns at largest steps of 31.3, 15.6 and 10.4 ps, docs/studies/accuracy.md).  The
-# counts below follow from it
-# (tests/test_transient.py holds them): settle >= 5 tau, the compared windows' starts >= 1 tau
-# apart.
-TAU_MAX_NS = 145.1
-SETTLE_TAUS = 5.0
+# 72.29 ns at RELTOL and POINTS above (with ngspice started as signoff starts it), here rounded
+# up to 0.1 ns.  It is the DC loop's own settling under the tone; the block before settling
+# attempt 2 (studies/settling: the loop amplifier doubled) read 145.04 ns there, and the landed
+# bench 165.82 ns from a step to -6 dBm at the default tolerance, under which tau had not
+# converged (docs/studies/accuracy.md).  The counts below follow from it (tests/test_transient.py
+# holds them): settle >= 5 tau, the compared windows' starts >= 1 tau apart.
+TAU_MAX_NS = 72.3
+# Six, not the five that OUT's drift alone asks (DR-18): a level's first window also holds the
+# DC loop's settling current, which flows through RF into M4's gate and reads as a mean drop
+# across RF in the gate-feed check.  By hand it is RF (CC4 + Cgg4) b / tau e^(-settle/tau),
+# b g4's slow part (154 mV at ss_rh/-40 C): 1.07 mV at 5 tau, 0.39 mV at 6.  At 5 tau the
+# p1db bench read 0.911 mV at ss_rh/-40 C, -7 dBm, past the 0.9 mV limit (`signoff run
+# signoff/lna.toml` on settling attempt 2 before this was set); the block before it, whose tau
+# was twice as long, left 0.69 mV at 5 tau (docs/studies/accuracy.md)
+SETTLE_TAUS = 6.0
 WINDOW = 10               # periods a window: 10 whole periods of 1 GHz for the FFT and mean
 P1DB = st.Steps(tones=(TONE_HZ,), levels_dbm=LEVELS_DBM, grid_hz=TONE_HZ,
                 settle=math.ceil(SETTLE_TAUS * TAU_MAX_NS), window=WINDOW, windows=2,

@@ -38,9 +38,10 @@ PY
   echo "Deliberate test bug (a planted fault, never a part of the block): the bias reference"
   echo "held dead.  The beta multiplier's start-up devices MS1-MS3 are removed, and a 175 kohm"
   echo "res_high_po (RDEAD) holds its nfet gate net nref at VSS while nothing lifts it.  The"
-  echo "operating point still lands in the live state; a ramp of VDD from 0 leaves the"
-  echo "reference off.  signoff's startup row must fail on the patched copy (signoff/lna.toml,"
-  echo "[[fault]] reference_held_dead).  Written by"
+  echo "startup bench's operating point, its iteration started from the reference's live"
+  echo "levels (arkrf/lna/startup.py NODESET), still lands in the live state; a ramp of VDD"
+  echo "from 0 leaves the reference off.  signoff's startup row must fail on the patched copy"
+  echo "(signoff/lna.toml, [[fault]] reference_held_dead).  Written by"
   echo "tests/cases/faults/make_reference_held_dead.sh."
   echo
   (cd "$tmp" && diff -u --label a/xschem/lna.sch --label b/xschem/lna.sch a/xschem/lna.sch b/xschem/lna.sch || true)
