@@ -136,3 +136,16 @@ def test_op_figures_refuse_a_missing_or_negative_figure():
         sn.op_figures(good.replace("m4_gm = 1e-3\n", ""), "run")
     with pytest.raises(MeasureError, match="not positive"):
         sn.op_figures(good.replace("m4_gm = 1e-3", "m4_gm = -1e-3"), "run")
+
+
+def test_fit_node_keeps_one_exponential_where_two_are_not_told_apart(monkeypatch):
+    # two near-equal parts of opposite sizes fit any small slow record; one is kept, and why
+    real = st.exponentials
+
+    def fake(y, grid_hz, n):
+        if n == 2:
+            return st.Exponentials(0.8, ((36.8e-9, 0.088), (36.1e-9, -0.087)), 1e-5)
+        return real(y, grid_hz, n)
+    monkeypatch.setattr(sn.st, "exponentials", fake)
+    f = sn.fit_node(_means(((93.0, 0.07), (30.0, 0.02))))
+    assert len(f.fit.parts) == 1 and "not told apart" in f.note

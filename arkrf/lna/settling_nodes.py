@@ -46,6 +46,7 @@ FIT_FROM = 5          # periods after the step where the fits start: the couplin
 FLOOR_V = 0.5e-3      # a node whose means stay this near their end from FIT_FROM on: no fit
 ONE_RMS_V = 0.1e-3    # one exponential is kept while its rms error is under this; else two
 LOOP_NEAR = 0.15      # a fitted part within 15 % of OUT's slowest is the loop's
+APART = 1.25          # two fitted parts closer than this ratio are not told apart
 
 
 @dataclass(frozen=True)
@@ -239,10 +240,15 @@ def fit_node(means: np.ndarray) -> NodeFit:
     if f.rms_v <= ONE_RMS_V:
         return NodeFit(move, dev, f)
     try:
-        return NodeFit(move, dev, st.exponentials(y, transient.TONE_HZ, 2))
+        two = st.exponentials(y, transient.TONE_HZ, 2)
     except MeasureError as e:       # the second part is not in the record: said in the table
         return NodeFit(move, dev, f, f"one exponential leaves {f.rms_v * 1e3:.2f} mV rms; "
                        f"two: {e}")
+    (t1, _), (t2, _) = two.parts
+    if t1 < APART * t2:             # two near-equal parts of opposite sizes: not two parts
+        return NodeFit(move, dev, f, f"one exponential leaves {f.rms_v * 1e3:.2f} mV rms; "
+                       f"two fit at {t1 * 1e9:.1f} and {t2 * 1e9:.1f} ns, not told apart")
+    return NodeFit(move, dev, two)
 
 
 def record_means(path: Path) -> dict[str, np.ndarray]:
@@ -439,8 +445,7 @@ def _parts(f: NodeFit) -> str:
     if f.fit is None:
         return f"within {f.dev_v * 1e3:.2f} mV"
     text = ", ".join(f"{t * 1e9:.1f} ns ({b * 1e3:+.2f} mV)" for t, b in f.fit.parts)
-    return text + (f" (rms {f.fit.rms_v * 1e3:.2f} mV: a faster part under a period)"
-                   if f.note else "")
+    return text + (f" (one exponential: {f.note})" if f.note else "")
 
 
 def g_tone(s: NodeStudy, key: str, variant: str) -> float:
