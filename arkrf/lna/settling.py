@@ -175,15 +175,7 @@ def proxy_deck(p: Point, periods: int, caps: list | None = None, ref_fingers: in
     return d if caps is None else extracted_like(d, caps, ref_fingers)
 
 
-def joined(text: str) -> list[str]:
-    """A netlist's lines with continuations (+) joined."""
-    out: list[str] = []
-    for ln in text.splitlines():
-        if ln.startswith("+") and out:
-            out[-1] += " " + ln[1:].strip()
-        else:
-            out.append(ln)
-    return out
+joined = settling_nodes.joined     # a netlist's lines with continuations (+) joined
 
 
 _MOS = re.compile(r"\bsky130_fd_pr__[np]fet_01v8\b")

@@ -140,6 +140,7 @@ def changes(insts: list[block.Inst]) -> list[Change]:
 # ---- the decks -------------------------------------------------------------------------------
 
 def joined(text: str) -> list[str]:
+    """A netlist's lines with continuations (+) joined."""
     out: list[str] = []
     for ln in text.splitlines():
         if ln.startswith("+") and out:
