@@ -183,11 +183,16 @@ off-chip parts of architecture 2.4 around the cell in each:
   into each deck as `.options` (the AC benches keep the default), and the stepped ones at 32
   points a period, the record's step being the integrator's largest: at the default 1e-3 the
   integrator pumps charge into the gates that resistors alone feed (RF into M4's, RB2 into
-  M2's), and IP1dB moved up to 0.25 dB with the step (DR-27; `docs/studies/accuracy.md`,
-  `make accuracy` at commit 01ad4e6: each figure moves less than its bound when the tolerance
-  is tightened tenfold and when the step is halved and cut to a third).
+  M2's), and IP1dB moved up to 0.25 dB with the step (DR-27; `docs/studies/accuracy.md`).
+  At commit 01ad4e6 each figure moved less than its bound when the tolerance was tightened
+  tenfold and when the step was halved and cut to a third. On settling attempt 2's block
+  (`make accuracy` at commit 85f0024) the twotone, settle and startup benches still hold it,
+  but the p1db bench does not: at a third of the step IP1dB moves 0.055 and 0.056 dB at tt 27 C
+  and ss_rh/-40 C against 0.05 dB, and further at a quarter and a sixth, while at reltol 1e-5
+  it holds within 0.01 dB. The bench's run reads within 0.04 dB of the 0.5 dB-step reference
+  at the three points studied. Listed as `open:p1db_convergence`.
 - `p1db`: one transient, a 1 GHz tone at 4 levels (-40, -13, -10, -7 dBm available), each
-  level 726 periods of settling and two 10-period windows whose starts are 146 periods apart
+  level 434 periods of settling and two 10-period windows whose starts are 73 periods apart
   (`arkrf/lna/transient.py`); `arkrf.lna.transient p1db` gives ip1db_dbm, read by a quadratic
   through the three upper levels (within 0.04 dB of a reference in 0.5 dB steps at three
   points; a straight line through the same levels reads 0.16 to 0.28 dB low), each level's
@@ -199,20 +204,24 @@ off-chip parts of architecture 2.4 around the cell in each:
   alone feeds a gate is the integrator's. The planted `p1db_loose_tolerance` (reltol 1e-3 at a
   5 ps step: 12.8 mV, IP1dB +0.48 dB at tt 27 C) fails it (`make gatefeed-probe`).
 - `settle` (the settling study's, not signoff's): the tone steps from -40 to -7 dBm; OUT's
-  mean settles with one time constant, 67.7 to 145.0 ns over the 15 points (tt 27 C 93.4
-  ns; slowest ss_rh/-40 C), so the p1db bench settles each level 5 x 145.1 ns and compares
-  windows 146 ns apart (DR-24; `docs/studies/settling.md`, `make settling` at commit 01ad4e6).
-  At the landed default tolerance tau was 165.8 ns there, unconverged.
+  mean settles with one time constant, 32.0 to 72.3 ns over the 15 points (tt 27 C 45.3
+  ns; slowest ss_rh/-40 C), so the p1db bench settles each level 6 x 72.3 ns and compares
+  windows 73 ns apart (DR-24; `docs/studies/settling.md`, `make settling` at commit 85f0024).
+  That time constant is the DC loop's own under the tone (its amplifier's current charging M4's
+  gate through RF): settling attempt 2 (`studies/settling/`) doubled the loop amplifier and
+  halved it, from 145.0 ns; at the landed default tolerance it read 165.8 ns, unconverged.
 - `twotone`: one transient, tones at 990 and 1010 MHz (a 10 MHz grid, so both tones and both
   IM3 products are whole periods of each 200 ns window), -35 then -30 dBm a tone, each level
-  settled 800 ns (5 of the slowest 145.1 ns time constant) and read in two windows 200 ns
+  settled 500 ns (6 of the slowest 72.3 ns time constant) and read in two windows 200 ns
   apart; `arkrf.lna.transient twotone` gives iip3_dbm from the upper level and the worse IM3
   product, the same from the lower level, both IM3 slopes and the gate feeds' drops, and
   fails a slope more than 0.5 dB/dB off 3, an OUT that moved more than 10 mV between two
   windows or a drop past 1.6 mV. The upper level's distance under each point's and sample's
   P1dB (at least 10 dB) is held after the run by `make twotone-levels`, since the post cannot
   read the p1db bench's figure of its point: 18.45 dB at least (ss_rh/85 C).
-- `startup`: the operating point with VDD at its dc value, as the sp bench finds it, then VDD
+- `startup`: the operating point with VDD at its dc value, as the sp bench finds it (its
+  iteration started from the reference's live levels, so that a copy whose reference has
+  other DC states is held against the live one: `studies/settling/README.md`), then VDD
   ramped from 0 with every node at 0 V (`uic`) in 100 us and in 10 ns, each held 10 us;
   `arkrf.lna.startup` divides each watched value once settled by its operating-point value:
   the beta reference (MN2), each feed's replica (VB1's M1R, VB2's M2R, VC's M3C), the loop
@@ -248,49 +257,50 @@ The cancel check (`arkrf/lna/cancel.py`, `make cancel`, run by `make test`) runs
 disabled), cancel_k, nf_1g_db, nf_1g_nocancel_db and nf_1g_cgonly_db at each; its last line
 is CANCEL PASS, OPEN or FAIL.
 
-From `signoff run signoff/lna.toml` at commit ced0587 (SIGNOFF OPEN: lock and faults, 6 of 6,
+From `signoff run signoff/lna.toml` at commit 923cc26 (SIGNOFF OPEN: lock and faults, 6 of 6,
 passed; the transient benches at the accuracy study's settings) and `make cancel` at commit
-fe828e8 (the cancel rows; `make
+923cc26 (the cancel rows; `make
 test` re-runs it and holds each figure within 0.1 dB), on the schematic, worst of the 15
 points (5 corners at -40, 27 and 85 C) and of 30 mismatch samples at tt 27 C:
 
 | row | limit | worst on the schematic | where | status |
 |---|---|---|---|---|
 | gain | >= 15 dB | 15.16 dB | ss_rl, -40 C | met |
-| nf | <= 3.5 dB | 3.02 dB | ff_rl, 85 C | met |
-| s11 | <= -8 dB | -10.60 dB | ff_rh, 85 C | met |
-| p1db | >= -10 dBm | -11.55 dBm | ss_rh, 85 C | missed at 10 of 15 points: met at the five -40 C points (best -9.09 dBm, ff_rl/-40 C); -10.65 dBm at tt 27 C; the 85 C points -11.05 to -11.55 dBm |
-| idd | <= 25 mA | 19.21 mA | ff_rl, 85 C | met |
-| startup | >= 0.9 | 0.99998 | ff_rl, -40 C (VB2's feed, fast ramp) | met |
-| loop_pm | >= 45 deg | 79.2 deg | ss_rh, 27 C | met |
+| nf | <= 3.5 dB | 2.97 dB | ff_rl, 85 C | met |
+| s11 | <= -8 dB | -10.61 dB | ff_rh, 85 C | met |
+| p1db | >= -10 dBm | -11.53 dBm | ss_rh, 85 C | missed at 10 of 15 points: met at the five -40 C points (best -9.03 dBm, ff_rl/-40 C); -10.61 dBm at tt 27 C; the 85 C points -11.01 to -11.53 dBm |
+| idd | <= 25 mA | 19.25 mA | ff_rl, 85 C | met |
+| startup | >= 0.9 | 0.99997 | ff_rl, 27 C (VB2's feed, fast ramp) | met |
+| loop_pm | >= 45 deg | 61.0 deg | ss_rh, 85 C | met |
 | loop_gain | >= 20 dB | 31.9 dB | ff_rl, 85 C | met |
-| gain_mc, nf_mc, s11_mc, idd_mc | as above | 15.71 dB, 2.40 dB, -11.26 dB, 14.64 mA | tt 27 C samples | met |
-| loop_pm_mc, loop_gain_mc, startup_mc | as above | 79.7 deg, 36.1 dB, 0.99999 | tt 27 C samples | met |
-| p1db_mc (stretch, printed) | >= -10 dBm | -11.25 dBm | tt 27 C sample 24 | missed in all 30 samples: -11.25 to -10.26 dBm, mean -10.68, sigma 0.29 dB |
-| nf_stretch (stretch) | <= 2.5 dB | 3.02 dB | ff_rl, 85 C | missed at 7 of 15 points |
-| nf_band (stretch) | <= 3.5 dB | 3.58 dB | ff_rl, 85 C | missed at 1 of 15 points |
-| stability (stretch) | mu >= 1 | 1.032 | ff_rl, -40 C | met |
-| gain_window (stretch) | <= 16.5 dB | 17.06 dB | ff_rh, 27 C | missed at 7 of 15 points |
+| gain_mc, nf_mc, s11_mc, idd_mc | as above | 15.71 dB, 2.35 dB, -11.28 dB, 14.66 mA | tt 27 C samples | met |
+| loop_pm_mc, loop_gain_mc, startup_mc | as above | 62.6 deg, 36.1 dB, 0.99997 | tt 27 C samples | met |
+| p1db_mc (stretch, printed) | >= -10 dBm | -11.23 dBm | tt 27 C sample 24 | missed in all 30 samples: -11.23 to -10.23 dBm, mean -10.64, sigma 0.28 dB |
+| nf_stretch (stretch) | <= 2.5 dB | 2.97 dB | ff_rl, 85 C | missed at 7 of 15 points |
+| nf_band (stretch) | <= 3.5 dB | 3.51 dB | ff_rl, 85 C | missed at 1 of 15 points |
+| stability (stretch) | mu >= 1 | 1.020 | ff_rl, 27 C | met |
+| gain_window (stretch) | <= 16.5 dB | 17.04 dB | ff_rh, 27 C | missed at 7 of 15 points |
 | area (stretch) | <= 100,000 um2 | not measured: no layout yet | | open |
-| iip3 (stretch) | >= 0 dBm | 0.86 dBm | ss_rl, 85 C | met; IIP3 11.3 to 17.5 dB above IP1dB (`docs/studies/linearity.md`) |
-| cancel (the project's check) | <= -12 dB | -6.53 dB | ss_rl, -40 C | missed at the 6 rl points (ss_rl and ff_rl at -40, 27 and 85 C) |
+| iip3 (stretch) | >= 0 dBm | 0.93 dBm | ss_rl, 85 C | met; IIP3 10.4 to 16.5 dB above IP1dB (`docs/studies/linearity.md`) |
+| cancel (the project's check) | <= -12 dB | -6.45 dB | ss_rl, -40 C | missed at the 6 rl points (ss_rl and ff_rl at -40, 27 and 85 C) |
 
 Before the p1db closure (the block as it was, the same benches at commit fc3a199,
 `docs/studies/p1db.md`): gain 14.76 dB at worst, NF 3.47 dB, IP1dB -15.35 dBm (met at 2 of
 15 points), the loop railed at three points, cancel missed at 6. Why the p1db row stops at
 -11.5 dBm on this topology, with the four recorded attempts: `studies/p1db/README.md`.
 
-At tt 27 C: gain 16.81 dB at 1 GHz and 15.98 dB least over the band, S11 at most -11.32 dB,
-IDD 13.54 mA, the reference 110.1 uA, OUT 0.814 V, the cascode node 0.298 V, the loop's
-margin 79.9 deg at 5.80 MHz; NF 2.36 dB at 1 GHz and 2.90 dB at most over the band, F - 1 =
-0.721 (M2 0.394, R1 0.198, M4 0.064, M1 0.011, M3 0.007, bias and loop 0.038, the inductor's
-loss 0.009); cancel_db -14.52 dB, cancel_k 86.4 K (the paper quotes 180 K), NF 3.05 dB
-without cancellation and 7.27 dB through the common-gate path alone; IP1dB -10.65 dBm with a
-small-signal gain of 16.81 dB, so OP1dB = -10.65 + 16.81 - 1 = 5.2 dBm; IIP3 +3.25 dBm
-(+3.38 dBm from the lower level, IM3 slopes 3.05 dB/dB), 13.9 dB above IP1dB against a
-cubic's 9.64 dB: at -13 dBm the gain has fallen 0.41 dB where a cubic with that IIP3 falls
-0.21 dB, so the compression near P1dB is of higher order (`docs/studies/linearity.md`); the
-startup ratios all 1.0000 within 1e-4 (transient figures from the run at ced0587). Every point's figures
+At tt 27 C: gain 16.79 dB at 1 GHz and 15.98 dB least over the band, S11 at most -11.33 dB,
+IDD 13.57 mA, the reference 110.1 uA, OUT 0.814 V, the cascode node 0.298 V, the loop's
+margin 63.1 deg at 10.07 MHz (79.9 deg at 5.80 MHz before settling attempt 2); NF 2.31 dB at
+1 GHz and 2.82 dB at most over the band, F - 1 = 0.703 (M2 0.396, R1 0.197, M4 0.064, M1
+0.010, M3 0.007, bias and loop 0.020, the inductor's loss 0.009); cancel_db -14.72 dB,
+cancel_k 86.2 K (the paper quotes 180 K), NF 3.01 dB without cancellation and 7.23 dB through
+the common-gate path alone; IP1dB -10.61 dBm with a small-signal gain of 16.79 dB, so OP1dB =
+-10.61 + 16.79 - 1 = 5.2 dBm; IIP3 +3.41 dBm (+3.54 dBm from the lower level, IM3 slopes 3.05
+dB/dB), 14.0 dB above IP1dB against a cubic's 9.64 dB: at -13 dBm the gain has fallen 0.40 dB
+where a cubic with that IIP3 falls 0.20 dB, so the compression near P1dB is of higher order
+(`docs/studies/linearity.md`); the startup ratios all 1.0000 within 1e-4 (transient figures
+from the run at 923cc26). Every point's figures
 and architecture 3.4's budget line by line: `docs/studies/noise.md` (`make noise-study`),
 `docs/studies/p1db.md` and `docs/studies/settling.md`.
 
@@ -313,7 +323,7 @@ tests/test_cancel.py tests/test_noise_bench.py tests/test_transient.py` at commi
   path 7.272 against 7.315 dB.
 - IP1dB against one constant-amplitude transient at the reported level (the same circuit,
   settling and windows): its gain 0.957 dB below the small-signal gain of a run at -40 dBm
-  (`tests/test_transient.py` at commit ced0587, within 0.15 dB; 0.94 dB with the landed
+  (`tests/test_transient.py` on the tree of commit 923cc26, within 0.15 dB; 0.94 dB with the landed
   bench's straight-line read).
 - The gate-feed drop against a hand case in ngspice: 1 uA into 1 kohm under a 1 GHz tone reads
   +1.000 mV in every window (`tests/test_measure_steps.py`, within 1 %), and read with the
@@ -342,8 +352,9 @@ deliberate test bug), run by signoff's faults check on a copy:
   in the accuracy study it reads IP1dB 0.478 dB high with a 12.8 mV drop across RF.
 - `tests/cases/faults/p1db_short_settle.patch` (the p1db bench's settling cut to 20 periods),
   a test's patch rather than signoff's: the drift check fails it at tt 27 C, OUT's mean moving
-  16.10 mV between the windows of the -13 dBm level (`tests/test_transient.py` at commit
-  ced0587).
+  10.31 mV between the windows of the -13 dBm level, 0.31 mV past the check's 10 mV
+  (`tests/test_transient.py` on the tree of commit 923cc26; 16.10 mV before settling attempt 2
+  halved the block's settling).
 
 Time on this machine (AMD EPYC, 8 cores):
 
@@ -352,26 +363,28 @@ Time on this machine (AMD EPYC, 8 cores):
 | one sp bench run (ngspice, tt 27 C) | 0.75 s, and 0.48 s for `arkrf.measure sp` (commit 477c47d) |
 | one loop bench run (ngspice, tt 27 C) | 0.81 s, and 0.58 s for `arkrf.measure loop` (commit 477c47d) |
 | one noise bench run (ngspice, tt 27 C) | 0.32 to 0.37 s, and 0.24 to 0.29 s for `arkrf.measure noise` (3 and 2 runs, commit 2a607c9) |
-| one p1db bench run (ngspice, tt 27 C, 3.528 us simulated, reltol 1e-4, 32 points a period) | 21.2 s of one core (`make settling` at commit 01ad4e6, docs/studies/settling.md); the landed bench (7.042 us, reltol 1e-3, 64 points) 61.0 s (commit eb851be) |
-| one twotone bench run (ngspice, tt 27 C, 2.4 us simulated) | 18.2 s of one core (`make accuracy` at commit 01ad4e6); the landed bench 21.2 s, and 1.0 s for its post (commit 57f33a9) |
+| one p1db bench run (ngspice, tt 27 C, 2.068 us simulated, reltol 1e-4, 32 points a period) | 12.6 s of one core (`make settling` at commit 85f0024, docs/studies/settling.md); 21.2 s for the 3.528 us before settling attempt 2 (commit 01ad4e6); the landed bench (7.042 us, reltol 1e-3, 64 points) 61.0 s (commit eb851be) |
+| one twotone bench run (ngspice, tt 27 C, 1.8 us simulated) | 10.9 s of one core (`make accuracy` at commit 85f0024); 18.2 s for the 2.4 us before settling attempt 2 (commit 01ad4e6); the landed bench 21.2 s, and 1.0 s for its post (commit 57f33a9) |
 | `make accuracy` (94 runs of the four transient benches at 3, 2, 2 and 2 points, 8 jobs) | about 11 minutes (commit 01ad4e6) |
 | one startup bench run (ngspice, tt 27 C, op and two ramps) | 1.8 s of one core, and 0.2 s for its post (same) |
 | `python3 -m arkrf.lna.cancel --jobs 8` (30 noise runs) | 2.1 s (13.1 s of CPU; commit fe828e8) |
 | `signoff run signoff/lna.toml -j 8` (4 benches x 15 points, 2 benches x 30 samples, 4 faults) | spec 122 s and faults 47 s as signoff reports them (commit fe828e8) |
 | `signoff run signoff/lna.toml -j 8` (6 benches x 15 points, 5 benches x 30 samples, 5 faults) | 484 s wall, 3414 s of CPU (56.9 core-minutes); spec 430 s and faults 52 s as signoff reports them (commit 1bbf6b5) |
 | `signoff run signoff/lna.toml -j 8` (the same, the transient benches at reltol 1e-4 and 32 points, 6 faults) | 397 s wall, 2097 s of CPU (35.0 core-minutes); spec 226 s and faults 170 s as signoff reports them (commit ced0587) |
+| `signoff run signoff/lna.toml -j 8` (the same, settling attempt 2's block and counts) | 315 s wall, 1585 s of CPU (26.4 core-minutes); spec 160 s and faults 153 s as signoff reports them (commit 923cc26) |
 | `taskset -c 0,1 signoff run signoff/lna.toml -j 2` (the landed benches, 5 faults) | 1543 s wall (25.7 minutes on 2 cores, 51.4 core-minutes of `.ci/run`'s 180), 3055 s of CPU; spec 1472 s and faults 68 s (commit 57f33a9, the same benches and counts) |
 
 The whole LNA sign-off is timed with `time` around the command. Of its CPU, the p1db bench at
-15 points and 30 samples, 45 runs, takes about 16 core-minutes on the schematic (21.2 s each
-at tt 27 C; 45.8 with the landed bench), the twotone bench at 15 points about 4.6 (18.2 s
-each). Projected to the extracted netlist (docs/studies/settling.md, commit 01ad4e6: MOS
-instances extracted over drawn, 438 against 22, from the 700 um primitive's extraction; and a
-timed short transient of the block drawn as that extraction would be), one p1db run takes 422
-or 675 s of CPU and 15 points 106 or 169 core-minutes; with the twotone bench's 15 points
-(about 91 more) and p1db_mc's 30 samples, more than the budget of a whole `.ci/run`
-(`open:p1db_ci_budget`). An extracted transient is timed when the layout exists, and the
-loop's speed, the parasitics mode, the counts or the points are set then (DR-24, DR-29).
+15 points and 30 samples, 45 runs, takes about 9.5 core-minutes on the schematic (12.6 s each
+at tt 27 C; 21.2 s before settling attempt 2, 45.8 with the landed bench), the twotone bench at
+15 points about 2.7 (10.9 s each, `make accuracy` at commit 85f0024). Projected to the extracted netlist
+(docs/studies/settling.md, commit 85f0024: MOS instances extracted over drawn, 445 against 22,
+from the 700 um primitive's extraction; and a timed short transient of the block drawn as that
+extraction would be), one p1db run takes 255 or 436 s of CPU and 15 points 64 or 109
+core-minutes (106 or 169 before settling attempt 2 halved the block's settling); with the
+twotone bench's 15 points and p1db_mc's 30 samples, still more than the budget of a whole
+`.ci/run` (`open:p1db_ci_budget`). An extracted transient is timed when the layout exists, and
+the parasitics mode, the counts, the points or the samples are set then (DR-24, DR-29).
 
 ## Measurement code (`arkrf/measure/`)
 

@@ -69,9 +69,20 @@ are `signoff run signoff/lna.toml` at commit ced0587.
 
 | id | finding | answered by | status |
 |---|---|---|---|
-| DR-27 | The transient benches' figures depended on the integrator, and nothing checked it. | The convergence table at tt 27 C and the worst point; the planted loose tolerance failing the drop check; the p1db and twotone rows re-run. | answered at schematic level: every transient bench (p1db, twotone, settle, startup) runs at reltol 1e-4, written into its deck as `.options` (arkrf/lna/transient.py RELTOL), 32 points a period for the stepped benches. At each bench's points (p1db: tt 27 C, tt/85 C, ss_rh/-40 C; twotone: tt 27 C, tt/85 C; settle: tt 27 C, ss_rh/-40 C; startup: tt 27 C, ff_rl/-40 C) its figure moves less than its bound when the tolerance is tightened tenfold and when the largest step is halved and cut to a third: IP1dB 0.045 dB at most (bound 0.05), IIP3 0.043 dB (0.1), tau 0.37 % (2 %), the startup ratio under 1e-4 (0.001). At the default tolerance IP1dB moved up to 0.25 dB, IIP3 0.13 dB and tau 16 %. The P1dB is read by a quadratic through the three upper of four levels (-40, -13, -10, -7 dBm), 0.027 to 0.038 dB off a reference in 0.5 dB steps at reltol 1e-5 and half the step; the same four levels taken from the reference's own record read within 0.018 dB, a straight line through them 0.16 to 0.28 dB low. The p1db and twotone posts print the mean drop across RF and RB2 in every read window and fail past their limits; the planted `p1db_loose_tolerance` (reltol 1e-3 at 5 ps: IP1dB +0.478 dB, drop 12.78 mV at tt 27 C) fails it (signoff's faults check, 6 of 6). One p1db run takes 30.1 s of CPU against 79.7 s at the landed settings (the study's own runs at tt 27 C) |
-| DR-31 | The gate-feed drop check would read settling as integration error, and was set on the schematic alone. | The accuracy study's residue at the slowest point; the extracted convergence table. | half answered: the drop is read only in the read windows, never during a settle; the settle bench's largest step (-40 to -7 dBm) at ss_rh/-40 C, the slowest point (tau 145.0 ns), leaves 0.69 mV across RF in the p1db bench's windows after 5 tau, under the 0.9 mV limit, so no exponential is subtracted; the twotone windows see 0.35 mV against 1.6 mV. The extracted half is step 7a3's (`open:accuracy_extracted`) |
+| DR-27 | The transient benches' figures depended on the integrator, and nothing checked it. | The convergence table at tt 27 C and the worst point; the planted loose tolerance failing the drop check; the p1db and twotone rows re-run. | answered at schematic level: every transient bench (p1db, twotone, settle, startup) runs at reltol 1e-4, written into its deck as `.options` (arkrf/lna/transient.py RELTOL), 32 points a period for the stepped benches. At each bench's points (p1db: tt 27 C, tt/85 C, ss_rh/-40 C; twotone: tt 27 C, tt/85 C; settle: tt 27 C, ss_rh/-40 C; startup: tt 27 C, ff_rl/-40 C) its figure moves less than its bound when the tolerance is tightened tenfold and when the largest step is halved and cut to a third: IP1dB 0.045 dB at most (bound 0.05), IIP3 0.043 dB (0.1), tau 0.37 % (2 %), the startup ratio under 1e-4 (0.001). At the default tolerance IP1dB moved up to 0.25 dB, IIP3 0.13 dB and tau 16 %. The P1dB is read by a quadratic through the three upper of four levels (-40, -13, -10, -7 dBm), 0.027 to 0.038 dB off a reference in 0.5 dB steps at reltol 1e-5 and half the step; the same four levels taken from the reference's own record read within 0.018 dB, a straight line through them 0.16 to 0.28 dB low. The p1db and twotone posts print the mean drop across RF and RB2 in every read window and fail past their limits; the planted `p1db_loose_tolerance` (reltol 1e-3 at 5 ps: IP1dB +0.478 dB, drop 12.78 mV at tt 27 C) fails it (signoff's faults check, 6 of 6). One p1db run takes 30.1 s of CPU against 79.7 s at the landed settings (the study's own runs at tt 27 C) On settling attempt 2's block (`make accuracy` at commit 85f0024) the p1db bench no longer holds it: IP1dB moves 0.055 dB at a third of the step at tt 27 C (`open:p1db_convergence`). |
+| DR-31 | The gate-feed drop check would read settling as integration error, and was set on the schematic alone. | The accuracy study's residue at the slowest point; the extracted convergence table. | half answered: the drop is read only in the read windows, never during a settle; the settle bench's largest step (-40 to -7 dBm) at ss_rh/-40 C, the slowest point, leaves 0.818 mV across RF in the p1db bench's windows after 6 of its 72.3 ns on settling attempt 2's block (`make accuracy` at commit 85f0024; 0.69 mV after 5 of 145.0 ns before), under the 0.9 mV limit by 0.08 mV, so no exponential is subtracted; the twotone windows see 0.35 mV against 1.6 mV. The extracted half is step 7a3's (`open:accuracy_extracted`) |
 | DR-33 | The gate-feed check's planted fault could sit on its own limit. | The accuracy study's table of drops against the limit; the planted case failing. | answered at schematic level: the steepest link among the runs at tt 27 C whose drop reached 0.5 mV is 0.0513 dB/mV (reltol 1e-4 at 5 ps: 1.99 mV, +0.102 dB), so the p1db limit is 0.9 mV; the twotone bench's only link, 0.0593 dB/mV (reltol 1e-2: 0.53 mV, +0.031 dB), gives 1.6 mV. The good runs' largest drop: 0.49 mV at ss_rh/-40 C in the study and 0.54 mV over all 45 p1db runs of the sign-off (tt sample 23), 0.11 mV over the twotone bench's 15. The planted case drops 12.78 mV and moves IP1dB 0.478 dB, more than twice the bound. The step was probed at a half and a third |
+
+## The block's settling, found at the fourth review
+
+DR-29 and DR-35 of the shared review. The study is docs/studies/settling.md (`make settling` at
+commit 85f0024) with the block before the attempts in studies/settling/nodes_block.md (commit
+62ff2fa); the attempts, their reports and their 15-point table are in studies/settling/.
+
+| id | finding | answered by | status |
+|---|---|---|---|
+| DR-35 | The settling attempt came after the core it would change was drawn. | tau by node at tt 27 C and ss_rh/-40 C with its hand values; one element at a time; a recorded attempt at the 15 points. | answered on the schematic: OUT's slow tail is the DC loop's own settling under the tone, tau = (CC4 + Cgg4)(1 + RF/r_lp)/(gm_MLB k G), 97.0 and 159.6 ns by hand against 93.4 and 145.0 ns (G, the compressed stack's dOUT/dg4, 0.68 and 0.55 against 2.83 small-signal); CC4 halved and the loop amplifier doubled each halve it, RF halved takes 9 to 11 %, every bias capacitor under 2 %. Attempt 2 (the amplifier doubled, 0.1 pF from lp to VSS) adopted: tau at most 72.3 ns (145.0 before), every row held at the 15 points and the 30 samples, NF 0.03 to 0.05 dB lower, loop_pm 61.0 deg least (79.2 before), IIP3 0.1 to 1.1 dB lower at -40 C. Attempt 1 (the amplifier alone) lost the stretch row nf_band at ss_rl/85 C. The core is drawn after it (step 7a2). |
+| DR-29 | The two locked transient rows alone break the CI budget. | The budget table of step 7a3, timed on the extracted netlist. | open: the counts now follow tau_max 72.3 ns, settled 6 time constants (434 of each 517 ns p1db level; 500 of each 900 ns twotone level). The schematic p1db run at tt 27 C takes 12.6 s of CPU in the settling study (`make settling` at commit 85f0024; 21.2 s before); projected to the extracted netlist, 255 or 436 s (by MOS instances, by the proxy), 15 points 64 or 109 core-minutes against 106 or 169 before (docs/studies/settling.md). The table a bench waits for the layout (`open:p1db_ci_budget`). |
 
 ## Second review
 
