@@ -14,7 +14,6 @@ Nets (the labelled inner nets are the ones the benches probe):
   sen, vref           the loop's sensed copy of OUT and its target
   vb1, vb2, vc        M1's gate, M2's gate bias (through Rb2), M3's gate
   pd2                 the diode of VB2's second feed (a finger of M4)
-  pd2                 the diode of VB2's third feed (M4's finger)
   pref, nref          the beta-multiplier reference's pfet and nfet gate nets
   st                  the reference's start-up detector
 """
@@ -78,13 +77,13 @@ class BiasChoices:
                                              # temperature, where 4 beta units rose 1.7 times
                                              # from -40 to 85 C and lifted the cascode node
                                              # (0.18 V at ff_rh/-40 C, 0.40 V at tt 85 C)
-    # the DC loop's amplifier, two of the first block's (settling attempt 1, studies/settling):
-    # its tail two units, the pair and the mirror two of their fingers each, so every device
-    # keeps its current density, gm doubles, lp's resistance halves and the loop's DC gain
-    # holds, while the loop's unity gain, set by gm_MLB into M4's gate capacitance (CC4),
-    # doubles.  Under a strong tone the block's slow settling is that loop's (the settling
-    # study, docs/studies/settling.md).  The pull-up at OUT (the sizing's pull_up) lowers
-    # OUT's DC resistance and the loop's gain with it
+    # the DC loop's amplifier, doubled from the first block's (settling attempts 1 and 2,
+    # studies/settling): its tail two units, the pair and the mirror two of their fingers
+    # each, so every device keeps its current density, gm doubles, lp's resistance halves and
+    # the loop's DC gain holds, while the loop's unity gain, set by gm_MLB into M4's gate
+    # capacitance (CC4), doubles.  Under a strong tone the block's slow settling is that
+    # loop's (the settling study, docs/studies/settling.md).  The pull-up at OUT (the
+    # sizing's pull_up) lowers OUT's DC resistance and the loop's gain with it
     ota_tail: Fet = Fet("pfet_01v8", 8.0, 1.0, 2)
     rvc: Res = Res(1.41, 17.5)    # under VC's diode: the cascode node's level, 0.30 V
     ota_pair: Fet = Fet("pfet_01v8", 8.0, 1.0, 4)
