@@ -145,7 +145,12 @@ loop, startup and p1db rows over the 30 mismatch samples and their tests: 724.1 
 P1dB levels, the gate-feed check and its planted fault, the accuracy study's tests): 1279.1 s
 under `taskset -c 0,1` (2266 s of user and system CPU, commit 33109c8; 607 passed, 4 listed
 misses), about 43 core-minutes of the 180 counted as 2 cores' wall time; and 781.4 s under
-`taskset -c 2-7`, 6 cores (2562 s of CPU, the same commit). Each on a fresh clone with an
+`taskset -c 2-7`, 6 cores (2562 s of CPU, the same commit). With settling attempt 2's block
+(the p1db and twotone benches settled 6 of 72.3 ns a level), the startup bench's guided
+operating point and the settling study's tests: 451.9 s on 8 cores (1620 s of CPU, commit
+f43dd8f; 650 passed, 4 listed misses) and 887.2 s under `taskset -c 0,1` (1505 s of CPU,
+commit 62c4789, which changed only a comment after f43dd8f; 650 passed, 4 listed misses),
+about 30 core-minutes of the 180 counted as 2 cores' wall time. Each on a fresh clone with an
 empty HOME, measured with `/usr/bin/time -v` around `bash .ci/run`.
 
 ## The LNA at schematic level (`signoff/lna.toml`)
@@ -164,8 +169,10 @@ beta-multiplier reference on res_high_po with a start-up, whose units feed M1's 
 a resistor (RB1V), the DC loop's tail; the branch is fed by two resistors from VDD into a
 replica of M2 under a replica of M3 (RB2V, and RB2P under a finger of M4 as a diode), and VC by
 a resistor into a finger of M3 over RVC. The DC loop senses OUT through a divider, compares it
-with a divider from VDD (OUT at 0.81 V) in a pfet pair, and sets M4's gate through Rf
-(20 kohm). Every MOS instance carries its drain and source areas and perimeters from the
+with a divider from VDD (OUT at 0.81 V) in a pfet pair (two beta units of tail, doubled by
+settling attempt 2 so that the loop settles twice as fast after a strong tone), and sets M4's
+gate through Rf (20 kohm), whose far end lp is held quiet at RF by CLP (0.1 pF MIM to VSS;
+`studies/settling/README.md`). Every MOS instance carries its drain and source areas and perimeters from the
 primitive's geometry. What feeds each branch, and the hand currents: `docs/studies/bias.md`.
 
 Benches (xschem, `xschem/benches/`), one a measurement, each printing `name = value`; the
@@ -287,7 +294,10 @@ points (5 corners at -40, 27 and 85 C) and of 30 mismatch samples at tt 27 C:
 Before the p1db closure (the block as it was, the same benches at commit fc3a199,
 `docs/studies/p1db.md`): gain 14.76 dB at worst, NF 3.47 dB, IP1dB -15.35 dBm (met at 2 of
 15 points), the loop railed at three points, cancel missed at 6. Why the p1db row stops at
--11.5 dBm on this topology, with the four recorded attempts: `studies/p1db/README.md`.
+-11.5 dBm on this topology, with the four recorded attempts: `studies/p1db/README.md`. What
+sets the block's settling after a strong tone, node by node, and the two recorded attempts on
+it (the second adopted: the loop amplifier doubled and CLP at lp, the slowest tau 145.0 to
+72.3 ns, every row held): `studies/settling/README.md`.
 
 At tt 27 C: gain 16.79 dB at 1 GHz and 15.98 dB least over the band, S11 at most -11.33 dB,
 IDD 13.57 mA, the reference 110.1 uA, OUT 0.814 V, the cascode node 0.298 V, the loop's
@@ -537,7 +547,10 @@ arkrf.lna.accuracy --render` rewrites it from the last run's build/accuracy/resu
 `make gatefeed-probe` (the p1db bench at tt 27 C and its gate-feed check), and
 `python3 -m arkrf.lna.p1db_study expect | allowance | doc` (the p1db study: the tree's hand
 OP1dB, its allowance, and docs/studies/p1db.md from the run folders in build/p1db/runs/,
-each made on a copy with a design's patch as studies/p1db/README.md says). Every target that runs Python first makes the
+each made on a copy with a design's patch as studies/p1db/README.md says), and the settling
+attempts' `scripts/settling_run.sh NAME BASE [PATCH]` then `python3 -m
+arkrf.lna.settling_attempt` (studies/settling/table.md; `make settling` writes the by-node
+study into docs/studies/settling.md). Every target that runs Python first makes the
 project's virtual environment, `.venv` (`make venv`: `python3 -m venv`, then the packages the
 project imports, numpy, pytest and klayout, from its extras); its `bin/` leads PATH inside make.
 `bash .ci/run` installs what the machine lacks (make, rsync, patch, python3's venv module) and
