@@ -149,3 +149,11 @@ def test_fit_node_keeps_one_exponential_where_two_are_not_told_apart(monkeypatch
     monkeypatch.setattr(sn.st, "exponentials", fake)
     f = sn.fit_node(_means(((93.0, 0.07), (30.0, 0.02))))
     assert len(f.fit.parts) == 1 and "not told apart" in f.note
+
+
+def test_lp_s_own_time_constant_takes_clp_where_the_block_has_it():
+    v = _values()
+    lp0 = sn.own_hand(v)["lp"]
+    assert lp0 == pytest.approx(20e3 * (15e-15 + 10e-15))       # RF (Cd(MLB) + Cd(MNB))
+    with_clp = sn.Values(v.r, v.c | {"CLP": 0.1e-12}, v.op)
+    assert sn.own_hand(with_clp)["lp"] == pytest.approx(lp0 + 20e3 * 0.1e-12)

@@ -143,7 +143,7 @@ class LoopHand:
     r_lp: float             # ohm, lp's output resistance
     r_out: float            # ohm, OUT's resistance at DC: M4's ro with the sense divider
     t0_db: float
-    p1_hz: float            # (r_lp + Rf) into g4's capacitance (Cc4 + Cgg4)
+    p1_hz: float            # H's low pole: r_lp (Cc4 + Cgg4 + c_lp) + Rf (Cc4 + Cgg4)
     ugf_hz: float
     pm_deg: float
 
@@ -167,7 +167,8 @@ def loop_hand(op: dict, rf: float, r_sense: float, r_sense_low: float, cc4: floa
     r_out = 1 / (1 / ro4 + 1 / (r_sense + r_sense_low)
                  + (1 / r_shunt if r_shunt and not c_shunt else 0))
     t0 = k * a * op["m4_gm"] * r_out
-    p1 = 1 / (2 * math.pi * (r_lp + rf) * (cc4 + op["m4_cgg"]))
+    # H's low pole: r_lp into both capacitors, and Rf into M4's gate's
+    p1 = 1 / (2 * math.pi * (r_lp * (cc4 + op["m4_cgg"] + c_lp) + rf * (cc4 + op["m4_cgg"])))
     f = np.logspace(2, 10, 40001)
     s = 2j * math.pi * f
     z = 1 / (1 / ro4 + 1 / (r_sense + r_sense_low) + 1 / (bench.r_load + 1 / (s * bench.c_out))

@@ -64,7 +64,7 @@ NODES = (
     Node("vc", "vc", "CBC ((1/gm(M3C) + RVC) || RBCV)"),
     Node("vb1", "vb1", "CB1 (1/gm(M1R) || RB1V)"),
     Node("g4", "g4", "RF (CC4 + Cgg4)"),
-    Node("lp", "lp", "RF (Cd(MLB) + Cd(MNB))"),
+    Node("lp", "lp", "RF (Cd(MLB) + Cd(MNB) + CLP)"),
     Node("sen", "sen", "(RSN || RSN2) Cgg(MLA)"),
     Node("vref", "vref", "CVR (RVR1 || RVR2)"),
     Node("cas", "cas", "(Cd2 + Cgg3) / gm3"),
@@ -72,12 +72,13 @@ NODES = (
 )
 LOOP_NODES = ("g4", "lp", "sen", "cas", "out")
 
-# the transistors whose operating point the hand values use: instance -> its model's name
+# the transistors whose operating point the hand values use, by instance
 OP_FETS = ("M1", "M2", "M3", "M4", "M1R", "M2R", "M3C", "MLA", "MLB", "MNB")
 OP_PARAMS = ("gm", "gds", "cgg", "capbd", "cgdo")   # a drain's capacitance: junction and overlap
 # the resistors and MIMs the hand values use
 HAND_RES = ("R1", "RB2", "RF", "RSN", "RSN2", "RVR1", "RVR2", "RBCV", "RVC", "RB1V", "RSH")
 HAND_MIMS = ("CC2", "CC4", "CB1", "CB2", "CBC", "CVR")
+OPTIONAL_MIMS = ("CLP",)      # the hand values take them where the block has them, else 0
 
 
 def vector(key: str) -> str:
@@ -292,7 +293,7 @@ def own_hand(v: Values, bench: sizing.Bench = sizing.Bench()) -> dict[str, float
         "vc": c["CBC"] * par(1 / o["m3c_gm"] + r["RVC"], r["RBCV"]),
         "vb1": c["CB1"] * par(1 / o["m1r_gm"], r["RB1V"]),
         "g4": r["RF"] * (c["CC4"] + o["m4_cgg"]),
-        "lp": r["RF"] * (cd(o, "mlb") + cd(o, "mnb")),
+        "lp": r["RF"] * (cd(o, "mlb") + cd(o, "mnb") + c.get("CLP", 0.0)),
         "sen": par(r["RSN"], r["RSN2"]) * o["mla_cgg"],
         "vref": c["CVR"] * par(r["RVR1"], r["RVR2"]),
         "cas": (cd(o, "m2") + o["m3_cgg"]) / o["m3_gm"],
@@ -379,14 +380,15 @@ def values(insts: dict[str, block.Inst], extra: list, p: Point, rundir: Path) ->
     """The hand's resistors and MIMs at p, and the changed devices (`extra`: (name, dev))."""
     res = [(n, insts[n].dev) for n in HAND_RES] + [(n, d) for n, d in extra
                                                     if isinstance(d, Res)]
-    mims = [(n, insts[n].dev) for n in HAND_MIMS] + [(n, d) for n, d in extra
-                                                      if isinstance(d, Mim)]
+    base = [n for n in HAND_MIMS] + [n for n in OPTIONAL_MIMS if n in insts]
+    mims = [(n, insts[n].dev) for n in base] + [(n, d) for n, d in extra
+                                                if isinstance(d, Mim)]
     data = devices.measure(devices.Requests(res=[d for _, d in res], mims=[d for _, d in mims]),
                            p, rundir)
     r = {n: x.r for (n, _), x in zip(res[:len(HAND_RES)], data.res)}
-    c = {n: x.c for (n, _), x in zip(mims[:len(HAND_MIMS)], data.mims)}
+    c = {n: x.c for (n, _), x in zip(mims[:len(base)], data.mims)}
     r |= {f"{n}'": x.r for (n, _), x in zip(res[len(HAND_RES):], data.res[len(HAND_RES):])}
-    c |= {f"{n}'": x.c for (n, _), x in zip(mims[len(HAND_MIMS):], data.mims[len(HAND_MIMS):])}
+    c |= {f"{n}'": x.c for (n, _), x in zip(mims[len(base):], data.mims[len(base):])}
     return Values(r, c, {})
 
 

@@ -60,8 +60,10 @@ FLOOR = {"A": 1e-6, "V": 0.01}   # an operating-point value under this is a dead
 # the same copy an intermediate one (beta 5.8 uA against 66 uA live) at the -40 C points, read
 # as live (studies/settling/README.md).  Guided, the faulted copy lands live at the 15 points
 # and the block's own operating point is unchanged (the block has one, its start-up removes
-# the others).  The levels: the block's at tt 27 C, within 0.2 V of its levels at the 15 points
-# (nref 0.87 to 1.24 V, pref 0.39 to 0.59 V).
+# the others).  The levels are near the live ones: the block's nref 0.91 to 1.24 V and pref
+# 0.39 to 0.57 V over the 15 points (1.07 and 0.48 V at tt 27 C), the faulted copy's 0.87 to
+# 1.21 V and 0.42 to 0.59 V (settling attempt 2's netlist, ngspice started as signoff starts
+# it).
 NODESET = {"xdut.nref": 1.0, "xdut.pref": 0.45}
 
 NFET, PFET = "msky130_fd_pr__nfet_01v8", "msky130_fd_pr__pfet_01v8"

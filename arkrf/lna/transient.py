@@ -63,7 +63,7 @@ TWOTONE_DROP_LIMIT_MV = 1.6
 # attempt 2 (studies/settling: the loop amplifier doubled) read 145.04 ns there, and the landed
 # bench 165.82 ns from a step to -6 dBm at the default tolerance, under which tau had not
 # converged (docs/studies/accuracy.md).  The counts below follow from it (tests/test_transient.py
-# holds them): settle >= 5 tau, the compared windows' starts >= 1 tau apart.
+# holds them): settle >= SETTLE_TAUS tau, the compared windows' starts >= 1 tau apart.
 TAU_MAX_NS = 72.3
 # Six, not the five that OUT's drift alone asks (DR-18): a level's first window also holds the
 # DC loop's settling current, which flows through RF into M4's gate and reads as a mean drop
@@ -71,7 +71,9 @@ TAU_MAX_NS = 72.3
 # b g4's slow part (154 mV at ss_rh/-40 C): 1.07 mV at 5 tau, 0.39 mV at 6.  At 5 tau the
 # p1db bench read 0.911 mV at ss_rh/-40 C, -7 dBm, past the 0.9 mV limit (`signoff run
 # signoff/lna.toml` on settling attempt 2 before this was set); the block before it, whose tau
-# was twice as long, left 0.69 mV at 5 tau (docs/studies/accuracy.md)
+# was twice as long, left 0.69 mV at 5 tau.  At 6 the accuracy study reads the settle bench's
+# -40 to -7 dBm step in these windows at 0.818 mV (docs/studies/accuracy.md), twice the hand
+# figure, which takes g4's slow part alone: 0.08 mV under the limit
 SETTLE_TAUS = 6.0
 WINDOW = 10               # periods a window: 10 whole periods of 1 GHz for the FFT and mean
 P1DB = st.Steps(tones=(TONE_HZ,), levels_dbm=LEVELS_DBM, grid_hz=TONE_HZ,

@@ -477,7 +477,7 @@ def _exp_fit(tt: np.ndarray, y: np.ndarray, taus: tuple[float, ...]):
 def exponentials(means, grid_hz: float, n: int) -> Exponentials:
     """Per-period means fitted by final + sum of n exponentials (n = 1 or 2), the time
     constants searched on a log grid from one period to ten records' length (each exponential's
-    size by least squares), then again between the best point's neighbours.  Fails on n
+    size by least squares), then by a pattern search from the grid's best point.  Fails on n
     other than 1 or 2, a record shorter than 8 periods or holding NaN, and a best time
     constant on the grid's edge (the record cannot tell it)."""
     y = np.asarray(means, dtype=float)
