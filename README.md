@@ -213,7 +213,7 @@ off-chip parts of architecture 2.4 around the cell in each:
 - `settle` (the settling study's, not signoff's): the tone steps from -40 to -7 dBm; OUT's
   mean settles with one time constant, 32.0 to 72.3 ns over the 15 points (tt 27 C 45.3
   ns; slowest ss_rh/-40 C), so the p1db bench settles each level 6 x 72.3 ns and compares
-  windows 73 ns apart (DR-24; `docs/studies/settling.md`, `make settling` at commit 85f0024).
+  windows 73 ns apart (DR-24; `docs/studies/settling.md`, `make settling` at commit 9ab7fc1).
   That time constant is the DC loop's own under the tone (its amplifier's current charging M4's
   gate through RF): settling attempt 2 (`studies/settling/`) doubled the loop amplifier and
   halved it, from 145.0 ns; at the landed default tolerance it read 165.8 ns, unconverged.
@@ -373,7 +373,7 @@ Time on this machine (AMD EPYC, 8 cores):
 | one sp bench run (ngspice, tt 27 C) | 0.75 s, and 0.48 s for `arkrf.measure sp` (commit 477c47d) |
 | one loop bench run (ngspice, tt 27 C) | 0.81 s, and 0.58 s for `arkrf.measure loop` (commit 477c47d) |
 | one noise bench run (ngspice, tt 27 C) | 0.32 to 0.37 s, and 0.24 to 0.29 s for `arkrf.measure noise` (3 and 2 runs, commit 2a607c9) |
-| one p1db bench run (ngspice, tt 27 C, 2.068 us simulated, reltol 1e-4, 32 points a period) | 12.6 s of one core (`make settling` at commit 85f0024, docs/studies/settling.md); 21.2 s for the 3.528 us before settling attempt 2 (commit 01ad4e6); the landed bench (7.042 us, reltol 1e-3, 64 points) 61.0 s (commit eb851be) |
+| one p1db bench run (ngspice, tt 27 C, 2.068 us simulated, reltol 1e-4, 32 points a period) | 13.0 s of one core (`make settling` at commit 9ab7fc1, docs/studies/settling.md); 21.2 s for the 3.528 us before settling attempt 2 (commit 01ad4e6); the landed bench (7.042 us, reltol 1e-3, 64 points) 61.0 s (commit eb851be) |
 | one twotone bench run (ngspice, tt 27 C, 1.8 us simulated) | 10.9 s of one core (`make accuracy` at commit 85f0024); 18.2 s for the 2.4 us before settling attempt 2 (commit 01ad4e6); the landed bench 21.2 s, and 1.0 s for its post (commit 57f33a9) |
 | `make accuracy` (94 runs of the four transient benches at 3, 2, 2 and 2 points, 8 jobs) | about 11 minutes (commit 01ad4e6) |
 | one startup bench run (ngspice, tt 27 C, op and two ramps) | 1.8 s of one core, and 0.2 s for its post (same) |
@@ -385,12 +385,12 @@ Time on this machine (AMD EPYC, 8 cores):
 | `taskset -c 0,1 signoff run signoff/lna.toml -j 2` (the landed benches, 5 faults) | 1543 s wall (25.7 minutes on 2 cores, 51.4 core-minutes of `.ci/run`'s 180), 3055 s of CPU; spec 1472 s and faults 68 s (commit 57f33a9, the same benches and counts) |
 
 The whole LNA sign-off is timed with `time` around the command. Of its CPU, the p1db bench at
-15 points and 30 samples, 45 runs, takes about 9.5 core-minutes on the schematic (12.6 s each
+15 points and 30 samples, 45 runs, takes about 9.8 core-minutes on the schematic (13.0 s each
 at tt 27 C; 21.2 s before settling attempt 2, 45.8 with the landed bench), the twotone bench at
 15 points about 2.7 (10.9 s each, `make accuracy` at commit 85f0024). Projected to the extracted netlist
-(docs/studies/settling.md, commit 85f0024: MOS instances extracted over drawn, 445 against 22,
+(docs/studies/settling.md, commit 9ab7fc1: MOS instances extracted over drawn, 445 against 22,
 from the 700 um primitive's extraction; and a timed short transient of the block drawn as that
-extraction would be), one p1db run takes 255 or 436 s of CPU and 15 points 64 or 109
+extraction would be), one p1db run takes 263 or 399 s of CPU and 15 points 66 or 100
 core-minutes (106 or 169 before settling attempt 2 halved the block's settling); with the
 twotone bench's 15 points and p1db_mc's 30 samples, still more than the budget of a whole
 `.ci/run` (`open:p1db_ci_budget`). An extracted transient is timed when the layout exists, and

@@ -76,13 +76,13 @@ are `signoff run signoff/lna.toml` at commit ced0587.
 ## The block's settling, found at the fourth review
 
 DR-29 and DR-35 of the shared review. The study is docs/studies/settling.md (`make settling` at
-commit 85f0024) with the block before the attempts in studies/settling/nodes_block.md (commit
+commit 9ab7fc1) with the block before the attempts in studies/settling/nodes_block.md (commit
 62ff2fa); the attempts, their reports and their 15-point table are in studies/settling/.
 
 | id | finding | answered by | status |
 |---|---|---|---|
 | DR-35 | The settling attempt came after the core it would change was drawn. | tau by node at tt 27 C and ss_rh/-40 C with its hand values; one element at a time; a recorded attempt at the 15 points. | answered on the schematic: OUT's slow tail is the DC loop's own settling under the tone, tau = (CC4 + Cgg4)(1 + RF/r_lp)/(gm_MLB k G), 97.0 and 159.6 ns by hand against 93.4 and 145.0 ns (G, the compressed stack's dOUT/dg4, 0.68 and 0.55 against 2.83 small-signal); CC4 halved and the loop amplifier doubled each halve it, RF halved takes 9 to 11 %, every bias capacitor under 2 %. Attempt 2 (the amplifier doubled, 0.1 pF from lp to VSS) adopted: tau at most 72.3 ns (145.0 before), every row held at the 15 points and the 30 samples, NF 0.03 to 0.05 dB lower, loop_pm 61.0 deg least (79.2 before), IIP3 0.1 to 1.1 dB lower at -40 C. Attempt 1 (the amplifier alone) lost the stretch row nf_band at ss_rl/85 C. The core is drawn after it (step 7a2). |
-| DR-29 | The two locked transient rows alone break the CI budget. | The budget table of step 7a3, timed on the extracted netlist. | open: the counts now follow tau_max 72.3 ns, settled 6 time constants (434 of each 517 ns p1db level; 500 of each 900 ns twotone level). The schematic p1db run at tt 27 C takes 12.6 s of CPU in the settling study (`make settling` at commit 85f0024; 21.2 s before); projected to the extracted netlist, 255 or 436 s (by MOS instances, by the proxy), 15 points 64 or 109 core-minutes against 106 or 169 before (docs/studies/settling.md). The table a bench waits for the layout (`open:p1db_ci_budget`). |
+| DR-29 | The two locked transient rows alone break the CI budget. | The budget table of step 7a3, timed on the extracted netlist. | open: the counts now follow tau_max 72.3 ns, settled 6 time constants (434 of each 517 ns p1db level; 500 of each 900 ns twotone level). The schematic p1db run at tt 27 C takes 13.0 s of CPU in the settling study (`make settling` at commit 9ab7fc1; 21.2 s before); projected to the extracted netlist, 263 or 399 s (by MOS instances, by the proxy), 15 points 66 or 100 core-minutes against 106 or 169 before (docs/studies/settling.md). The table a bench waits for the layout (`open:p1db_ci_budget`). |
 
 ## Second review
 
