@@ -63,6 +63,9 @@ is open in `signoff/pending` until it holds after extraction. The cancel check e
 schematic alone (its disabled run has no extracted twin), at the 15 points; it treats
 `signoff/pending` as signoff does: a point that misses needs its row `open:cancel:POINT`
 stating the figure, and a row under a point that is met fails.
+Every row is held at VDD = 1.8 V. Supply variation is not covered: the branch is fed from
+VDD through resistors, so the gain follows VDD. Below 1.8 V the gain row fails first at the
+slow, cold corners, and 10 % low it fails at tt 27 C too.
 
 ## Measured
 
@@ -175,8 +178,11 @@ gate through Rf (20 kohm), whose far end lp is held quiet at RF by CLP (0.1 pF M
 `studies/settling/README.md`). Every MOS instance carries its drain and source areas and perimeters from the
 primitive's geometry. What feeds each branch, and the hand currents: `docs/studies/bias.md`.
 
-Benches (xschem, `xschem/benches/`), one a measurement, each printing `name = value`; the
-off-chip parts of architecture 2.4 around the cell in each:
+Benches (xschem, `xschem/benches/`), one a measurement, each printing `name = value`, with
+the off-chip parts of architecture 2.4 around the cell in each. VDD and VSS are ideal in every
+bench. The block holds no supply decoupling and M2's source is VSS, so inductance in series
+with VDD or VSS degenerates the amplifier: a bond wire on each, with no decoupling, fails the
+gain row. The rows need a low-impedance supply and ground at the block's pins. The benches:
 - `sp`: op, then AC forward and reverse, 10 MHz to 10 GHz; `arkrf.measure sp` gives
   gain_min_db, gain_1g_db, s11_max_db, s22_max_db and mu_min; the deck prints idd_ma,
   iref_ua (the reference's resistor voltage over a copy's resistance), vout_v and the inner
@@ -272,7 +278,7 @@ points (5 corners at -40, 27 and 85 C) and of 30 mismatch samples at tt 27 C:
 
 | row | limit | worst on the schematic | where | status |
 |---|---|---|---|---|
-| gain | >= 15 dB | 15.16 dB | ss_rl, -40 C | met |
+| gain | >= 15 dB | 15.16 dB | ss_rl, -40 C | met on the schematic; expected to miss after extraction (lna:spec:gain) |
 | nf | <= 3.5 dB | 2.97 dB | ff_rl, 85 C | met |
 | s11 | <= -8 dB | -10.61 dB | ff_rh, 85 C | met |
 | p1db | >= -10 dBm | -11.53 dBm | ss_rh, 85 C | missed at 10 of 15 points: met at the five -40 C points (best -9.03 dBm, ff_rl/-40 C); -10.61 dBm at tt 27 C; the 85 C points -11.01 to -11.53 dBm |
